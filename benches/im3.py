@@ -34,7 +34,7 @@ wrdata tones.txt vdiff
     data = read_wrdata(folder / "tones.txt", ["vdiff"])
     im3 = measure.im3_dbc(data.scale, data.vectors["vdiff"].real, F1_HZ, F2_HZ,
                           t_start_s=SETTLE_S, periods=PERIODS)
-    bench.emit(code=lock.code, im3_dbc=im3)
+    bench.emit(**lock.figures(), im3_dbc=im3)
 
 
 if __name__ == "__main__":

@@ -5,10 +5,12 @@ from faiqua import bench, tuning
 
 def main():
     corner = bench.corner_from_env()
+    _, frequency = tuning.estimate_code(corner)
     code_init = tuning.BEST_TYPICAL_CODE - 1
     lock = tuning.tune(corner, code_init)
-    bench.emit(code_init=code_init, code=lock.code, windows=lock.windows,
-               codes_moved=abs(lock.code - code_init), lock_time_us=lock.lock_time_s * 1e6)
+    lock.needed_code = tuning.needed_code(frequency, tuning.PROBE_CODE, tuning.target_frequency())
+    bench.emit(code_init=code_init, **lock.figures(), codes_moved=abs(lock.code - code_init),
+               lock_time_us=lock.lock_time_s * 1e6)
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ def main():
               folder, "noise")
     data = read_wrdata(folder / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
     density = data.vectors["inoise_spectrum"].real
-    bench.emit(code=lock.code,
+    bench.emit(**lock.figures(),
                input_nv=measure.average_noise(data.scale, density) * 1e9,
                output_nv=measure.average_noise(data.scale, data.vectors["onoise_spectrum"].real) * 1e9)
 

@@ -3,6 +3,8 @@
 import re
 from dataclasses import dataclass
 
+import numpy as np
+
 from faiqua import bench, decks, measure
 from faiqua.spice import read_wrdata
 
@@ -19,9 +21,26 @@ ENABLE_S = 200e-9
 
 # the code whose count lies nearest TARGET at the typical corner
 BEST_TYPICAL_CODE = 12
+PROBE_CODE = 16             # the estimate's replica run
 
-# gate load of the filter's twenty banks on each code line, MSB first
-FILTER_CODE_LOAD_F = (1.5e-12, 0.75e-12, 0.4e-12, 0.2e-12, 0.1e-12)
+# SOLVER
+# ngspice cuts trtol from 7 to 1 in any circuit with XSPICE devices, which here only
+# bridge the logic, so xtrtol gives the transistors the usual truncation control back.
+# The reference pulse's breakpoints still force short steps on every clock edge, where
+# the comparator decides.
+XTRTOL = 7
+MAX_STEP_S = 10e-9
+
+# FILTER SWITCH GATES
+# (width, fingers, ad, as, pd, ps) of one bank's switch per bit, MSB first, as in faiqua_capbank
+SWITCH = (
+    (160, 16, 22.4, 25.4, 164.5, 185.1),
+    (80, 8, 11.2, 14.2, 82.24, 102.8),
+    (40, 4, 5.6, 8.6, 41.12, 61.72),
+    (20, 2, 2.8, 5.8, 20.56, 41.16),
+    (10, 2, 1.4, 2.9, 10.56, 21.16),
+)
+FILTER_BANKS = 20
 
 
 def target_count():
@@ -89,8 +108,22 @@ def loop_netlist(corner, code_init):
         "xlogic clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked "
         "replica_en vdd 0 faiqua_digital",
     ]
-    for index, farad in enumerate(FILTER_CODE_LOAD_F):
-        lines.append(f"cfilter{4 - index} code{4 - index} 0 {farad:g}")
+    lines.append(filter_code_load(corner))
+    return "\n".join(lines)
+
+
+def filter_code_load(corner):
+    """The filter's bank switches on the code lines, one device per bit as wide as twenty.
+
+    The filter's op-amps hold the switches' sources at mid-supply, so a source does so here.
+    """
+    lines = [f"vswitchvg switchvg 0 {corner.vcm}"]
+    for index, (width, fingers, ad, as_, pd, ps) in enumerate(SWITCH):
+        bit = 4 - index
+        n = FILTER_BANKS
+        lines.append(f"xswitch{bit} switchvg code{bit} switchvg switchvg sky130_fd_pr__nfet_01v8 "
+                     f"w={n * width} l=0.15 nf={n * fingers} ad={n * ad:g} as={n * as_:g} "
+                     f"pd={n * pd:g} ps={n * ps:g}")
     return "\n".join(lines)
 
 
@@ -100,11 +133,12 @@ def lock_control(corner, t_stop, after_lock_s, save):
     return f"""
 .control
 set num_threads=1
+set xtrtol={XTRTOL}
 set wr_vecnames
 set wr_singlescale
 save {' '.join(save)}
 stop when v(locked) > {half}
-tran 0.5n {t_stop:g} 0 2n
+tran 0.5n {t_stop:g} 0 {MAX_STEP_S:g}
 let t_lock = time[length(time) - 1]
 echo "lock_time_s = $&t_lock"
 let t_end = t_lock + {after_lock_s:g}
@@ -122,13 +156,50 @@ class Lock:
     code: int
     windows: int
     lock_time_s: float
+    count: int
+    needed_code: float = float("nan")
+
+    @property
+    def clipped(self):
+        """1 when the search stopped on an end code with the count still off TARGET."""
+        return int(self.code in (0, 31) and abs(self.count - target_count()) > 1)
+
+    def figures(self):
+        """The lock figures that every tuned bench prints."""
+        return {"code": self.code, "windows": self.windows, "count": self.count,
+                "needed_code": self.needed_code, "clipped": self.clipped}
 
 
-LOCK_VECTORS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(locked)"]
+LOCK_VECTORS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(locked)", "v(cmp)"]
 
 
-def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS):
-    """Code, windows and lock time from a loop run; a run that never locked raises."""
+def last_window_count(time_s, cmp, threshold, lock_time_s):
+    """Reference cycles over the last PERIODS replica periods before lock, as the logic counts them.
+
+    cmp rises just after a clock edge, so the span between its rises is a whole number of
+    cycles. The logic asserts locked three cycles after the window's last rise and stops the
+    replica with it, so rises later than 2.5 cycles before lock are not the window's. A rise
+    that comes far from one replica period after the last is a false decision and raises.
+    """
+    time = np.asarray(time_s, dtype=float)
+    level = np.asarray(cmp, dtype=float) > threshold
+    if time.shape != level.shape or time.size < 2:
+        raise ValueError("cmp needs one sample per time point")
+    cycle = 1 / REFCLK_HZ
+    rises = time[1:][~level[:-1] & level[1:]]
+    rises = rises[rises < lock_time_s - 2.5 * cycle]
+    if rises.size < PERIODS + 1:
+        raise ValueError(f"{rises.size} comparator edges before lock, fewer than {PERIODS + 1}")
+    window = rises[-(PERIODS + 1):]
+    gaps = np.round(np.diff(window) / cycle)
+    typical = np.median(gaps)
+    if np.any(np.abs(gaps - typical) > 1.5):
+        raise ValueError(f"comparator edges {', '.join(f'{gap:.0f}' for gap in gaps)} cycles apart")
+    return int(round((window[-1] - window[0]) / cycle))
+
+
+def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp="v(cmp)"):
+    """Code, windows, count and lock time from a loop run; a run that never locked raises."""
     data = read_wrdata(folder / "loop.txt", saved)
     half = corner.vdd / 2
     code = sum((data.vectors[f"v(code{bit})"].real > half).astype(int) << bit for bit in range(5))
@@ -136,11 +207,12 @@ def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS):
     try:
         lock_time, final, windows = measure.lock_events(
             data.scale, code, locked, count_from_s=START_S + SETTLE_S)
+        count = last_window_count(data.scale, data.vectors[cmp].real, half, lock_time)
     except ValueError as error:
         raise bench.SimulationError(f"{error} within {t_stop * 1e6:.1f} us") from error
     if lock_time >= t_stop * 0.999:
         raise bench.SimulationError("the loop locked only at the end of the run")
-    return Lock(code_init=code_init, code=final, windows=windows, lock_time_s=lock_time)
+    return Lock(code_init=code_init, code=final, windows=windows, lock_time_s=lock_time, count=count)
 
 
 def window_time_s(frequency_hz):
@@ -163,24 +235,35 @@ def tune(corner, code_init, windows=4, folder=None):
 
 
 def tune_from_estimate(corner):
-    """The tuned benches' loop: the quick replica estimate, then the transistor loop from it."""
+    """The tuned benches' loop: the quick replica estimate, then the transistor loop from it.
+
+    The lock carries the estimate's unrounded code, so lock.figures() prints it.
+    """
     estimate, frequency = estimate_code(corner)
-    return estimate, frequency, tune(corner, estimate)
+    lock = tune(corner, estimate)
+    lock.needed_code = needed_code(frequency, PROBE_CODE, target_frequency())
+    return estimate, frequency, lock
 
 
-def code_for_frequency(frequency_hz, probe_code, target_hz):
-    """The code that brings a replica running at frequency_hz at probe_code to target_hz.
+def needed_code(frequency_hz, probe_code, target_hz):
+    """The code, unrounded and unbounded, that brings a replica running at frequency_hz at
+    probe_code to target_hz.
 
     The bank's capacitance is C0 (1 + k Cu/C0), and the frequency scales as one over it.
     """
     if frequency_hz <= 0 or target_hz <= 0:
         raise ValueError("frequencies must be positive")
     capacitance = (1 + probe_code * UNIT_RATIO) * frequency_hz / target_hz
-    code = int(round((capacitance - 1) / UNIT_RATIO))
+    return (capacitance - 1) / UNIT_RATIO
+
+
+def code_for_frequency(frequency_hz, probe_code, target_hz):
+    """needed_code rounded to the nearest code of the bank."""
+    code = int(round(needed_code(frequency_hz, probe_code, target_hz)))
     return max(0, min(31, code))
 
 
-def estimate_code(corner, probe_code=16, folder=None):
+def estimate_code(corner, probe_code=PROBE_CODE, folder=None):
     """Quick replica estimate: its frequency at one code, scaled to the target."""
     folder = folder or corner.folder / "estimate"
     frequency = replica_frequency(corner, probe_code, folder)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from faiqua import tuning
@@ -28,3 +29,73 @@ def test_code_for_frequency_rejects_nonsense():
         tuning.code_for_frequency(0, 16, 5e6)
     with pytest.raises(ValueError):
         tuning.code_for_frequency(5e6, 16, -1)
+
+
+def test_needed_code_is_unrounded_and_unbounded():
+    target = 5.0e6
+    assert tuning.needed_code(target, 16, target) == pytest.approx(16)
+    half_unit = target * (1 + 16.5 * tuning.UNIT_RATIO) / (1 + 16 * tuning.UNIT_RATIO)
+    assert tuning.needed_code(half_unit, 16, target) == pytest.approx(16.5)
+    # a replica too slow even at code 0 needs a negative code
+    slow = target * (1 - 0.4 * tuning.UNIT_RATIO) / (1 + 16 * tuning.UNIT_RATIO)
+    assert tuning.needed_code(slow, 16, target) == pytest.approx(-0.4)
+    assert tuning.code_for_frequency(slow, 16, target) == 0
+
+
+def rises(gaps, start=1e-6):
+    """cmp sampled as the loop saves it: high for two cycles after each rise."""
+    cycle = 1 / tuning.REFCLK_HZ
+    moments = start + cycle * np.concatenate([[0], np.cumsum(gaps)]) + 1.3e-9
+    time, level = [0.0], [0.0]
+    for moment in moments:
+        time += [moment - 0.1e-9, moment, moment + 2 * cycle, moment + 2 * cycle + 0.1e-9]
+        level += [0.0, 1.8, 1.8, 0.0]
+    return np.array(time), np.array(level), moments[-1]
+
+
+def test_last_window_count_known_gaps():
+    gaps = [4, 3, 4, 4, 5, 4] * 6
+    time, cmp, last = rises(gaps)
+    lock = last + 3 / tuning.REFCLK_HZ
+    assert tuning.last_window_count(time, cmp, 0.9, lock) == sum(gaps[-tuning.PERIODS:])
+
+
+def test_last_window_count_ignores_rises_at_lock():
+    gaps = [4] * 40
+    time, cmp, last = rises(gaps)
+    # lock one cycle after the last rise: that rise is not the window's
+    assert tuning.last_window_count(time, cmp, 0.9, last + 1 / tuning.REFCLK_HZ) == 4 * tuning.PERIODS
+
+
+def test_last_window_count_rejects_false_decisions():
+    time, cmp, last = rises([4] * 20 + [1, 3] + [4] * 20)
+    with pytest.raises(ValueError, match="apart"):
+        tuning.last_window_count(time, cmp, 0.9, last + 3 / tuning.REFCLK_HZ)
+
+
+def test_last_window_count_needs_a_whole_window():
+    time, cmp, last = rises([4] * 10)
+    with pytest.raises(ValueError, match="fewer than"):
+        tuning.last_window_count(time, cmp, 0.9, last + 3 / tuning.REFCLK_HZ)
+    with pytest.raises(ValueError):
+        tuning.last_window_count(time[:-1], cmp, 0.9, last)
+
+
+@pytest.mark.parametrize("code, count, clipped", [
+    (0, 130, 1), (0, 126, 0), (31, 120, 1), (31, 124, 0), (12, 130, 0), (12, 120, 0)])
+def test_clipped_only_on_an_end_code_off_target(code, count, clipped):
+    offset = count - 125
+    lock = tuning.Lock(code_init=16, code=code, windows=1, lock_time_s=1e-5,
+                       count=tuning.target_count() + offset)
+    assert lock.clipped == clipped
+    assert lock.figures()["clipped"] == clipped
+
+
+def test_filter_code_load_is_twenty_banks_of_switches():
+    corner = tuning.bench.Corner("tt", 1.8, 27, None, None, None)
+    lines = tuning.filter_code_load(corner).splitlines()
+    assert lines[0].split()[-1] == "0.9"
+    bit4 = next(line for line in lines if line.startswith("xswitch4 "))
+    assert " code4 " in bit4 and "w=3200 " in bit4 and "nf=320 " in bit4
+    bit0 = next(line for line in lines if line.startswith("xswitch0 "))
+    assert "w=200 " in bit0 and "nf=40 " in bit0
