@@ -21,9 +21,10 @@ aout [dd4 dd3 dd2 dd1 dd0 dlocked dreplica_en] [ad4 ad3 ad2 ad1 ad0 alocked arep
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
 
 * OUTPUT BUFFERS
-* Each code line fans out to 11 banks of up to 5 switch gates of 45 um. buf_4
-* rises 10 to 90 % in 13 ns into that load at tt and 18 ns at slow_cold, which
-* is short against a replica period, and costs half the transient time of buf_8.
+* Each code line drives one switch gate in each of the filter's 20 banks and the
+* replica's 4, which is 24 gates of 160 um on bit 4. buf_4 rises 10 to 90 % in
+* 15 ns into bit 4 and its wire at tt and 21 ns at slow_cold, which is short
+* against a replica period.
 xb4 ad4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_4
 xb3 ad3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_4
 xb2 ad2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_4
