@@ -6,10 +6,17 @@ create_clock -name refclk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks refclk]
 
 # PORT BUDGETS
-# start, rst_n and code_init are asynchronous or static, and cmp comes from a
-# latch on the same clock; each gets a fifth of the period, as do the outputs.
+# start, rst_n and code_init are asynchronous or static and get a fifth of the period.
 set io_delay [expr {0.2 * $period}]
-set_input_delay $io_delay -clock refclk [delete_from_list [all_inputs] [get_ports clk]]
+set_input_delay $io_delay -clock refclk [delete_from_list [all_inputs] [get_ports {clk cmp}]]
+
+# COMPARATOR
+# cmp changes after every rising edge of clk, measured from clk by benches/cmp_delay.sp:
+# 0.29 ns at ff, 1.95 V, -40 C with a 1 V input, and 1.49 ns at ss, 1.60 V, 100 C with
+# 0.2 mV (2.18 ns at -40 C). A smaller input can take longer still, which the
+# synchroniser on cmp absorbs.
+set_input_delay -min 0.25 -clock refclk [get_ports cmp]
+set_input_delay -max 3.0 -clock refclk [get_ports cmp]
 set_output_delay $io_delay -clock refclk [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [delete_from_list [all_inputs] [get_ports clk]]
 set_load 0.02 [all_outputs]
