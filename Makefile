@@ -2,24 +2,37 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PIP := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS := tt,slow_hot,slow_cold,fast_cold
+.DEFAULT_GOAL := all
 
 include mk/logic.mk
 
-.PHONY: all test pytest signoff pending flow clean
+.PHONY: all deps test-deps main test pytest signoff pending flow full-range clean
 
 # MAIN JOB
-all: cosim
+# the whole circuit at tt, from reset to lock, then its response and supply current
+all: deps cosim main
+
+deps:
+	$(PIP) numpy scipy
+
+main: deps cosim
+	$(SIGNOFF) sim signoff/faiqua.toml top --corner tt
 
 # TESTS
 # pytest first, then every configuration
-test: cosim pytest signoff
+test: deps test-deps cosim pytest signoff
 
-pytest:
+test-deps:
+	@$(PYTHON) -c "import pytest" 2> /dev/null || $(PIP) pytest
+
+pytest: deps test-deps
 	$(PYTHON) -m pytest -q
 
-signoff: cosim
+signoff: deps cosim
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -31,6 +44,13 @@ pending:
 
 flow:
 	flow/run_flow.sh
+
+# FULL-RANGE SEARCH
+# top from code 16 at every corner, failures included, into doc/full_range.md
+full-range: deps cosim
+	-FAIQUA_TOP_CODE_INIT=16 $(SIGNOFF) sim -j 2 --out build/signoff/full_range \
+	  signoff/faiqua.toml top --corner $(CORNERS)
+	PYTHONPATH=. $(PYTHON) benches/top.py --table build/signoff/full_range $(CORNERS) doc/full_range.md
 
 clean:
 	rm -rf build
