@@ -90,25 +90,29 @@ Open rows and parts still to build are listed, with their reasons, in `signoff/p
 
 Two commands do everything, from the project's root:
 
-    make          # builds the tuning logic's d_cosim library from source
-    make test     # pytest, then signoff run on each configuration in signoff/
+    make          # installs NumPy and SciPy, builds the d_cosim library, runs top at tt
+    make test     # installs pytest if missing, runs pytest, then signoff run on each configuration
 
-`.ci/run` installs what is missing, builds from a clean tree, runs `make test` and prints
-`signoff/pending`. It needs a machine that has, on PATH, ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, OpenROAD and Yosys, the SKY130 kit under `$PDK_ROOT` and the stock
-OpenROAD-flow-scripts under `$FLOW_HOME`. Python packages (NumPy, SciPy, pytest) come from PyPI.
+`make` ends with `signoff sim signoff/faiqua.toml top --corner tt`, the whole circuit from
+reset to lock, which prints the locked code (`code`), the cutoff (`fc_mhz`) and the supply
+current (`idd_ma`). `make full-range` runs top from code 16 at every corner and writes its
+results, failed runs included, to `doc/full_range.md`. It takes far longer than CI and is not
+part of it.
+
+`.ci/run` installs the missing Debian packages, checks the tools of the machine image, runs
+the same two commands from a clean tree and prints `signoff/pending`. It needs, on PATH,
+ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD and Yosys, the SKY130 kit under
+`$PDK_ROOT` and the stock OpenROAD-flow-scripts under `$FLOW_HOME`. Python packages come from
+PyPI.
 
 The project needs `signoff`, the sign-off tool of this workplace, which runs every bench at
 every corner and holds each figure to the specification's limits in
 `signoff/faiqua.limits.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
-CI took 28 to 35 minutes of wall time on two cores (three runs, each held to two CPUs) and 52
-to 65 CPU minutes, well inside the two hours allowed. In the `signoff sim` runs the tt run of
-top, the longest, took 9.3 CPU minutes, over the cap of 6 that Faiqua architecture
-(Verification) sets, and the loop-gain runs at the cold corners took 2.5 to 4 CPU minutes,
-over its cap of 1.5. The whole stays under that
-section's budget of 100 CPU minutes.
+Every tuned bench now starts its loop from the replica estimate, top included. Run alone on
+an 8-core machine that other jobs shared, `signoff sim ... top` took 116 CPU seconds at tt and
+312 at fast_cold. The full CI run has not been timed since this change.
 
 ## Repository
 
