@@ -26,7 +26,8 @@ set previous = $curplot
 
 * CODE SWEEP
 * Each code gets its own .ac plot. A failed analysis leaves the old plot current,
-* so the plot name is checked before its current is read.
+* so the plot name is checked before its current is read. The current is read into vg,
+* so the bottom plate's parasitic from top to the substrate is not counted.
 let code = 0
 while code < 32
   let bit0 = code % 2
@@ -46,7 +47,7 @@ while code < 32
     echo "bank: .ac failed at code $&code"
     let valid = 0
   else
-    let cap[code] = -imag(i(vtop)) / (2 * pi * $freq)
+    let cap[code] = imag(i(vvg)) / (2 * pi * $freq)
     if cap[code] gt 0
     else
       echo "bank: no capacitance at code $&code"

@@ -8,11 +8,12 @@ from faiqua.spice import read_figures
 FIGURES = ["step_pct", "span_pct", "c0_pf", "c16_pf", "c31_pf"]
 
 
-def ideal_bank(weights=(16, 8, 4, 2, 1), c0="7p", cu="0.182p"):
+def ideal_bank(weights=(16, 8, 4, 2, 1), c0="7p", cu="0.182p", extra=""):
     """A bank of ideal capacitors whose value follows the deck's code parameters."""
     code = " + ".join(f"{weight} * b{4 - index}" for index, weight in enumerate(weights))
     return (".subckt faiqua_capbank top vg d4 d3 d2 d1 d0 vdd vss\n"
             f"cbank top vg {{{c0} + {cu} * ({code})}}\n"
+            f"{extra}"
             ".ends\n")
 
 
@@ -35,6 +36,27 @@ def test_bank_deck_on_ideal_binary_bank(tmp_path):
     assert figures["span_pct"] == pytest.approx(100 * (1.806 / 1.416 - 1), rel=1e-3)
     assert figures["c0_pf"] == pytest.approx(7.0, rel=1e-6)
     assert figures["c31_pf"] == pytest.approx(7.0 + 31 * 0.182, rel=1e-6)
+
+
+def test_bank_deck_ignores_the_bottom_plate_parasitic(tmp_path):
+    # 2 pF from top to the substrate and 0.5 pF from vg to vdd, as an extracted bank has;
+    # neither lies between top and vg
+    parasitics = "cbottom top vss 2p\ncwell vg vdd 0.5p\n"
+    status, log = run_bank_deck(tmp_path, ideal_bank(extra=parasitics))
+    assert status == 0, log
+    figures = read_figures(log, FIGURES)
+    assert figures["c0_pf"] == pytest.approx(7.0, rel=1e-6)
+    assert figures["c31_pf"] == pytest.approx(7.0 + 31 * 0.182, rel=1e-6)
+    assert figures["step_pct"] == pytest.approx(100 * 0.026 / 1.078, rel=1e-3)
+
+
+def test_bank_deck_reads_a_larger_unit(tmp_path):
+    # a unit of 0.364 pF doubles every step, so a reading off by a factor of 2 fails
+    status, log = run_bank_deck(tmp_path, ideal_bank(cu="0.364p"))
+    assert status == 0, log
+    figures = read_figures(log, FIGURES)
+    assert figures["c16_pf"] == pytest.approx(7.0 + 16 * 0.364, rel=1e-6)
+    assert figures["c0_pf"] == pytest.approx(7.0, rel=1e-6)
 
 
 def test_bank_deck_sees_a_short_msb(tmp_path):
