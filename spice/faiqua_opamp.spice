@@ -37,43 +37,47 @@ xrbn gnn ib vss sky130_fd_pr__res_high_po w=0.35 l=214
 * Rz-Cz Miller branch to the own output
 xczp x1p zp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xczn x1n zn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrzp zp outp vss sky130_fd_pr__res_high_po w=4 l=3
-xrzn zn outn vss sky130_fd_pr__res_high_po w=4 l=3
+xrzp zp outp vss sky130_fd_pr__res_high_po w=5.73 l=4.836
+xrzn zn outn vss sky130_fd_pr__res_high_po w=5.73 l=4.836
 * Rf-Cf to the opposite output, Cf = Cz and Rf near 10 Rz
 xcfp x1p fp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcfn x1n fn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrfp fp outn vss sky130_fd_pr__res_high_po w=1 l=12
-xrfn fn outp vss sky130_fd_pr__res_high_po w=1 l=12
+xrfp fp outn vss sky130_fd_pr__res_high_po w=1.41 l=17.361
+xrfn fn outp vss sky130_fd_pr__res_high_po w=1.41 l=17.361
 
 * COMMON-MODE FEEDBACK
 * sense divider; 50 kOhm per side barely loads the output
-xrsp outp cms vss sky130_fd_pr__res_high_po w=0.5 l=76
-xrsn outn cms vss sky130_fd_pr__res_high_po w=0.5 l=76
+xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=52.957
+xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=52.957
 * 0.25 pF across each sense resistor keeps the sensed common mode flat past the gate load of
 * the error pair, which otherwise puts a pole near 60 MHz in the CM loop
 xcsp outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcsn outn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 16.7 kOhm and 1 pF to vcm pass 0.4 of the output common mode to the error pair, at every
+* frequency of the loop. A resistor ratio sets the CM loop gain with the pair's gm, so its
+* crossover follows the transistor poles above it; 1 kOhm of degeneration put the crossover
+* at 100 MHz and left 36 deg at slow transistors with low passives.
+xrvp cms vcm vss sky130_fd_pr__res_high_po w=0.35 l=17.0
+xcvp cms vcm sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 * The control net carries the 1.2 pF of the load gates, so its diode runs at 80 uA to keep
-* that pole near 120 MHz, above the CM loop's crossover. At 20 uA the pole sat near 30 MHz
-* and the CM loop had 21 deg of margin.
-xm7s cmc cms cts vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.5 as=4.1 pd=28 ps=33
-xm7r cmr vcm ctr vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.5 as=4.1 pd=28 ps=33
-* 1 kOhm of degeneration halves the error pair's gm, which brings the CM crossover down
-* from 100 MHz, where the output stage adds its own phase
-xrds cts cmt vss sky130_fd_pr__res_high_po w=1 l=1.9
-xrdr ctr cmt vss sky130_fd_pr__res_high_po w=1 l=1.9
-* 9 times the bias diode; at its low drain voltage it gives 10 % less than the main tail does,
-* which 9 units rather than 8 make up, so the error pair sits balanced
-xm8 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=5.8 as=5.8 pd=42 ps=42
+* that pole near 120 MHz, above the CM loop's crossover.
+* error pair at half the first width; gm/Id near 10 leaves the tail node above 0.15 V
+xm7s cmc cms cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=15.2 ps=30.4
+xm7r cmr vcm cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=15.2 ps=30.4
+* 8 times the bias diode for 2 x 80 uA, matching the load mirror's 3.25 to the main tail
+xm8 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.22 pd=37.2 ps=41.8
 xm9s cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=2.6 as=3.0 pd=21 ps=25
 xm9r cmr cmr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=2.6 as=3.0 pd=21 ps=25
 
 * START-UP
 * With the outputs near ground the inputs follow them down, the lvt pair turns off and the
-* first stage floats to vdd, a stable dead state at cold corners. A weak pfet_01v8 on the
-* sensed output common mode then pulls both first-stage outputs down until the outputs rise;
-* its |Vth| near 1 V leaves it under a nanoamp once the outputs sit at mid-supply.
-xmsu su cms vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* first stage floats to vdd, a stable dead state at cold corners. Two weak pfet_01v8 in
+* series, one on each output, conduct only while both outputs are low, and then pull both
+* first-stage outputs down until the outputs rise. They sense the outputs rather than cms,
+* which the CM divider holds near vcm. Their |Vth| near 1 V leaves them under a nanoamp once
+* the outputs sit at mid-supply, and a full differential swing keeps one of them off.
+xmsu sv outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsv su outn sv vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsd su su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsp x1p su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsn x1n su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
