@@ -41,22 +41,34 @@ def probe_inputs(biquad_text, subckt):
 def probe_control_net(netlist_text, subckt="faiqua_opamp", net=CONTROL_NET):
     """Break the CMFB control net between its driver and the gates that it controls.
 
-    Every MOS whose gate is on the net and whose drain is not moves its gate to the far side
-    of the probe; the diode and the error amplifier's drain stay on the near side, x.
+    Every MOS whose gate is on the net and whose drain and source are not moves its gate to
+    the far side of the probe; the diode and the error amplifier's drain stay on the near
+    side, x. The schematic and Magic's flat extraction are both read. Magic may write a
+    device's source first, so both diffusion terminals are checked.
     """
     start, end = subckt_span(netlist_text, subckt)
     lines = netlist_text[start:end].split("\n")
-    moved = 0
+    key = net.lower()
+    moved = kept = 0
     for index, line in enumerate(lines):
         fields = line.split()
-        if len(fields) >= 6 and fields[0].lower().startswith("x") and "fet" in line:
-            drain, gate = fields[1], fields[2]
-            if gate == net and drain != net:
-                fields[2] = f"{net}_load"
-                lines[index] = " ".join(fields)
-                moved += 1
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        if not re.search(r"fet", fields[5], re.IGNORECASE):
+            continue
+        drain, gate, source = (field.lower() for field in fields[1:4])
+        if gate != key:
+            continue
+        if key in (drain, source):
+            kept += 1
+            continue
+        fields[2] = f"{net}_load"
+        lines[index] = " ".join(fields)
+        moved += 1
     if moved == 0:
         raise ValueError(f"{subckt}: no gate on {net} to break")
+    if kept == 0:
+        raise ValueError(f"{subckt}: no diode on {net}, so the break has no near side")
     for index in range(len(lines) - 1, -1, -1):
         if lines[index].lower().startswith(".ends"):
             lines[index:index] = [f"vprobe_cm {net} {net}_load dc 0 ac 0",
