@@ -32,18 +32,19 @@ def bank_plates(code):
     return count, kit.mim_square_side(farad / count)
 
 
-def network(code):
+def network(corner, code):
     """Integrator network, previous stage and next stage around the op-amp xamp."""
     length = kit.high_po_length(NETWORK_OHM, NETWORK_WIDTH_UM)
     count, side = bank_plates(code)
     resistor = f"sky130_fd_pr__res_high_po w={NETWORK_WIDTH_UM} l={length:.3f}"
     lines = [
-        "* R4 from the previous op-amp's output, held at vcm",
-        f"xr4p vcm a2n 0 {resistor}",
-        f"xr4n vcm a2p 0 {resistor}",
-        "* R3 to the lossy integrator's virtual ground",
-        f"xr3p outp vcm 0 {resistor}",
-        f"xr3n outn vcm 0 {resistor}",
+        "* The previous op-amp's output and the lossy integrator's virtual ground are a",
+        "* mid-supply source, so that the network does not pull the bias block's vcm.",
+        f"vmid mid 0 {corner.vdd / 2}",
+        f"xr4p mid a2n 0 {resistor}",
+        f"xr4n mid a2p 0 {resistor}",
+        f"xr3p outp mid 0 {resistor}",
+        f"xr3n outn mid 0 {resistor}",
         "* integrating banks, top plate on the virtual ground",
     ]
     for index in range(count):
@@ -67,6 +68,10 @@ def network(code):
         "vprobe_n a2n a2n_pin dc 0 ac 0",
         "iprobe_n 0 a2n dc 0 ac 0",
         "xamp a2p_pin a2n_pin outp outn vcm ib5 vdd 0 faiqua_opamp",
+        "* The operating point otherwise lands on the dead state of outputs at ground, which",
+        "* only the power-up ramp of the whole circuit can judge.",
+        f".nodeset v(outp)={corner.vdd / 2} v(outn)={corner.vdd / 2} "
+        f"v(a2p)={corner.vdd / 2} v(a2n)={corner.vdd / 2}",
     ]
     return "\n".join(lines)
 
@@ -138,7 +143,7 @@ def main():
         f".include {probed}",
         bench.upper_cells(("faiqua_bias",)),
         bias(corner),
-        network(code),
+        network(corner, code),
         control(),
         ".end",
         "",
