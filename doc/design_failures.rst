@@ -131,3 +131,84 @@ Measurement and bench failures
   logic testbench gave false failures for replica periods under three clocks and for a
   restart that locks in its second window at some phases. Both were corrected before the flow
   and logic benches were added.
+
+Whole-circuit loop too slow for CI
+----------------------------------
+
+top overran its time-out at tt and fast_cold on a loaded 8-core machine, because at tt it
+searched from code 16 over five windows. It now starts from the replica estimate at every
+corner, tt included, and locks in one or two windows; the search from code 16 is the make
+target ``full-range``. Any XSPICE device makes ngspice cut trtol from 7 to 1, and
+``set xtrtol=7`` cut the time points of a 3 µs slice of top at tt from 1,595 to 995 a µs, but
+it is not kept (next note).
+
+Comparator misdecisions at a coarse time step
+---------------------------------------------
+
+With trtol back at 7 and a 10 ns maximum step, the StrongARM latch decided wrongly. At
+slow_hot the comparator gave edges one or two clock cycles apart in response, and at tt the
+lock ended on code 11 with a count two below TARGET. With trtol at 7 and a 2 ns step, top at
+slow_hot still gave one edge less than a clock cycle after another. A clock without
+breakpoints failed the same way. The loop runs keep ngspice's trtol of 1, a 2 ns maximum step
+and the pulse source's breakpoints, and every loop run fails when its comparator edges are not
+about one replica period apart (``signoff sim`` of response and top, schematic).
+
+Well diode that fails the operating point
+-----------------------------------------
+
+The kit's pw2dn diode sets a series resistance of 900e-12 Ohm, which ngspice divides by the
+area, and the idle replica's operating point failed on it. The 110 fF capacitor that stood in
+for it was an ideal element inside a cell to be drawn. Both it and the ps2dn diode of the deep
+n-well are gone from faiqua_capbank. Magic extracts the wells as capacitance and draws no
+diode for them, so the extracted netlist will carry the junctions and the schematic runs
+have none.
+
+Off units forward-biased at 85 °C
+---------------------------------
+
+At code 0 every unit is off, and its floating node followed about 96 % of the output swing, so
+the switch's n+ to p-well junction was driven forward. IM3 at slow_hot was -53.9 dBc, against
+-71.4 dBc with the nodes held (fixed-code IM3 deck at slow_hot, schematic). A weak pfet per
+unit group now holds an off node at vdd. Its on-resistance times the group's capacitance
+gives a corner near 12 MHz on every bit, so the op-amp sees a resistor near its loop
+crossover rather than up to 31 units of capacitance.
+
+The hold moved the bank and the edge
+------------------------------------
+
+With the hold, off units no longer couple through their floating nodes. C(0) fell from 7.164
+to 6.978 pF, Cu/C0 rose to 2.76 % and the step at tt to 2.54 %. The C0 plates went from 29.35
+to 30.25 µm, which restores 2.60 %. That moved the typical needed code from 11.9 to 10.0, and
+the hold's loss at 5 MHz raised the tuned edge at tt to 5.07 MHz. The replica's resistors are
+now 3.9 % lower in value and the filter's 2.5 % lower (``signoff sim`` of response at tt:
+needed code 11.99, code 12, 4.98 MHz). Note that the hold's effect falls with the number of
+off units, so the edge then ran from 5.06 MHz at slow_hot (code 0) to 4.85 MHz at fast_cold
+(code 31). The filter's resistors were lowered by another 0.9 % to center that spread in the
+cutoff limits.
+
+Common-mode loop set by passives
+--------------------------------
+
+The CM loop's gain was set by the 1 kOhm degeneration of the error pair and its crossover by
+Cz plus Cf, while the poles above it come from transistors, so slow transistors with low
+passives left 37.6° (crossing run of the first circuit). Removing the degeneration alone gave
+17°, because the error pair's tail then ran out of headroom. The degeneration is gone, the
+error pair is halved, the tail mirror has one unit less, and a MIM ratio from cms to vcm
+passes about 0.4 of the output common mode to the pair, so the crossover follows the
+transistors (40 to 54 MHz).
+
+CM reference pulled by the op-amps
+----------------------------------
+
+The first form of that ratio was a 16.7 kOhm resistor from each op-amp's cms to vcm. In top at
+slow_hot the output common mode then sat 125 mV high while tuning and 375 mV high after lock:
+eight such paths outweighed the 24 kOhm vcm divider, so vcm followed the op-amps, and the idle
+replica's parked outputs pulled it up. The resistor is gone and only the 0.75 pF MIM sets the
+ratio, above a few MHz.
+
+Start-up sense on a held node
+-----------------------------
+
+With cms held towards vcm, the start-up device could no longer see a dead output state on it,
+and the op-amp bench at tt landed with its tail at 7 µV and its outputs at ground. The start-up
+now senses the outputs directly, with two pfet_01v8 in series, one gated by each output.

@@ -4,7 +4,9 @@ Design review
 The design plan (Faiqua architecture) was reviewed before any circuit existed, by reading and by hand calculation from the
 kit's model files. We keep here each finding that held, its failing case, how serious it was,
 the fix that the circuit now carries and the test or run that covers it. A second reading of
-the plan, also without simulation, added three cases (10 to 12). Where a covering run is not
+the plan, also without simulation, added three cases (10 to 12). A review of the first transistor-level circuit, by reading
+its netlists, benches and waveforms with a clean-clone CI run and five short simulations,
+added 13 to 21, and 22 was met while mending them. Where a covering run is not
 built yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -119,6 +121,100 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - The Verilog-A model carries the replica; recorded searches from codes 0 and 31 at every
        corner, and a make target for the long linearity sweeps
      - Not built yet (no model); listed in ``signoff/pending``
+   * - 13
+     - CI does not pass on an 8-core machine
+     - top from code 16 at tt, and top at fast_cold, overran their 12-minute time-out on a clean
+       clone with every core busy
+     - serious
+     - top starts from the replica estimate at every corner and locks in one or two windows;
+       every command bench has a time-out sized on a loaded run; the search from code 16 is the
+       make target ``full-range``
+     - The CI run's times are in the README
+   * - 14
+     - The common-mode loop fails at a crossing
+     - section 3's output op-amp at ss, 1.7 V, -40 °C with res and cap low, code 30: 36.0°. The
+       crossing run of the first circuit (``make crossings``) gave 37.6° there and 40.4° at
+       85 °C with low passives
+     - serious
+     - The degeneration resistors that set the CM loop gain are gone. The gain is now the error
+       pair's gm times a resistor ratio (16.7 kΩ and 1 pF from cms to vcm pass 0.4 of the
+       output common mode), so the crossover tracks the transistor poles and sits at 40 to
+       54 MHz
+     - Row cm_phase_margin_crossing of the sign-off configuration (loopgain at
+       slow_cold_rc_low): 69.5° in ``signoff sim`` of the schematic; the op-amp's own row
+       phase_margin at five corners, 59.0 to 70.7° on the schematic
+   * - 15
+     - The tuning range is used up
+     - needed codes -0.4 (slow_hot) to 30.4 (fast_cold); slow_hot ends on code 0 in its first
+       window with the count above TARGET
+     - serious
+     - Every tuned bench prints the unrounded needed code, the last count and a clipped flag.
+       The resistors were trimmed again after the off-unit hold moved the bank (finding 17), so
+       that the typical needed code is 12.0
+     - ``signoff sim`` of response (schematic): needed code 11.99 at tt and -0.30 at slow_hot,
+       where the search ends on code 0 with the count at 126, inside TARGET ± 1. C0 is not
+       trimmed on an extracted bank, because the bank is not drawn yet
+   * - 16
+     - The bank bench and the well junction will not survive extraction
+     - C read from the current into top counts the bottom plate's parasitic; cpw is an ideal
+       capacitor, which LVS refuses
+     - serious
+     - benches/bank.sp reads the current into vg. cpw and the ps2dn diode are gone: Magic
+       extracts the wells as capacitance and no diode, and the kit's pw2dn diode (series
+       resistance of a few pΩ once divided by its area) fails the idle replica's operating point
+     - ``tests/test_bank_deck.py``: a 2 pF parasitic on top and 0.5 pF on vg leave C(k) and the
+       step unchanged; the bank rows at every corner. The extracted bank is not drawn yet
+   * - 17
+     - IM3 at slow_hot
+     - -53.9 dBc at code 0 against -73.0 at tt; off units' floating nodes follow about 96 % of
+       the output and forward-bias their junctions at 85 °C
+     - moderate
+     - A weak pfet per unit group holds an off node at vdd. Its on-resistance times the group's
+       capacitance puts a corner near 12 MHz on every bit, so the op-amp sees a resistor near
+       its crossover rather than the off units' capacitance
+     - im3 at slow_hot, ``signoff sim`` of the schematic: -70.3 dBc; loopgain at slow_hot and
+       fast_cold kept their margins (68.2/51.3° and 56.8/55.1°)
+   * - 18
+     - Code lines under-loaded in the loop benches
+     - 1.5 pF on bit 4 against about 2.3 pF of switch gates
+     - moderate
+     - The loop benches load each code line with kit nfets sized as the filter's twenty banks
+       of switches
+     - Every tuned bench and lock
+   * - 19
+     - Op-amp schematic lacks wire loads, and probes splice cell text
+     - no estimated load on x1p, x1n, cmc, cms, gnp; loopgain edits the cell's netlist text
+     - moderate
+     - The probe reads either netlist form (source or drain first) and fails when the control
+       net has no gate or loses its diode. The wire loads are not added, since LVS refuses
+       ideal elements inside the cell and no layout replaces them yet
+     - ``tests/test_probes.py`` on the schematic and an extracted-style case. Wire loads listed
+       in ``signoff/pending``
+   * - 20
+     - res_high_po widths off the kit's set
+     - 0.5, 1, 2 and 4 µm in the cells to be drawn
+     - moderate
+     - The op-amp's resistors are at 0.35, 1.41 and 5.73 µm with their resistance kept. The
+       biquads' 5 to 10 µm resistors are not changed, since no drawn cell holds them
+     - The op-amp bench and loopgain; the biquads' widths are listed in ``signoff/pending``
+   * - 21
+     - cmp hold path not constrained
+     - 10 ns input delay as both minimum and maximum
+     - moderate
+     - cmp has a 0.25 ns minimum and a 3.0 ns maximum input delay from ``benches/cmp_delay.sp``
+       (0.29 ns at ff, 1.95 V, -40 °C; 1.49 to 2.18 ns at ss, 1.60 V)
+     - flow rows, ``signoff sim`` of flow: hold slack 0.095 ns, setup slack 28.2 ns, 0 violations
+   * - 22
+     - The comparator's decision depends on the time step
+     - With trtol set back from 1 to 7 and a 10 ns maximum step, the loop runs gave extra
+       comparator edges one or two clock cycles apart at slow_hot, and a count two off at tt;
+       with trtol 7 and a 2 ns step, one extra edge in top at slow_hot. A breakpoint-free clock
+       gave 33 to 38 comparator edges in place of 12
+     - moderate
+     - The loop runs keep ngspice's trtol of 1, a 2 ns maximum step and the reference pulse's
+       breakpoints, and every loop run fails when its comparator edges are not about one
+       replica period apart
+     - Every tuned bench and top
 
 The plan's checks of noise, rejection, feedback factor, replica start-up, comparator sampling
 and supply current with the replica still on found no fault.

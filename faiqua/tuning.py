@@ -24,12 +24,10 @@ BEST_TYPICAL_CODE = 12
 PROBE_CODE = 16             # the estimate's replica run
 
 # SOLVER
-# ngspice cuts trtol from 7 to 1 in any circuit with XSPICE devices, which here only
-# bridge the logic, so xtrtol gives the transistors the usual truncation control back.
-# The reference pulse's breakpoints still force short steps on every clock edge, where
-# the comparator decides.
-XTRTOL = 7
-MAX_STEP_S = 10e-9
+# ngspice cuts trtol from 7 to 1 in any circuit with XSPICE devices. Setting it back with
+# xtrtol=7, or a 10 ns maximum step, let the StrongARM latch decide wrongly (extra comparator
+# edges in top at slow_hot), so the loop runs keep trtol at 1 and a 2 ns maximum step.
+MAX_STEP_S = 2e-9
 
 # FILTER SWITCH GATES
 # (width, fingers, ad, as, pd, ps) of one bank's switch per bit, MSB first, as in faiqua_capbank
@@ -133,7 +131,6 @@ def lock_control(corner, t_stop, after_lock_s, save):
     return f"""
 .control
 set num_threads=1
-set xtrtol={XTRTOL}
 set wr_vecnames
 set wr_singlescale
 save {' '.join(save)}

@@ -53,11 +53,11 @@ xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=52.957
 * the error pair, which otherwise puts a pole near 60 MHz in the CM loop
 xcsp outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcsn outn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* 16.7 kOhm and 1 pF to vcm pass 0.4 of the output common mode to the error pair, at every
-* frequency of the loop. A resistor ratio sets the CM loop gain with the pair's gm, so its
+* 0.75 pF to vcm against the two sense caps passes about 0.4 of the output common mode to the
+* error pair above a few MHz. A MIM ratio sets the CM loop gain with the pair's gm, so its
 * crossover follows the transistor poles above it; 1 kOhm of degeneration put the crossover
-* at 100 MHz and left 36 deg at slow transistors with low passives.
-xrvp cms vcm vss sky130_fd_pr__res_high_po w=0.35 l=17.0
+* at 100 MHz and left 36 deg at slow transistors with low passives. No resistor goes to vcm:
+* eight such paths would outweigh the vcm divider and let vcm follow the op-amps.
 xcvp cms vcm sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 * The control net carries the 1.2 pF of the load gates, so its diode runs at 80 uA to keep
 * that pole near 120 MHz, above the CM loop's crossover.

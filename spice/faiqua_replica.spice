@@ -3,7 +3,7 @@
 * halves meet at a node of their own, not at vcm, so the replica never pulls DC current from
 * the vcm divider.
 .subckt faiqua_replica outp outn d4 d3 d2 d1 d0 vcm iba ibb en vdd vss
-+ r1w=6 r1l=59.62 r2w=5 r2l=233.94 r3w=6 r3l=59.62 r4w=6 r4l=59.62
++ r1w=6 r1l=57.26 r2w=5 r2l=224.84 r3w=6 r3l=57.26 r4w=6 r4l=57.26
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
