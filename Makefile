@@ -6,6 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all test pytest signoff pending flow clean
 

@@ -1,0 +1,11 @@
+import pya
+
+# gds, lyp and png come from klayout -rd
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 260)

@@ -1,0 +1,16 @@
+# LAYOUT
+LAYOUT_DIR := build/layout
+LAYOUT_CELLS := faiqua_capbank
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT ?= klayout
+LAYER_PROPERTIES ?= $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: layout layout-png
+
+layout:
+	$(LAYOUT_PYTHON) layout/faiqua_layout.py --out $(LAYOUT_DIR)
+
+# PICTURE
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/faiqua_picture.py -rd gds=$(LAYOUT_DIR)/faiqua_capbank.gds \
+	  -rd lyp=$(LAYER_PROPERTIES) -rd png=doc/faiqua_capbank_layout.png
