@@ -10,17 +10,18 @@ CORNERS := tt,slow_hot,slow_cold,fast_cold
 
 include mk/logic.mk
 include mk/records.mk
+include mk/layout.mk
 
 .PHONY: all deps test-deps main test pytest signoff pending flow full-range clean
 
 # MAIN JOB
 # the whole circuit at tt, from reset to lock, then its response and supply current
-all: deps cosim main
+all: deps cosim layout main
 
 deps:
 	$(PIP) numpy scipy
 
-main: deps cosim
+main: deps cosim layout
 	$(SIGNOFF) sim signoff/faiqua.toml top --corner tt
 
 # TESTS
@@ -33,7 +34,7 @@ test-deps:
 pytest: deps test-deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps cosim
+signoff: deps cosim layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -48,7 +49,7 @@ flow:
 
 # FULL-RANGE SEARCH
 # top from code 16 at every corner, failures included, into doc/full_range.md
-full-range: deps cosim
+full-range: deps cosim layout
 	-FAIQUA_TOP_CODE_INIT=16 $(SIGNOFF) sim -j 2 --out build/signoff/full_range \
 	  signoff/faiqua.toml top --corner $(CORNERS)
 	PYTHONPATH=. $(PYTHON) benches/top.py --table build/signoff/full_range $(CORNERS) doc/full_range.md

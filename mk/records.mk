@@ -4,8 +4,8 @@ RECORD_JOBS ?= 4
 
 .PHONY: crossings mismatch
 
-crossings: cosim
+crossings: cosim layout
 	$(PYTHON) -m faiqua.records crossings --jobs $(RECORD_JOBS) --doc doc/crossings.md
 
-mismatch: cosim
+mismatch: cosim layout
 	$(PYTHON) -m faiqua.records mismatch --jobs $(RECORD_JOBS) --doc doc/mismatch.md
