@@ -212,3 +212,30 @@ Start-up sense on a held node
 With cms held towards vcm, the start-up device could no longer see a dead output state on it,
 and the op-amp bench at tt landed with its tail at 7 µV and its outputs at ground. The start-up
 now senses the outputs directly, with two pfet_01v8 in series, one gated by each output.
+
+Op-amp bench on the dead state
+------------------------------
+
+The op-amp's own loop bench found its operating point with both outputs at ground, the same
+dead state that the start-up path mends in a power-up ramp. An .ac run has no ramp, so the
+bench now sets a .nodeset of mid-supply on the outputs and the integrator's inputs. Only the
+whole-circuit runs judge the start-up itself.
+
+A fault that no row catches
+---------------------------
+
+The first planted circuit fault returned Cf to its own output. Both branches then act as Miller
+capacitors, the op-amp stays stable with more margin, and the phase-margin row still passed, so
+the fault showed nothing. The planted fault returns Rz-Cz to the opposite output instead, which
+gives positive feedback through both branches.
+
+Comparator glitch counted as an edge
+------------------------------------
+
+In the CI run of the commit that started every tuned bench from the estimate, three of the
+eight mismatch samples of response at tt stopped with comparator edges 1 and 2 cycles apart.
+In sample 5 cmp fell 0.3 ns after a refclk edge and rose again 0.46 ns later: a metastable
+decision when the replica crossed zero near the edge. The logic samples cmp on the next edge
+through its synchroniser and never sees such a glitch, and it locked on code 12 with a count
+of 125 in all three samples. The bench counted rises of the analog waveform. It now reads cmp
+5 ns before each refclk edge, as the logic does, and a test holds a glitch in each direction.

@@ -15,6 +15,8 @@ UNIT_RATIO = 0.026          # Cu/C0 of faiqua_capbank
 SETTLE_S = WAIT_CYCLES / REFCLK_HZ
 POWER_RAMP_S = 200e-9
 CLOCK_DELAY_S = 250e-9
+FIRST_EDGE_S = CLOCK_DELAY_S + 0.5e-9   # middle of the first refclk rise
+SAMPLE_GUARD_S = 5e-9                   # cmp read this long before each edge
 RESET_RELEASE_S = 300e-9
 START_S = 500e-9
 ENABLE_S = 200e-9
@@ -170,20 +172,26 @@ class Lock:
 LOCK_VECTORS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(locked)", "v(cmp)"]
 
 
-def last_window_count(time_s, cmp, threshold, lock_time_s):
+def last_window_count(time_s, cmp, threshold, lock_time_s, first_edge_s=FIRST_EDGE_S):
     """Reference cycles over the last PERIODS replica periods before lock, as the logic counts them.
 
-    cmp rises just after a clock edge, so the span between its rises is a whole number of
-    cycles. The logic asserts locked three cycles after the window's last rise and stops the
-    replica with it, so rises later than 2.5 cycles before lock are not the window's. A rise
-    that comes far from one replica period after the last is a false decision and raises.
+    The logic samples cmp on refclk edges, so cmp is read just before each edge and taken as
+    the decision of the edge before. A metastable decision can leave a glitch of under a
+    nanosecond on cmp, which the logic never samples and which is not counted here either.
+    The logic asserts locked three cycles after the window's last rise and stops the replica
+    with it, so rises later than 2.5 cycles before lock are not the window's. A rise that
+    comes far from one replica period after the last is a false decision and raises.
     """
     time = np.asarray(time_s, dtype=float)
-    level = np.asarray(cmp, dtype=float) > threshold
+    level = np.asarray(cmp, dtype=float)
     if time.shape != level.shape or time.size < 2:
         raise ValueError("cmp needs one sample per time point")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("cmp time points are out of order")
     cycle = 1 / REFCLK_HZ
-    rises = time[1:][~level[:-1] & level[1:]]
+    edges = first_edge_s + cycle * np.arange(int((time[-1] - first_edge_s) / cycle))
+    decided = np.interp(edges + cycle - SAMPLE_GUARD_S, time, level) > threshold
+    rises = edges[1:][~decided[:-1] & decided[1:]]
     rises = rises[rises < lock_time_s - 2.5 * cycle]
     if rises.size < PERIODS + 1:
         raise ValueError(f"{rises.size} comparator edges before lock, fewer than {PERIODS + 1}")

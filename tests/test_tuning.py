@@ -42,15 +42,28 @@ def test_needed_code_is_unrounded_and_unbounded():
     assert tuning.code_for_frequency(slow, 16, target) == 0
 
 
-def rises(gaps, start=1e-6):
-    """cmp sampled as the loop saves it: high for two cycles after each rise."""
+def rises(gaps, start=1e-6, glitches=()):
+    """cmp as the loop saves it: a rise 0.8 ns after a refclk edge, high for up to two cycles.
+
+    Each glitch is a cycle index after the first rise at which cmp flips for 0.5 ns just
+    after the edge, as a metastable decision leaves it.
+    """
     cycle = 1 / tuning.REFCLK_HZ
-    moments = start + cycle * np.concatenate([[0], np.cumsum(gaps)]) + 1.3e-9
+    edge = tuning.FIRST_EDGE_S + cycle * round((start - tuning.FIRST_EDGE_S) / cycle)
+    starts = np.concatenate([[0], np.cumsum(gaps)])
+    highs = set()
+    for index, gap in zip(starts, list(gaps) + [2]):
+        highs.update(range(index, index + min(2, gap - 1)))
     time, level = [0.0], [0.0]
-    for moment in moments:
-        time += [moment - 0.1e-9, moment, moment + 2 * cycle, moment + 2 * cycle + 0.1e-9]
-        level += [0.0, 1.8, 1.8, 0.0]
-    return np.array(time), np.array(level), moments[-1]
+    for index in range(starts[-1] + 4):
+        moment = edge + index * cycle + 0.8e-9
+        value = 1.8 if index in highs else 0.0
+        if index in glitches:
+            time += [moment - 0.05e-9, moment, moment + 0.5e-9]
+            level += [level[-1], 1.8 - value, 1.8 - value]
+        time += [moment + 0.55e-9, moment + 0.6e-9]
+        level += [level[-1], value]
+    return np.array(time), np.array(level), edge + starts[-1] * cycle + 0.8e-9
 
 
 def test_last_window_count_known_gaps():
@@ -67,8 +80,16 @@ def test_last_window_count_ignores_rises_at_lock():
     assert tuning.last_window_count(time, cmp, 0.9, last + 1 / tuning.REFCLK_HZ) == 4 * tuning.PERIODS
 
 
+def test_last_window_count_ignores_glitches_between_edges():
+    # a low glitch in a high cycle and a high glitch in a low cycle, neither sampled
+    gaps = [4, 3] * 20
+    time, cmp, last = rises(gaps, glitches=(41, 43, 60))
+    lock = last + 3 / tuning.REFCLK_HZ
+    assert tuning.last_window_count(time, cmp, 0.9, lock) == sum(gaps[-tuning.PERIODS:])
+
+
 def test_last_window_count_rejects_false_decisions():
-    time, cmp, last = rises([4] * 20 + [1, 3] + [4] * 20)
+    time, cmp, last = rises([4] * 20 + [2, 2] + [4] * 20)
     with pytest.raises(ValueError, match="apart"):
         tuning.last_window_count(time, cmp, 0.9, last + 3 / tuning.REFCLK_HZ)
 
@@ -79,6 +100,8 @@ def test_last_window_count_needs_a_whole_window():
         tuning.last_window_count(time, cmp, 0.9, last + 3 / tuning.REFCLK_HZ)
     with pytest.raises(ValueError):
         tuning.last_window_count(time[:-1], cmp, 0.9, last)
+    with pytest.raises(ValueError, match="order"):
+        tuning.last_window_count(time[::-1], cmp, 0.9, last)
 
 
 @pytest.mark.parametrize("code, count, clipped", [
