@@ -12,7 +12,7 @@ include mk/logic.mk
 include mk/records.mk
 include mk/layout.mk
 
-.PHONY: all deps test-deps main test pytest signoff pending flow full-range clean
+.PHONY: all deps test-deps main sim test pytest signoff pending flow full-range clean
 
 # MAIN JOB
 # the whole circuit at tt, from reset to lock, then its response and supply current
@@ -23,6 +23,13 @@ deps:
 
 main: deps cosim layout
 	$(SIGNOFF) sim signoff/faiqua.toml top --corner tt
+
+# ONE BENCH AT ONE CORNER
+BENCH ?= top
+CORNER ?= tt
+
+sim: deps cosim layout
+	$(SIGNOFF) sim signoff/faiqua.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
 # pytest first, then every configuration

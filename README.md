@@ -95,7 +95,8 @@ Two commands do everything, from the project's root:
 
 `make` ends with `signoff sim signoff/faiqua.toml top --corner tt`, the whole circuit from
 reset to lock, which prints the locked code (`code`), the cutoff (`fc_mhz`) and the supply
-current (`idd_ma`). `make full-range` runs top from code 16 at every corner and writes its
+current (`idd_ma`). `make sim BENCH=response CORNER=fast_cold` runs one bench at one corner.
+`make full-range` runs top from code 16 at every corner and writes its
 results, failed runs included, to `doc/full_range.md`. It takes far longer than CI and is not
 part of it.
 
