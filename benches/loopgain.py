@@ -9,10 +9,6 @@ from faiqua.spice import read_wrdata
 SWEEP = "ac dec 20 100k 3g"
 
 
-def alter(source, magnitude, phase=0):
-    return f"alter @{source}[acmag] = {magnitude}\nalter @{source}[acphase] = {phase}"
-
-
 def runs():
     """(file, settings, vectors) of every AC run; each run clears the probes it set."""
     plan = []
@@ -35,9 +31,9 @@ def runs():
 def control(plan):
     lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     for name, settings, vectors in plan:
-        lines += [alter(source, magnitude, phase) for source, magnitude, phase in settings]
+        lines += [loopgain.injection(source, magnitude, phase) for source, magnitude, phase in settings]
         lines += [SWEEP, f"wrdata {name} {' '.join(vectors)}"]
-        lines += [alter(source, 0) for source, _, _ in settings]
+        lines += [loopgain.injection(source, 0) for source, _, _ in settings]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -76,20 +72,10 @@ def main():
         vrun = read_wrdata(folder / vname, vectors)
         irun = read_wrdata(folder / iname, vectors)
         kind = vname[:2]
-        if kind == "dm":
-            def pair(run):
-                values = [run.vectors[name] for name in vectors]
-                return values[0] - values[1], values[2] - values[3]
-            vx_v, ip_v = pair(vrun)
-            vx_i, ip_i = pair(irun)
-        else:
-            vx_v, ip_v = (vrun.vectors[name] for name in vectors)
-            vx_i, ip_i = (irun.vectors[name] for name in vectors)
-        t = loopgain.tian_loop_gain(vx_v, ip_v, vx_i, ip_i)
-        margin = loopgain.phase_margin_deg(vrun.scale, t)
+        margin, crossing = loopgain.margin_from_runs(vrun, irun, vectors)
         margins[kind].append(margin)
-        print(f"{kind} {vname[5:-4]}: pm {margin:.1f} deg at "
-              f"{loopgain.crossover_hz(vrun.scale, t) / 1e6:.1f} MHz", file=sys.stderr)
+        print(f"{kind} {vname[5:-4]}: pm {margin:.1f} deg at {crossing / 1e6:.1f} MHz",
+              file=sys.stderr)
 
     bench.emit(code=lock.code, pm_deg=min(margins["dm"]), cm_pm_deg=min(margins["cm"]))
 

@@ -85,10 +85,6 @@ def bias(corner):
     ])
 
 
-def alter(source, magnitude, phase=0):
-    return f"alter @{source}[acmag] = {magnitude}\nalter @{source}[acphase] = {phase}"
-
-
 RUNS = [
     ("dm_v.txt", [("vprobe_p", 0.5, 0), ("vprobe_n", 0.5, 180)]),
     ("dm_i.txt", [("iprobe_p", 0.5, 0), ("iprobe_n", 0.5, 180)]),
@@ -104,27 +100,18 @@ def control():
              "let tail_v = v(xamp.tail)", 'echo "tail_v = $&tail_v"']
     for name, settings in RUNS:
         vectors = DM_VECTORS if name.startswith("dm") else CM_VECTORS
-        lines += [alter(source, magnitude, phase) for source, magnitude, phase in settings]
+        lines += [loopgain.injection(source, magnitude, phase) for source, magnitude, phase in settings]
         lines += [SWEEP, f"wrdata {name} {' '.join(vectors)}"]
-        lines += [alter(source, 0) for source, _, _ in settings]
+        lines += [loopgain.injection(source, 0) for source, _, _ in settings]
     lines.append(".endc")
     return "\n".join(lines)
 
 
 def margin(folder, kind):
-    vrun = read_wrdata(folder / f"{kind}_v.txt", DM_VECTORS if kind == "dm" else CM_VECTORS)
-    irun = read_wrdata(folder / f"{kind}_i.txt", DM_VECTORS if kind == "dm" else CM_VECTORS)
-    if kind == "dm":
-        def pair(run):
-            v = run.vectors
-            return v["v(a2p)"] - v["v(a2n)"], v["i(vprobe_p)"] - v["i(vprobe_n)"]
-        vx_v, ip_v = pair(vrun)
-        vx_i, ip_i = pair(irun)
-    else:
-        vx_v, ip_v = (vrun.vectors[name] for name in CM_VECTORS)
-        vx_i, ip_i = (irun.vectors[name] for name in CM_VECTORS)
-    t = loopgain.tian_loop_gain(vx_v, ip_v, vx_i, ip_i)
-    return loopgain.phase_margin_deg(vrun.scale, t), loopgain.crossover_hz(vrun.scale, t)
+    vectors = DM_VECTORS if kind == "dm" else CM_VECTORS
+    vrun = read_wrdata(folder / f"{kind}_v.txt", vectors)
+    irun = read_wrdata(folder / f"{kind}_i.txt", vectors)
+    return loopgain.margin_from_runs(vrun, irun, vectors)
 
 
 def main():

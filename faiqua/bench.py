@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -120,10 +121,22 @@ def emit(**figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulations that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(name, body):
-    """Run a command bench; a failed simulation or measurement exits non-zero."""
+    """Run a command bench; a failed simulation or measurement exits non-zero.
+
+    A bench that ends well also prints its CPU time, so that each run's cost is recorded
+    with its figures.
+    """
     try:
         body()
     except (SimulationError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    emit(cpu_s=round(cpu_seconds(), 1))

@@ -108,3 +108,28 @@ def phase_margin_deg(freq_hz, t):
 def crossover_hz(freq_hz, t):
     """Frequency of the crossing that sets the phase margin."""
     return _crossings(freq_hz, t)[1]
+
+
+def injection(source, magnitude, phase=0):
+    """ngspice control lines that set the AC injection of one probe source."""
+    return f"alter @{source}[acmag] = {magnitude}\nalter @{source}[acphase] = {phase}"
+
+
+def margin_from_runs(vrun, irun, vectors):
+    """Phase margin and crossover of one loop from its voltage and current runs.
+
+    Four vectors name a differential loop, v(xp), v(xn), i(vprobe_p) and i(vprobe_n), whose
+    differences are taken. Two name a single break, v(x) and i(vprobe).
+    """
+    def quantities(run):
+        values = [run.vectors[name] for name in vectors]
+        if len(values) == 4:
+            return values[0] - values[1], values[2] - values[3]
+        if len(values) == 2:
+            return values[0], values[1]
+        raise ValueError(f"a loop is read from 2 or 4 vectors, not {len(values)}")
+
+    vx_v, ip_v = quantities(vrun)
+    vx_i, ip_i = quantities(irun)
+    t = tian_loop_gain(vx_v, ip_v, vx_i, ip_i)
+    return phase_margin_deg(vrun.scale, t), crossover_hz(vrun.scale, t)

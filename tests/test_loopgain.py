@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 import shutil
 import subprocess
 
@@ -349,3 +350,58 @@ def test_phase_margin_rejects_garbled_input():
         loopgain.phase_margin_deg(freq, broken)
     with pytest.raises(ValueError):
         loopgain.phase_margin_deg(freq, t[:-1])
+
+
+# MARGIN FROM TWO RUNS
+
+def differential_runs(signs):
+    runs = []
+    for voltage, current in ((1, 0), (0, 1)):
+        columns = {name: [] for name in ("v(op)", "v(om)", "i(vprobe_p)", "i(vprobe_m)")}
+        for f in FREQ:
+            network = differential_loop(signs, voltage, current, -0.3e-3, 8e3)
+            solution, first_probe = network.solve(2j * math.pi * f)
+            columns["v(op)"].append(solution[network.index["op"]])
+            columns["v(om)"].append(solution[network.index["om"]])
+            columns["i(vprobe_p)"].append(solution[first_probe])
+            columns["i(vprobe_m)"].append(solution[first_probe + 1])
+        runs.append(SimpleNamespace(scale=FREQ, vectors={k: np.array(v) for k, v in columns.items()}))
+    return runs
+
+
+def test_margin_from_runs_differential_known_answer():
+    cross_gm, rx = -0.3e-3, 8e3
+    vrun, irun = differential_runs((0.5, -0.5))
+    vectors = ["v(op)", "v(om)", "i(vprobe_p)", "i(vprobe_m)"]
+    s = 2j * math.pi * FREQ
+    z_a = 1 / (1 / RA + s * CA)
+    z_input = RIN + 1 / (s * CIN)
+    z_divider = 1 / (1 / RG + s * CN + 1 / z_input)
+    z_output = 1 / (1 / RO + s * CO + 2 / rx + 1 / (RF + z_divider))
+    beta = z_divider / (RF + z_divider) / (s * CIN * z_input)
+    expected = (GM1 - cross_gm) * z_a * GM2 * z_output * beta
+    margin, crossing = loopgain.margin_from_runs(vrun, irun, vectors)
+    assert margin == pytest.approx(loopgain.phase_margin_deg(FREQ, expected), abs=1e-3)
+    assert crossing == pytest.approx(loopgain.crossover_hz(FREQ, expected), rel=1e-4)
+    # the halves swapped in v but not in i no longer form the loop
+    with pytest.raises(ValueError):
+        loopgain.margin_from_runs(vrun, irun, ["v(om)", "v(op)", "i(vprobe_p)", "i(vprobe_m)"])
+
+
+def test_margin_from_runs_single_break_known_answer():
+    vx_v, ip_v, vx_i, ip_i = probe_runs("output", False)
+    vrun = SimpleNamespace(scale=FREQ, vectors={"v(x)": vx_v, "i(vprobe)": ip_v})
+    irun = SimpleNamespace(scale=FREQ, vectors={"v(x)": vx_i, "i(vprobe)": ip_i})
+    margin, crossing = loopgain.margin_from_runs(vrun, irun, ["v(x)", "i(vprobe)"])
+    assert margin == pytest.approx(loopgain.phase_margin_deg(FREQ, true_loop_gain(FREQ)), abs=1e-3)
+    assert crossing == pytest.approx(loopgain.crossover_hz(FREQ, true_loop_gain(FREQ)), rel=1e-4)
+
+
+def test_margin_from_runs_rejects_missing_or_odd_vectors():
+    vx_v, ip_v, vx_i, ip_i = probe_runs("output", False)
+    vrun = SimpleNamespace(scale=FREQ, vectors={"v(x)": vx_v, "i(vprobe)": ip_v})
+    irun = SimpleNamespace(scale=FREQ, vectors={"v(x)": vx_i, "i(vprobe)": ip_i})
+    with pytest.raises(KeyError):
+        loopgain.margin_from_runs(vrun, irun, ["v(y)", "i(vprobe)"])
+    with pytest.raises(ValueError):
+        loopgain.margin_from_runs(vrun, irun, ["v(x)", "i(vprobe)", "v(x)"])
