@@ -2,10 +2,18 @@
 # Outside CI: each writes its table to doc/, misses and failed benches included.
 RECORD_JOBS ?= 4
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch results
 
 crossings: cosim layout
 	$(PYTHON) -m faiqua.records crossings --jobs $(RECORD_JOBS) --doc doc/crossings.md
 
 mismatch: cosim layout
 	$(PYTHON) -m faiqua.records mismatch --jobs $(RECORD_JOBS) --doc doc/mismatch.md
+
+# RESULTS TABLE
+# from a finished signoff run of the models configuration; RUN_NAME says which run it was
+RUN ?= build/signoff/faiqua
+RUN_NAME ?= signoff run signoff/faiqua.toml in $(RUN)
+
+results:
+	$(PYTHON) -m faiqua.results $(RUN) --name "$(RUN_NAME)" --out doc/results.md
