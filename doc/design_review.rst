@@ -212,8 +212,8 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
        gave 33 to 38 comparator edges in place of 12
      - moderate
      - The loop runs keep ngspice's trtol of 1, a 2 ns maximum step and the reference pulse's
-       breakpoints, and every loop run fails when its comparator edges are not about one
-       replica period apart
+       breakpoints, and every loop run fails when the comparator's decisions, read before each
+       refclk edge as the logic reads them, rise other than about one replica period apart
      - Every tuned bench and top
 
 The plan's checks of noise, rejection, feedback factor, replica start-up, comparator sampling
