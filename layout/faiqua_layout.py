@@ -10,7 +10,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
           "met4": (71, 5), "met5": (72, 5)}
@@ -49,24 +49,29 @@ class Canvas:
         self.cell = cell
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.label_index = {name: layout.layer(*spec) for name, spec in LABELS.items()}
+        self.flip = False   # mirror every shape about x = 0
 
     def box(self, layer, x0, y0, x1, y1):
+        if self.flip:
+            x0, x1 = -x0, -x1
         self.cell.shapes(self.index[layer]).insert(
             db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def region(self, layer, region):
+        if self.flip:
+            region = region.transformed(db.Trans(db.Trans.M90))
         self.cell.shapes(self.index[layer]).insert(region)
 
     def label(self, layer, text, x, y):
-        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, x, y))
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, -x if self.flip else x, y))
 
     def cuts(self, layer, x0, y0, x1, y1, size, space, margin=0.0):
         """Centred array of square cuts inside a box."""
         pitch = size + space
         nx = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
         ny = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
-        sx = (x0 + x1 - (nx * pitch - space)) / 2
-        sy = (y0 + y1 - (ny * pitch - space)) / 2
+        sx = snap((x0 + x1 - (nx * pitch - space)) / 2)
+        sy = snap((y0 + y1 - (ny * pitch - space)) / 2)
         for i in range(nx):
             for j in range(ny):
                 cx, cy = snap(sx + i * pitch), snap(sy + j * pitch)
@@ -331,8 +336,466 @@ def capbank(layout):
     return cell
 
 
+# OP-AMP
+BAR_GAP = 0.40          # diffusion to a gate bar, so that the other bar's fingers end 0.27 short of it
+ENDCAP = 0.13           # poly past the diffusion
+LVT_ENCLOSURE = 0.20
+TRACK_GAP = 0.30
+STRAP = 0.60            # metal3 strap
+MIM_MARGIN = 0.30       # metal3 bottom plate past capm
+MIM_GAP = 2.0           # capm of one plate to the next
+RES_END = 2.08          # poly head past the body, as Magic's generator draws it
+RES_SLOT = 2.0          # licon slot, 0.19 wide, 0.52 apart, from the body's end
+RES_SPACE = 0.48        # poly of one resistor to the next
+
+
+class Row:
+    """Fingers on one diffusion: the strips' centres and nets, and the gate bars."""
+
+    def __init__(self, x, y, width, total, strips, nets, bars):
+        self.x, self.y, self.width, self.total = x, y, width, total
+        self.strips, self.nets, self.bars = strips, nets, bars
+
+    def lanes(self, count):
+        """Metal2 track y ranges across the diffusion, bottom first."""
+        height = (self.width - 0.2 - TRACK_GAP * (count - 1)) / count
+        return [(snap(self.y + 0.1 + k * (height + TRACK_GAP)),
+                 snap(self.y + 0.1 + k * (height + TRACK_GAP) + height)) for k in range(count)]
+
+    def on(self, net):
+        return [sx for sx, name in zip(self.strips, self.nets) if name == net]
+
+    def track(self, canvas, net, lane, reach=()):
+        """Metal2 over the strips of a net, with via1s, stretched to the x values in reach."""
+        xs = self.on(net)
+        canvas.box("met2", min(xs + list(reach)) - 0.2, lane[0], max(xs + list(reach)) + 0.2, lane[1])
+        for sx in xs:
+            canvas.cuts("via1", sx - 0.13, lane[0], sx + 0.13, lane[1], 0.15, 0.17, 0.085)
+
+    def tie(self, canvas, net, y):
+        """Metal1 from the strips of a net to a tap at y."""
+        for sx in self.on(net):
+            canvas.box("met1", sx - 0.13, self.y + self.width / 2, sx + 0.13, y)
+
+
+def fingers(canvas, kind, x, y, width, length, gates, nets, lvt=False, tie="b"):
+    """MOS fingers on one diffusion from (x, y).
+
+    gates[i] is 'b' or 't', the gate bar below or above that finger i joins, or 'd' for
+    a dummy whose gate is tied, on the side tie, to the strip outside it; nets[j] names strip j.
+    """
+    pitch = CONTACT_REGION + length
+    total = len(gates) * pitch + CONTACT_REGION
+    canvas.box("diff", x, y, x + total, y + width)
+    e = IMPLANT_ENCLOSURE
+    canvas.box("nsdm" if kind == "n" else "psdm", x - e, y - e, x + total + e, y + width + e)
+    if lvt:
+        v = LVT_ENCLOSURE
+        canvas.box("lvtn", x - v, y - v, x + total + v, y + width + v)
+    bars = {"b": (y - BAR_GAP - GATE_BAR, y - BAR_GAP),
+            "t": (y + width + BAR_GAP, y + width + BAR_GAP + GATE_BAR)}
+    strips = [snap(x + j * pitch + CONTACT_REGION / 2) for j in range(len(gates) + 1)]
+    for sx in strips:
+        diff_contacts(canvas, sx - CONTACT_REGION / 2, y, sx + CONTACT_REGION / 2, y + width)
+    spans = {}
+    for i, gate in enumerate(gates):
+        gx = x + CONTACT_REGION + i * pitch
+        side = tie if gate == "d" else gate
+        b0, b1 = bars[side]
+        if side == "t":
+            canvas.box("poly", gx, y - ENDCAP, gx + length, b1)
+        else:
+            canvas.box("poly", gx, b0, gx + length, y + width + ENDCAP)
+        cx = gx + length / 2
+        canvas.box("licon", cx - 0.085, b0 + 0.09, cx + 0.085, b0 + 0.26)
+        if gate == "d":
+            sx = strips[0] if i == 0 else strips[-1]
+            canvas.box("li", min(sx - 0.085, cx - 0.165), b0 + 0.01, max(sx + 0.085, cx + 0.165), b1 - 0.01)
+            if side == "b":
+                canvas.box("li", sx - 0.085, b0 + 0.01, sx + 0.085, y + 0.2)
+            else:
+                canvas.box("li", sx - 0.085, y + width - 0.2, sx + 0.085, b1 - 0.01)
+            continue
+        canvas.box("mcon", cx - 0.085, b0 + 0.09, cx + 0.085, b0 + 0.26)
+        low, high = spans.get(side, (gx, gx + length))
+        spans[side] = (min(low, gx), max(high, gx + length))
+    for side, (x0, x1) in spans.items():
+        b0, b1 = bars[side]
+        canvas.box("poly", x0, b0, x1, b1)
+        canvas.box("li", x0, b0 + 0.01, x1, b1 - 0.01)
+        canvas.box("met1", x0, b0 + 0.01, x1, b1 - 0.01)
+    for side in {tie if gate == "d" else gate for gate in gates}:
+        b0, b1 = bars[side]
+        canvas.box("npc", x - 0.1, b0 - 0.1, x + total + 0.1, b1 + 0.1)
+    bars = {side: (b0 + 0.01, b1 - 0.01) for side, (b0, b1) in bars.items()}
+    return Row(x, y, width, total, strips, nets, bars)
+
+
+def matched(pattern, a, b, source, units):
+    """Strip nets of pair units (two fingers round a drain) in the order of pattern, dummy at each end."""
+    nets = [source, source]
+    for unit in range(units):
+        nets += [a if pattern[unit % len(pattern)] == "A" else b, source]
+    return nets + [source]
+
+
+def resistor(canvas, x, y, width, length):
+    """res_high_po body x..x+width, y..y+length between its contact slots, heads as Magic draws them.
+
+    Returns the centre x and the metal1 y ranges of the bottom and top heads.
+    """
+    canvas.box("poly", x, y - RES_END, x + width, y + length + RES_END)
+    canvas.box("polyres", x, y, x + width, y + length)
+    count = int((width - 0.16 + 0.52) / 0.71 + 1e-6)
+    xc = x + width / 2
+    heads = []
+    for h in (y - RES_SLOT, y + length):
+        for i in range(count):
+            cx = snap(xc + (i - (count - 1) / 2) * 0.71)
+            canvas.box("licon", cx - 0.095, h, cx + 0.095, h + RES_SLOT)
+        canvas.box("li", x, h - 0.08, x + width, h + RES_SLOT + 0.08)
+        canvas.box("met1", x + 0.05, h - 0.055, x + width - 0.05, h + RES_SLOT + 0.055)
+        canvas.cuts("mcon", x + 0.05, h, x + width - 0.05, h + RES_SLOT, 0.17, 0.19)
+        heads.append((h - 0.055, h + RES_SLOT + 0.055))
+    return xc, heads
+
+
+def resistor_implants(canvas, bodies):
+    """p+ implant, npc and rpm over a group of resistor bodies (x0, y0, x1, y1), gaps closed."""
+    dbu = canvas.layout.dbu
+    for layer, grow_x, grow_y in (("psdm", 0.11, 2.19), ("npc", 0.095, 2.175), ("rpm", 0.2, 2.28)):
+        region = db.Region()
+        for x0, y0, x1, y1 in bodies:
+            gx = max(grow_x, (1.27 - (x1 - x0)) / 2) if layer == "rpm" else grow_x
+            region.insert(db.DBox(x0 - gx, y0 - grow_y, x1 + gx, y1 + grow_y).to_itype(dbu))
+        close = int(0.45 / dbu)
+        canvas.region(layer, region.merged().sized(close).sized(-close))
+
+
+def plate(canvas, x, y, size, net_tabs=()):
+    """cap_mim_m3_1 with its metal3 bottom plate; tabs are more metal3 boxes of the plate."""
+    mim(canvas, x, y, size)
+    m = MIM_MARGIN
+    canvas.box("met3", x - m, y - m, x + size + m, y + size + m)
+    for tab in net_tabs:
+        canvas.box("met3", *tab)
+
+
+def via(canvas, x, y, bottom, top, width=0.0, height=0.0):
+    via_stack(canvas, snap(x), snap(y), bottom, top, width, height)
+
+
+# Floor plan, um. The matched rows sit on the axis x = 0; each side has its output devices
+# beside them, then the x1 and out straps, the MIM column (cb, cf, cz from the top) and the
+# resistor column. The channel of nets shared by the sides runs underneath.
+TAP_EDGE = 18.8             # taps of the core reach x = +-18.8, metal1 rails just outside
+RAIL = (18.8, 19.1)
+X1_STRAP = 19.8             # x1p and x1n metal3 straps
+OUT_STRAP = 21.0            # outp and outn metal3 straps
+GN_X = 22.4                 # gnp and gnn metal2 risers
+CAP_RIGHT = 23.0            # inner capm edge of the MIM column
+TOP, BOTTOM = -3.6, -77.6   # MIM column top; MIM and resistor bottoms
+RES_X = 47.87               # inner poly edge of the resistor column
+CHANNEL = {"outp": (-79.4, -78.6), "outn": (-80.6, -79.8), "cms": (-81.8, -81.0), "ib": (-83.0, -82.2)}
+CHANNEL_X = 60.0
+RB_LENGTH = 70.69           # three in series make the value of one 214 um resistor
+RS_LENGTH = 25.995          # two in series make the value of one 52.957 um resistor
+RZ_LENGTH = 4.84
+RF_LENGTH = 17.36
+SU_X = -16.475              # start-up su strap
+CMS_X = -5.0                # cms tab from the sense caps to the error pair
+
+# diffusion bottoms of the rows, and tap bottoms
+Y_SU, Y_U, Y_L, Y_P, Y_B, Y_C, Y_D = 0.0, -7.6, -15.325, -23.025, -29.375, -35.475, -42.575
+TAPS = {"T1": -1.85, "T2": -9.95, "P1": -17.525, "P2": -24.875, "P3": -37.325, "P4": -43.675}
+
+
+def mid(span):
+    return (span[0] + span[1]) / 2
+
+
+def strap(canvas, x, y0, y1, layer="met3", width=STRAP):
+    canvas.box(layer, x - width / 2, snap(min(y0, y1)), x + width / 2, snap(max(y0, y1)))
+
+
+def vias(canvas, x0, y0, x1, y1, bottom, top):
+    """Arrays of cuts from one metal to another over a box, with the metals between."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    for level in range(low, high + 1):
+        canvas.box(STACK[level], x0, y0, x1, y1)
+    for cut in CUTS[low:high]:
+        _, _, size, space, enclosure_low, enclosure_high = VIAS[cut]
+        canvas.cuts(cut, x0, y0, x1, y1, size, space, max(enclosure_low, enclosure_high) + 0.03)
+
+
+def opamp_core(c):
+    """Matched rows on the axis and their wiring; returns the y values that the sides join."""
+    # start-up pfets xmsv (gate outn, top bar) and xmsu (gate outp, bottom bar) in series
+    su = fingers(c, "p", -2.525, Y_SU, 2.0, 2.0, "tb", ["su", "sv", "vdd"])
+    # CMFB diodes xm9s (A, cmc, bottom bar) and xm9r (B, cmr, top bar)
+    diode = fingers(c, "p", -6.925, Y_U, 4.5, 1.0, "d" + "bbttttbb" + "d",
+                    matched("ABBA", "cmc", "cmr", "vdd", 4), lvt=True)
+    # loads xm3p (A) and xm3n (B), gates on cmc
+    load = fingers(c, "p", -17.725, Y_L, 4.875, 1.0, "d" + "b" * 24 + "d",
+                   matched("ABBA", "x1p", "x1n", "vdd", 12), lvt=True)
+    # input pair xm1p (A, inp, bottom bar) and xm1n (B, inn, top bar)
+    pair = fingers(c, "n", -18.025, Y_P, 4.25, 0.5, "d" + "bbttttbb" * 5 + "d",
+                   matched("ABBA", "x1p", "x1n", "tail", 20), lvt=True)
+    # bias mirror xm8 (4) | xm0 (26) | xm8 (4) | xmb (1), sources on vss
+    nets = ["vss"] * 38
+    for k in range(2, 36, 2):
+        nets[k] = "cmt" if k <= 4 or k >= 32 else "tail"
+    nets[36] = nets[37] = "ib"
+    bias = fingers(c, "n", -15.475, Y_B, 4.0, 0.5, "d" + "b" * 35 + "d", nets)
+    # start-up diode xmsd beside the bias row
+    sd = fingers(c, "n", -18.0, Y_B + 3.0, 1.0, 1.0, "b", ["vss", "su"])
+    # CMFB error pair xm7s (A, cms, top bar) and xm7r (B, vcm, bottom bar)
+    cmfb = fingers(c, "n", -4.425, Y_C, 3.0, 0.5, "d" + "ttbbbbtt" + "d",
+                   matched("ABBA", "cmc", "cmr", "cmt", 4), lvt=True)
+
+    # taps, rails, n-well
+    for name, y in TAPS.items():
+        tap(c, "n" if name[0] == "T" else "p", -TAP_EDGE, y, TAP_EDGE, y + TAP_HEIGHT)
+    for sign in (-1, 1):
+        c.box("met1", sign * RAIL[0], TAPS["T2"] + 0.06, sign * RAIL[1], TAPS["T1"] + TAP_HEIGHT - 0.06)
+        c.box("met1", sign * RAIL[0], TAPS["P4"] + 0.06, sign * RAIL[1], TAPS["P1"] + TAP_HEIGHT - 0.06)
+    c.box("nwell", -19.0, Y_L - 1.0, 19.0, 3.1)
+    c.label("met1", "vdd", 0, TAPS["T1"] + TAP_HEIGHT / 2)
+    c.label("met1", "vss", 0, TAPS["P4"] + TAP_HEIGHT / 2)
+
+    # start-up: vdd strip to T1 in metal2, su to its strap, the strap to xmsd and the su line
+    sx = su.on("vdd")[0]
+    c.cuts("via1", sx - 0.13, 0.1, sx + 0.13, 0.9, 0.15, 0.17, 0.085)
+    c.box("met2", sx - 0.2, TAPS["T1"] + 0.1, sx + 0.2, 0.9)
+    c.cuts("via1", sx - 0.2, TAPS["T1"] + 0.1, sx + 0.2, TAPS["T1"] + 0.5, 0.15, 0.17, 0.085)
+    su.track(c, "su", (1.1, 1.9), reach=[SU_X])
+    via(c, SU_X, 1.5, "met2", "met3")
+    strap(c, SU_X, 1.5, -40.0)
+    c.box("met1", SU_X - 0.275, sd.bars["b"][0], SU_X + 0.13, sd.bars["b"][1])
+    c.box("met1", SU_X - 0.13, sd.bars["b"][0], SU_X + 0.13, sd.y + 0.5)
+    via(c, SU_X, sd.y + 0.5, "met1", "met3")
+    c.box("met2", -18.2, -40.2, 18.2, -39.8)
+    via(c, SU_X, -40.0, "met2", "met3")
+    sd.tie(c, "vss", TAPS["P2"] + 0.3)
+
+    # diodes: lanes cmc, vdd, cmr; vdd down to T2 beside the row
+    dl = diode.lanes(3)
+    diode.track(c, "cmc", dl[0], reach=[-1.2])
+    diode.track(c, "vdd", dl[1], reach=[-7.6, 7.6])
+    diode.track(c, "cmr", dl[2], reach=[1.2])
+    for sign in (-1, 1):
+        c.cuts("via1", sign * 7.6 - 0.15, dl[1][0], sign * 7.6 + 0.15, dl[1][1], 0.15, 0.17, 0.085)
+        c.box("met1", sign * 7.6 - 0.15, TAPS["T2"] + 0.3, sign * 7.6 + 0.15, dl[1][1])
+    # loads: sources up to T2, lanes x1p, x1n
+    load.tie(c, "vdd", TAPS["T2"] + 0.3)
+    ll = load.lanes(2)
+    load.track(c, "x1p", ll[0], reach=[-X1_STRAP])
+    load.track(c, "x1n", ll[1], reach=[X1_STRAP])
+    # pair: lanes x1p, tail, x1n
+    pl = pair.lanes(3)
+    pair.track(c, "x1p", pl[0], reach=[-X1_STRAP])
+    pair.track(c, "tail", pl[1], reach=[-8.0, 8.0])
+    pair.track(c, "x1n", pl[2], reach=[X1_STRAP])
+    c.label("met2", "tail", 0, mid(pl[1]))
+    c.label("met1", "inp", 0, mid(pair.bars["b"]))
+    c.label("met1", "inn", 0, mid(pair.bars["t"]))
+    # bias: sources up to P2, lanes cmt, tail; xmb's drain to the gate bar and the ib strap
+    bias.tie(c, "vss", TAPS["P2"] + 0.3)
+    bl = bias.lanes(2)
+    bias.track(c, "cmt", bl[0], reach=[-3.5, 3.5])
+    bias.track(c, "tail", bl[1], reach=[-8.0, 8.0])
+    for sign in (-1, 1):
+        strap(c, sign * 8.0, mid(pl[1]), mid(bl[1]))
+        via(c, sign * 8.0, mid(pl[1]), "met2", "met3")
+        via(c, sign * 8.0, mid(bl[1]), "met2", "met3")
+    ib_x = bias.on("ib")[0]
+    c.box("met1", ib_x - 0.3, bias.bars["b"][0], ib_x + 0.13, bias.bars["b"][1])
+    c.box("met1", ib_x - 0.13, bias.bars["b"][0], ib_x + 0.13, Y_B + 0.5)
+    c.box("met1", ib_x - 0.13, Y_B + 3.4, bias.strips[-1] + 0.13, Y_B + 3.9)   # the dummy's outer strip
+    via(c, ib_x, Y_B + 0.5, "met1", "met3")
+    strap(c, ib_x, Y_B + 0.5, mid(CHANNEL["ib"]))
+    via(c, ib_x, mid(CHANNEL["ib"]), "met2", "met3")
+    c.label("met3", "ib", ib_x, -60.0)
+    # error pair: lanes cmc, cmt, cmr
+    cl = cmfb.lanes(3)
+    cmfb.track(c, "cmc", cl[0], reach=[-1.2])
+    cmfb.track(c, "cmt", cl[1], reach=[-3.5, 3.5])
+    cmfb.track(c, "cmr", cl[2], reach=[1.2])
+    for sign in (-1, 1):
+        strap(c, sign * 3.5, mid(bl[0]), mid(cl[1]))
+        via(c, sign * 3.5, mid(bl[0]), "met2", "met3")
+        via(c, sign * 3.5, mid(cl[1]), "met2", "met3")
+    # cmc: error pair's drain, load gates, diode; cmr: error pair's drain, diode
+    strap(c, -1.2, mid(cl[0]), mid(dl[0]))
+    via(c, -1.2, mid(cl[0]), "met2", "met3")
+    via(c, -1.2, mid(load.bars["b"]), "met1", "met3")
+    via(c, -1.2, mid(diode.bars["b"]), "met1", "met3")
+    via(c, -1.2, mid(dl[0]), "met2", "met3")
+    strap(c, 1.2, mid(cl[2]), mid(diode.bars["t"]))
+    via(c, 1.2, mid(cl[2]), "met2", "met3")
+    via(c, 1.2, mid(dl[2]), "met2", "met3")
+    via(c, 1.2, mid(diode.bars["t"]), "met1", "met3")
+    c.label("met3", "cmc", -1.2, Y_P + 2.0)
+    # cms: the error pair's top bar to the sense caps' tab; vcm: the bottom bar to cv's tab
+    b0, b1 = cmfb.bars["t"]
+    c.box("met1", CMS_X - 0.16, b0, cmfb.x + 1.3, b1)
+    via(c, CMS_X, (b0 + b1) / 2, "met1", "met3")
+    via(c, 0.0, mid(cmfb.bars["b"]), "met1", "met3")
+    return {"su_bars": (su.bars["b"], su.bars["t"]), "load_x1": ll, "pair_x1": pl,
+            "cms_y": (b0 + b1) / 2, "vcm_y": mid(cmfb.bars["b"])}
+
+
+def opamp_band(c, core):
+    """cv on the axis (top plate cms, bottom plate vcm, tab up to the error pair), channel."""
+    plate(c, -9.7, BOTTOM, 19.4, [(-0.3, BOTTOM + 19.4, 0.3, core["vcm_y"])])
+    c.label("met3", "vcm", 0.0, -41.0)
+    for net, (y0, y1) in CHANNEL.items():
+        c.box("met2", -CHANNEL_X, y0, CHANNEL_X, y1)
+
+
+def opamp_side(c, core, own, flip):
+    """One half, drawn for the p side and mirrored for the n side.
+
+    own names the side's nets x1, out, gn and the opposite output far.
+    """
+    c.flip = flip
+    x1, out, gn, far = own["x1"], own["out"], own["gn"], own["far"]
+    # output pfet xm5: gate x1, drain out, sources up to T1
+    m5 = fingers(c, "p", -18.275, Y_U - 0.5, 5.0, 0.35, "d" + "b" * 12 + "d",
+                 matched("A", out, out, "vdd", 6), lvt=True)
+    m5.tie(c, "vdd", TAPS["T1"] + 0.3)
+    m5_lane = m5.lanes(2)[1]
+    m5.track(c, out, m5_lane, reach=[-OUT_STRAP])
+    b0, b1 = m5.bars["b"]
+    c.box("met2", -X1_STRAP - 0.3, b0 - 0.035, m5.x + 2.3, b1 + 0.035)
+    c.cuts("via1", m5.x + 1.2, b0, m5.x + 2.1, b1, 0.15, 0.17, 0.09)
+    via(c, -X1_STRAP, (b0 + b1) / 2, "met2", "met3")
+    # output nfet xm6 in two rows: gate gn, drain out, sources down to the tap below
+    m6_lanes = []
+    for y, tap_y in ((Y_C, TAPS["P3"]), (Y_D, TAPS["P4"])):
+        m6 = fingers(c, "n", -16.175, y, 4.0, 0.5, "d" + "t" * 10 + "d", matched("A", out, out, "vss", 5),
+                     tie="t")
+        m6.tie(c, "vss", tap_y + TAP_HEIGHT - 0.3)
+        lane = (y + 3.1, y + 3.9)   # above the su line, clear of xmsp's x1 lane
+        m6.track(c, out, lane, reach=[-OUT_STRAP])
+        m6_lanes.append(lane)
+        b0, b1 = m6.bars["t"]
+        c.box("met2", -GN_X - 0.2, b0 - 0.035, m6.x + 2.4, b1 + 0.035)
+        c.cuts("via1", m6.x + 1.3, b0, m6.x + 2.2, b1, 0.15, 0.17, 0.09)
+    # start-up nfet xmsp: drain x1, gate on the su line, source vss
+    sp = fingers(c, "n", -18.575, Y_D, 2.0, 1.0, "t", ["vss", x1])
+    sp.tie(c, "vss", TAPS["P4"] + TAP_HEIGHT - 0.3)
+    sp_lane = (sp.y + 0.1, sp.y + 1.3)
+    sp.track(c, x1, sp_lane, reach=[-X1_STRAP])
+    b0, b1 = sp.bars["t"]
+    c.cuts("via1", sp.x + 0.45, b0, sp.x + 1.25, b1, 0.15, 0.17, 0.09)
+
+    # x1 strap: xm5 gate, loads, pair, xmsp, and the MIM column's top plates
+    strap(c, -X1_STRAP, mid(m5.bars["b"]), mid(sp_lane))
+    for lanes in (core["load_x1"], core["pair_x1"]):
+        via(c, -X1_STRAP, mid(lanes[0] if not flip else lanes[-1]), "met2", "met3")
+    via(c, -X1_STRAP, mid(sp_lane), "met2", "met3")
+    c.label("met3", x1, -X1_STRAP, -27.0)
+    # out strap: start-up gate, xm5, xm6, the sense cap, the channel
+    su_bar = core["su_bars"][1 if flip else 0]
+    c.box("met2", -OUT_STRAP - 0.2, su_bar[0] - 0.035, 1.8, su_bar[1] + 0.035)
+    c.cuts("via1", 0.5, su_bar[0], 1.8, su_bar[1], 0.15, 0.17, 0.09)
+    strap(c, -OUT_STRAP, mid(su_bar), mid(CHANNEL[out]))
+    for lane in [su_bar, m5_lane] + m6_lanes + [CHANNEL[out]]:
+        via(c, -OUT_STRAP, mid(lane), "met2", "met3")
+    c.label("met3", out, -OUT_STRAP, -60.0)
+
+    # sense cap cs: top plate out, bottom plate cms; tabs up to the error pair, down to the
+    # channel, and a strip of via3 under cv's top plate
+    cs = (-13.0, -55.5)
+    plate(c, cs[0], cs[1], 11.0, [(CMS_X - 0.3, cs[1] + 11.0, CMS_X + 0.3, core["cms_y"]),
+                                  (-14.6, cs[1] - MIM_MARGIN, cs[0], cs[1] + 1.0),
+                                  (-14.6, mid(CHANNEL["cms"]) - 0.3, -14.0, cs[1]),
+                                  (-8.0, cs[1] - 1.0, -3.0, cs[1])])
+    c.cuts("via3", -8.0, cs[1] - 1.0, -3.0, cs[1] - 0.5, 0.2, 0.2, 0.09)
+    c.box("met4", -8.0, BOTTOM + 19.4, -3.0, cs[1] - 0.5)
+    via(c, -14.3, mid(CHANNEL["cms"]), "met2", "met3")
+    c.box("met4", -OUT_STRAP - 0.3, -51.2, cs[0] + 0.5, -49.8)
+    c.cuts("via3", -OUT_STRAP - 0.3, -51.2, -OUT_STRAP + 0.3, -49.8, 0.2, 0.2, 0.09)
+    if not flip:
+        c.label("met3", "cms", CMS_X, -42.0)
+
+    # MIM column: cb (gn), cf (fp), cz (zp), top plates joined on x1
+    cb = (-CAP_RIGHT - 22.0, TOP - 22.0)
+    cf = (-CAP_RIGHT - 24.0, cb[1] - MIM_GAP - 24.0)
+    cz = (-CAP_RIGHT - 24.0, BOTTOM)
+    plate(c, cb[0], cb[1], 22.0, [(-CAP_RIGHT - 0.2, cb[1] + 0.6, -GN_X + 0.5, cb[1] + 1.4)])
+    plate(c, cf[0], cf[1], 24.0)
+    plate(c, cz[0], cz[1], 24.0)
+    c.box("met4", -CAP_RIGHT - 1.0, BOTTOM, -CAP_RIGHT, TOP)
+    c.box("met4", -CAP_RIGHT, -21.0, -X1_STRAP + 0.3, -19.0)
+    c.cuts("via3", -X1_STRAP - 0.3, -21.0, -X1_STRAP + 0.3, -19.0, 0.2, 0.2, 0.09)
+    # gn riser from the xm6 gate bars to cb's tab
+    gn_top = cb[1] + 1.0
+    strap(c, -GN_X, Y_D + 4.0, gn_top, layer="met2", width=0.4)
+    via(c, -GN_X, gn_top, "met2", "met3")
+    c.label("met2", gn, -GN_X, -34.0)
+
+    # resistor column, inner to outer: rz, rf, rb1..3, rs1..2
+    xs, widths = [], [5.73, 1.41, 0.35, 0.35, 0.35, 0.35, 0.35]
+    x = -RES_X
+    for w in widths:
+        xs.append(x - w)
+        x -= w + RES_SPACE
+    lengths = [RZ_LENGTH, RF_LENGTH, RB_LENGTH, RB_LENGTH, RB_LENGTH, RS_LENGTH, RS_LENGTH]
+    heads = [resistor(c, x0, BOTTOM, w, l) for x0, w, l in zip(xs, widths, lengths)]
+    resistor_implants(c, [(x0, BOTTOM, x0 + w, BOTTOM + l) for x0, w, l in zip(xs, widths, lengths)])
+
+    def stub(k, net):
+        """Bottom head k down to a channel track."""
+        xc, (bottom, _) = heads[k]
+        half = max(0.145, widths[k] / 2 - 0.05)
+        track = CHANNEL[net]
+        c.box("met1", xc - half, track[0], xc + half, bottom[1])
+        c.cuts("via1", xc - half, track[0], xc + half, track[1], 0.15, 0.17, 0.085)
+
+    def link(k, end):
+        """Metal1 between resistor k and k + 1 at one end."""
+        (a, ends), (b, _) = heads[k], heads[k + 1]
+        y0, y1 = ends[end]
+        c.box("met1", b - 0.125, y0 + 0.5, a + 0.125, y1 - 0.5)
+
+    stub(0, out)
+    stub(1, far)
+    link(2, 0)
+    link(3, 1)
+    stub(4, "ib")
+    stub(5, out)
+    link(5, 1)
+    stub(6, "cms")
+    # rz top head to cz (zp), rf top head to cf (fp), rb1 top head to cb (gn)
+    xc, (_, top) = heads[0]
+    vias(c, xs[0] + 0.1, top[0] + 0.3, xs[0] + widths[0] - 0.1, top[1] - 0.3, "met1", "met3")
+    c.box("met3", xs[0] + 0.1, top[0] + 0.3, cz[0], top[1] - 0.3)
+    xc, (_, top) = heads[1]
+    vias(c, xs[1] + 0.1, top[0] + 0.3, xs[1] + widths[1] - 0.1, top[1] - 0.3, "met1", "met3")
+    c.box("met3", xs[1] + 0.1, top[0] + 0.3, cf[0] - 1.4, top[1] - 0.3)
+    c.box("met3", cf[0] - 2.1, top[0] + 0.3, cf[0] - 1.4, cf[1] + 0.5)
+    c.box("met3", cf[0] - 2.1, cf[1] - 0.2, cf[0], cf[1] + 0.5)
+    xc, (_, top) = heads[2]
+    via(c, xc, mid(top), "met1", "met3")
+    c.box("met3", xc - 0.3, mid(top) - 0.3, cb[0], mid(top) + 0.3)
+    return {"cz": cz}
+
+
+def opamp(layout):
+    cell = layout.create_cell("faiqua_opamp")
+    canvas = Canvas(layout, cell)
+    core = opamp_core(canvas)
+    opamp_band(canvas, core)
+    opamp_side(canvas, core, {"x1": "x1p", "out": "outp", "gn": "gnp", "far": "outn"}, False)
+    opamp_side(canvas, core, {"x1": "x1n", "out": "outn", "gn": "gnn", "far": "outp"}, True)
+    canvas.flip = False
+    return cell
+
+
 # MAIN
-CELLS = {"faiqua_capbank": capbank}
+CELLS = {"faiqua_capbank": capbank, "faiqua_opamp": opamp}
 
 
 def main():

@@ -6,22 +6,24 @@
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* lvt pair keeps the tail above 0.2 V at slow_cold; 85 um puts 260 uA at gm/Id near 15 for 4 mS
-xm1p x1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.5 nf=17 ad=12.3 as=13.1 pd=101 ps=107
-xm1n x1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.5 nf=17 ad=12.3 as=13.1 pd=101 ps=107
+* lvt pair keeps the tail above 0.2 V at slow_cold; 85 um puts 260 uA at gm/Id near 15 for 4 mS;
+* 20 fingers of 4.25 um, drawn as ten two-finger units each in ABBA order about the axis
+xm1p x1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.5 nf=20 ad=12.3 as=13.1 pd=101 ps=107
+xm1n x1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.5 nf=20 ad=12.3 as=13.1 pd=101 ps=107
 * 26 times the bias diode for 520 uA; long enough for a high tail impedance
 xm0 tail ib vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=26 ad=15.1 as=15.7 pd=124 ps=130
 
 * FIRST-STAGE LOADS
-* 3.25 times the CMFB diode, so its 80 uA gives 260 uA; L = 1 for output resistance
-xm3p x1p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=1 nf=13 ad=8.5 as=9.1 pd=70 ps=75
-xm3n x1n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=1 nf=13 ad=8.5 as=9.1 pd=70 ps=75
+* 3.25 times the CMFB diode, so its 80 uA gives 260 uA; L = 1 for output resistance;
+* 12 fingers of 4.875 um, six two-finger units each in ABBA order
+xm3p x1p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=1 nf=12 ad=8.5 as=9.1 pd=70 ps=75
+xm3n x1n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=1 nf=12 ad=8.5 as=9.1 pd=70 ps=75
 
 * OUTPUT STAGE
 * pfet at 400 uA near gm/Id 6; short channel keeps its gate load low
 xm5p outp x1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.4 pd=72 ps=78
 xm5n outn x1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.4 pd=72 ps=78
-* 20 times the bias diode for 400 uA quiescent
+* 20 times the bias diode for 400 uA quiescent; drawn as two rows of ten fingers
 xm6p outp gnp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.2 pd=95 ps=100
 xm6n outn gnn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.2 pd=95 ps=100
 
@@ -29,26 +31,35 @@ xm6n outn gnn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.2 p
 * 1 pF against the 0.2 pF gate passes 80 % of the first-stage swing to the sink
 xcbp x1p gnp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcbn x1n gnn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 200 kOhm with 1 pF puts the coupling corner near 0.8 MHz
-xrbp gnp ib vss sky130_fd_pr__res_high_po w=0.35 l=214
-xrbn gnn ib vss sky130_fd_pr__res_high_po w=0.35 l=214
+* 200 kOhm with 1 pF puts the coupling corner near 0.8 MHz; drawn straight as three pieces in
+* series in the resistor column, 70.69 um each, whose three heads give the value of one 214 um
+xrbp1 gnp rbp1 vss sky130_fd_pr__res_high_po w=0.35 l=70.69
+xrbp2 rbp1 rbp2 vss sky130_fd_pr__res_high_po w=0.35 l=70.69
+xrbp3 rbp2 ib vss sky130_fd_pr__res_high_po w=0.35 l=70.69
+xrbn1 gnn rbn1 vss sky130_fd_pr__res_high_po w=0.35 l=70.69
+xrbn2 rbn1 rbn2 vss sky130_fd_pr__res_high_po w=0.35 l=70.69
+xrbn3 rbn2 ib vss sky130_fd_pr__res_high_po w=0.35 l=70.69
 
 * COMPENSATION
 * Rz-Cz Miller branch to the own output
 xczp x1p zp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xczn x1n zn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrzp zp outp vss sky130_fd_pr__res_high_po w=5.73 l=4.836
-xrzn zn outn vss sky130_fd_pr__res_high_po w=5.73 l=4.836
+* lengths on the 5 nm grid as drawn
+xrzp zp outp vss sky130_fd_pr__res_high_po w=5.73 l=4.84
+xrzn zn outn vss sky130_fd_pr__res_high_po w=5.73 l=4.84
 * Rf-Cf to the opposite output, Cf = Cz and Rf near 10 Rz
 xcfp x1p fp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcfn x1n fn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrfp fp outn vss sky130_fd_pr__res_high_po w=1.41 l=17.361
-xrfn fn outp vss sky130_fd_pr__res_high_po w=1.41 l=17.361
+xrfp fp outn vss sky130_fd_pr__res_high_po w=1.41 l=17.36
+xrfn fn outp vss sky130_fd_pr__res_high_po w=1.41 l=17.36
 
 * COMMON-MODE FEEDBACK
-* sense divider; 50 kOhm per side barely loads the output
-xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=52.957
-xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=52.957
+* sense divider; 50 kOhm per side barely loads the output; two 25.995 um pieces in series
+* give the value of one 52.957 um, so that both ends sit at the bottom of the resistor column
+xrsp1 outp rsp vss sky130_fd_pr__res_high_po w=0.35 l=25.995
+xrsp2 rsp cms vss sky130_fd_pr__res_high_po w=0.35 l=25.995
+xrsn1 outn rsn vss sky130_fd_pr__res_high_po w=0.35 l=25.995
+xrsn2 rsn cms vss sky130_fd_pr__res_high_po w=0.35 l=25.995
 * 0.25 pF across each sense resistor keeps the sensed common mode flat past the gate load of
 * the error pair, which otherwise puts a pole near 60 MHz in the CM loop
 xcsp outp cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -61,9 +72,10 @@ xcsn outn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcvp cms vcm sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 * The control net carries the 1.2 pF of the load gates, so its diode runs at 80 uA to keep
 * that pole near 120 MHz, above the CM loop's crossover.
-* error pair at half the first width; gm/Id near 10 leaves the tail node above 0.15 V
-xm7s cmc cms cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=15.2 ps=30.4
-xm7r cmr vcm cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=15.2 ps=30.4
+* error pair at half the first width; gm/Id near 10 leaves the tail node above 0.15 V;
+* 4 fingers of 3 um, two two-finger units each in ABBA order
+xm7s cmc cms cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=3.48 pd=15.2 ps=30.4
+xm7r cmr vcm cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=3.48 pd=15.2 ps=30.4
 * 8 times the bias diode for 2 x 80 uA, matching the load mirror's 3.25 to the main tail
 xm8 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.22 pd=37.2 ps=41.8
 xm9s cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=2.6 as=3.0 pd=21 ps=25
