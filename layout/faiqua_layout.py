@@ -496,7 +496,8 @@ GN_X = 22.4                 # gnp and gnn metal2 risers
 CAP_RIGHT = 23.0            # inner capm edge of the MIM column
 TOP, BOTTOM = -3.6, -77.6   # MIM column top; MIM and resistor bottoms
 RES_X = 47.87               # inner poly edge of the resistor column
-CHANNEL = {"outp": (-79.4, -78.6), "outn": (-80.6, -79.8), "cms": (-81.8, -81.0), "ib": (-83.0, -82.2)}
+# cms between the outputs, so that it couples to both alike
+CHANNEL = {"outp": (-79.4, -78.6), "cms": (-80.6, -79.8), "outn": (-81.8, -81.0), "ib": (-83.4, -82.6)}
 CHANNEL_X = 60.0
 RB_LENGTH = 70.69           # three in series make the value of one 214 um resistor
 RS_LENGTH = 25.995          # two in series make the value of one 52.957 um resistor

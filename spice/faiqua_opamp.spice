@@ -1,31 +1,33 @@
 * Fully differential two-stage Miller op-amp with cross-coupled Rf-Cf compensation
+* ad, as, pd and ps are those of the drawn 0.35 um contact strips (layout/faiqua_layout.py),
+* each shared strip split evenly between the fingers beside it, as Magic extracts them
 .subckt faiqua_opamp inp inn outp outn vcm ib vdd vss
 
 * BIAS
 * 20 uA from faiqua_bias; every nfet current source mirrors this diode
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=0.7 as=0.7 pd=4.35 ps=4.35
 
 * INPUT PAIR
 * lvt pair keeps the tail above 0.2 V at slow_cold; 85 um puts 260 uA at gm/Id near 15 for 4 mS;
 * 20 fingers of 4.25 um, drawn as ten two-finger units each in ABBA order about the axis
-xm1p x1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.5 nf=20 ad=12.3 as=13.1 pd=101 ps=107
-xm1n x1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.5 nf=20 ad=12.3 as=13.1 pd=101 ps=107
+xm1p x1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.5 nf=20 ad=14.9 as=14.9 pd=92 ps=92
+xm1n x1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.5 nf=20 ad=14.9 as=14.9 pd=92 ps=92
 * 26 times the bias diode for 520 uA; long enough for a high tail impedance
-xm0 tail ib vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=26 ad=15.1 as=15.7 pd=124 ps=130
+xm0 tail ib vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=26 ad=18.2 as=18.2 pd=113 ps=113
 
 * FIRST-STAGE LOADS
 * 3.25 times the CMFB diode, so its 80 uA gives 260 uA; L = 1 for output resistance;
 * 12 fingers of 4.875 um, six two-finger units each in ABBA order
-xm3p x1p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=1 nf=12 ad=8.5 as=9.1 pd=70 ps=75
-xm3n x1n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=1 nf=12 ad=8.5 as=9.1 pd=70 ps=75
+xm3p x1p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=1 nf=12 ad=10.2 as=10.2 pd=62.7 ps=62.7
+xm3n x1n cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=58.5 l=1 nf=12 ad=10.2 as=10.2 pd=62.7 ps=62.7
 
 * OUTPUT STAGE
 * pfet at 400 uA near gm/Id 6; short channel keeps its gate load low
-xm5p outp x1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.4 pd=72 ps=78
-xm5n outn x1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.4 pd=72 ps=78
+xm5p outp x1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.5 as=10.5 pd=64.2 ps=64.2
+xm5n outn x1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=10.5 as=10.5 pd=64.2 ps=64.2
 * 20 times the bias diode for 400 uA quiescent; drawn as two rows of ten fingers
-xm6p outp gnp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.2 pd=95 ps=100
-xm6n outn gnn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.2 pd=95 ps=100
+xm6p outp gnp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=14 as=14 pd=87 ps=87
+xm6n outn gnn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=14 as=14 pd=87 ps=87
 
 * CLASS-AB COUPLING
 * 1 pF against the 0.2 pF gate passes 80 % of the first-stage swing to the sink
@@ -74,12 +76,12 @@ xcvp cms vcm sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 * that pole near 120 MHz, above the CM loop's crossover.
 * error pair at half the first width; gm/Id near 10 leaves the tail node above 0.15 V;
 * 4 fingers of 3 um, two two-finger units each in ABBA order
-xm7s cmc cms cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=3.48 pd=15.2 ps=30.4
-xm7r cmr vcm cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=3.48 pd=15.2 ps=30.4
+xm7s cmc cms cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=2.1 as=2.1 pd=13.4 ps=13.4
+xm7r cmr vcm cmt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=2.1 as=2.1 pd=13.4 ps=13.4
 * 8 times the bias diode for 2 x 80 uA, matching the load mirror's 3.25 to the main tail
-xm8 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.22 pd=37.2 ps=41.8
-xm9s cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=2.6 as=3.0 pd=21 ps=25
-xm9r cmr cmr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=2.6 as=3.0 pd=21 ps=25
+xm8 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.6 as=5.6 pd=34.8 ps=34.8
+xm9s cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=3.15 as=3.15 pd=19.4 ps=19.4
+xm9r cmr cmr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=3.15 as=3.15 pd=19.4 ps=19.4
 
 * START-UP
 * With the outputs near ground the inputs follow them down, the lvt pair turns off and the
@@ -88,9 +90,9 @@ xm9r cmr cmr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=2.6 as=3.0 pd=
 * first-stage outputs down until the outputs rise. They sense the outputs rather than cms,
 * which the CM divider holds near vcm. Their |Vth| near 1 V leaves them under a nanoamp once
 * the outputs sit at mid-supply, and a full differential swing keeps one of them off.
-xmsu sv outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsv su outn sv vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsd su su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsp x1p su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsn x1n su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsu sv outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.35 as=0.7 pd=2.35 ps=4.7
+xmsv su outn sv vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.7 as=0.35 pd=4.7 ps=2.35
+xmsd su su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.35 as=0.35 pd=2.7 ps=2.7
+xmsp x1p su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.7 as=0.7 pd=4.7 ps=4.7
+xmsn x1n su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.7 as=0.7 pd=4.7 ps=4.7
 .ends faiqua_opamp
