@@ -1,17 +1,18 @@
 * Fully differential Tow-Thomas low-pass biquad
 * inp/inn feed the lossy integrator through R1, R2 damps it, R4 couples the output integrator
 * and R3 closes the loop with crossed wires for the inversion. The low-pass output is the
-* output integrator's.
+* output integrator's. Every res_high_po is drawn at the kit's 5.73 um width, and a length
+* parameter is the length of one strip.
 
 .subckt faiqua_biquad inp inn outp outn d4 d3 d2 d1 d0 vcm iba ibb vdd vss
-+ r1w=10 r1l=34.4 r2w=8 r2l=47.7 r3w=6 r3l=60.0 r4w=6 r4l=60.0
++ r1l=19.04 r2l=33.66 r3l=115.29 r4l=115.29
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
-xr1p inp a1n vss sky130_fd_pr__res_high_po w={r1w} l={r1l}
-xr1n inn a1p vss sky130_fd_pr__res_high_po w={r1w} l={r1l}
-xr2p b1p a1n vss sky130_fd_pr__res_high_po w={r2w} l={r2l}
-xr2n b1n a1p vss sky130_fd_pr__res_high_po w={r2w} l={r2l}
+xr1p inp a1n vss sky130_fd_pr__res_high_po w=5.73 l={r1l} $ R1 sets the section gain, one strip at the kit width
+xr1n inn a1p vss sky130_fd_pr__res_high_po w=5.73 l={r1l}
+xr2p b1p a1n vss sky130_fd_pr__res_high_po w=5.73 l={r2l} $ R2 sets Q, one strip at the kit width
+xr2n b1n a1p vss sky130_fd_pr__res_high_po w=5.73 l={r2l}
 * two banks in parallel on each side
 xc1pa b1p a1n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc1pb b1p a1n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
@@ -20,16 +21,22 @@ xc1nb b1n a1p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 
 * OUTPUT INTEGRATOR
 xa2 a2p a2n outp outn vcm ibb vdd vss faiqua_opamp
-xr4p b1p a2n vss sky130_fd_pr__res_high_po w={r4w} l={r4l}
-xr4n b1n a2p vss sky130_fd_pr__res_high_po w={r4w} l={r4l}
+xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two strips for 300 um2
+xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
+xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
+xr4nb b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xc2pa outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc2pb outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc2na outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc2nb outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 
 * LOOP
-xr3p outp a1p vss sky130_fd_pr__res_high_po w={r3w} l={r3l}
-xr3n outn a1n vss sky130_fd_pr__res_high_po w={r3w} l={r3l}
+* R3 and R4 are each two equal strips in parallel, since section 2's 2.0 kOhm would take
+* under 200 um2 as one strip at 5.73 um. Section 1 shares the subcircuit and its pairs.
+xr3pa outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, two strips for 300 um2
+xr3pb outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
+xr3na outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
+xr3nb outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
 
 * ESTIMATED WIRE LOAD
 cwa1p a1p vss 30f
@@ -44,27 +51,27 @@ cwo2n outn vss 60f
 
 * High-Q section: the same loop with one bank on each side of each integrator
 .subckt faiqua_biquad_hq inp inn outp outn d4 d3 d2 d1 d0 vcm iba ibb vdd vss
-+ r1w=6 r1l=57.8 r2w=5 r2l=226.9 r3w=6 r3l=57.8 r4w=6 r4l=57.8
++ r1l=54.89 r2l=259.06 r3l=54.89 r4l=54.89
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
-xr1p inp a1n vss sky130_fd_pr__res_high_po w={r1w} l={r1l}
-xr1n inn a1p vss sky130_fd_pr__res_high_po w={r1w} l={r1l}
-xr2p b1p a1n vss sky130_fd_pr__res_high_po w={r2w} l={r2l}
-xr2n b1n a1p vss sky130_fd_pr__res_high_po w={r2w} l={r2l}
+xr1p inp a1n vss sky130_fd_pr__res_high_po w=5.73 l={r1l} $ R1 sets the section gain, one strip at the kit width
+xr1n inn a1p vss sky130_fd_pr__res_high_po w=5.73 l={r1l}
+xr2p b1p a1n vss sky130_fd_pr__res_high_po w=5.73 l={r2l} $ R2 sets Q, one strip at the kit width
+xr2n b1n a1p vss sky130_fd_pr__res_high_po w=5.73 l={r2l}
 xc1p b1p a1n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc1n b1n a1p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 
 * OUTPUT INTEGRATOR
 xa2 a2p a2n outp outn vcm ibb vdd vss faiqua_opamp
-xr4p b1p a2n vss sky130_fd_pr__res_high_po w={r4w} l={r4l}
-xr4n b1n a2p vss sky130_fd_pr__res_high_po w={r4w} l={r4l}
+xr4p b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, one strip of 300 um2 or more
+xr4n b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xc2p outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc2n outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 
 * LOOP
-xr3p outp a1p vss sky130_fd_pr__res_high_po w={r3w} l={r3l}
-xr3n outn a1n vss sky130_fd_pr__res_high_po w={r3w} l={r3l}
+xr3p outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, one strip of 300 um2 or more
+xr3n outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
 
 * ESTIMATED WIRE LOAD
 cwa1p a1p vss 30f

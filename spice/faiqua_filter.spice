@@ -7,13 +7,13 @@
 
 * SECTION 1, f0 2.566 MHz, Q 0.599
 xs1 inp inn s1p s1n d4 d3 d2 d1 d0 vcm ib1 ib2 vdd vss faiqua_biquad
-+ r1w=10 r1l=34.18 r2w=8 r2l=47.49 r3w=6 r3l=59.75 r4w=6 r4l=59.75
++ r1l=19.04 r2l=33.66 r3l=115.29 r4l=115.29
 
 * SECTION 2, f0 4.172 MHz, Q 1.332
 xs2 s1p s1n s2p s2n d4 d3 d2 d1 d0 vcm ib3 ib4 vdd vss faiqua_biquad
-+ r1w=8 r1l=48.71 r2w=8 r2l=65.37 r3w=8 r3l=48.71 r4w=8 r4l=48.71
++ r1l=34.53 r2l=46.46 r3l=70.34 r4l=70.34
 
 * SECTION 3, f0 5.314 MHz, Q 4.633
 xs3 s2p s2n outp outn d4 d3 d2 d1 d0 vcm ib5 ib6 vdd vss faiqua_biquad_hq
-+ r1w=6 r1l=57.54 r2w=5 r2l=225.90 r3w=6 r3l=57.54 r4w=6 r4l=57.54
++ r1l=54.89 r2l=259.06 r3l=54.89 r4l=54.89
 .ends faiqua_filter
