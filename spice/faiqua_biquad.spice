@@ -5,7 +5,7 @@
 * parameter is the length of one strip.
 
 .subckt faiqua_biquad inp inn outp outn d4 d3 d2 d1 d0 vcm iba ibb vdd vss
-+ r1l=19.04 r2l=33.66 r3l=115.29 r4l=115.29
++ r1l=18.19 r2l=32.18 r3l=110.37 r4l=110.37
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
@@ -31,8 +31,8 @@ xc2na outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc2nb outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 
 * LOOP
-* R3 and R4 are each two equal strips in parallel, since section 2's 2.0 kOhm would take
-* under 200 um2 as one strip at 5.73 um. Section 1 shares the subcircuit and its pairs.
+* R3 and R4 are each two equal strips in parallel, since section 2's would take under 200 um2
+* as one strip at 5.73 um. Section 1 shares the subcircuit and its pairs.
 xr3pa outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, two strips for 300 um2
 xr3pb outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
 xr3na outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
@@ -49,9 +49,10 @@ cwo2p outp vss 60f
 cwo2n outn vss 60f
 .ends faiqua_biquad
 
-* High-Q section: the same loop with one bank on each side of each integrator
+* High-Q section: the same loop with one bank on each side of each integrator. R3 and R4 are
+* drawn as the replica's pairs, since one strip of the replica's would take under 300 um2.
 .subckt faiqua_biquad_hq inp inn outp outn d4 d3 d2 d1 d0 vcm iba ibb vdd vss
-+ r1l=54.89 r2l=259.06 r3l=54.89 r4l=54.89
++ r1l=52.52 r2l=248.06 r3l=106.32 r4l=106.32
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
@@ -64,14 +65,18 @@ xc1n b1n a1p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 
 * OUTPUT INTEGRATOR
 xa2 a2p a2n outp outn vcm ibb vdd vss faiqua_opamp
-xr4p b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, one strip of 300 um2 or more
-xr4n b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
+xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two strips for 300 um2
+xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
+xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
+xr4nb b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xc2p outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc2n outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 
 * LOOP
-xr3p outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, one strip of 300 um2 or more
-xr3n outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
+xr3pa outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, two strips for 300 um2
+xr3pb outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
+xr3na outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
+xr3nb outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
 
 * ESTIMATED WIRE LOAD
 cwa1p a1p vss 30f

@@ -3,7 +3,7 @@
 * halves meet at a node of their own, not at vcm, so the replica never pulls DC current from
 * the vcm divider.
 .subckt faiqua_replica outp outn d4 d3 d2 d1 d0 vcm iba ibb en vdd vss
-+ r1l=54.63 r2l=257.85 r3l=54.63 r4l=54.63
++ r1l=51.47 r2l=243.23 r3l=104.23 r4l=104.23
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
@@ -32,14 +32,18 @@ xmpsn a1p pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 nf=1 ad=1.3 as=1.3 pd
 
 * OUTPUT INTEGRATOR
 xa2 a2p a2n outp outn vcm ibb vdd vss faiqua_opamp
-xr4p b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, drawn as section 3's
-xr4n b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
+xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two strips as in section 3
+xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
+xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
+xr4nb b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xc2p outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 xc2n outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
 
 * LOOP
-xr3p outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, drawn as section 3's
-xr3n outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
+xr3pa outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, two strips as in section 3
+xr3pb outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
+xr3na outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
+xr3nb outn a1n vss sky130_fd_pr__res_high_po w=5.73 l={r3l}
 
 * START
 * While en is low, 100 kOhm pulls set outp low and outn high through the resistor chain of the
