@@ -239,3 +239,21 @@ decision when the replica crossed zero near the edge. The logic samples cmp on t
 through its synchroniser and never sees such a glitch, and it locked on code 12 with a count
 of 125 in all three samples. The bench counted rises of the analog waveform. It now reads cmp
 5 ns before each refclk edge, as the logic does, and a test holds a glitch in each direction.
+
+A schematic fault against a drawn cell
+--------------------------------------
+
+Once faiqua_opamp had a layout, the planted Rz fault, which changed the schematic alone, broke
+LVS and no longer reached the phase-margin row, which is judged on the extracted netlist. The
+patch now moves Rz to the opposite output in the schematic and in the drawing script alike, so
+that LVS matches and the extracted margin falls to 19.9 to 24.7° at the five corners of the
+op-amp's configuration.
+
+MIM fringe on the first-stage outputs
+-------------------------------------
+
+The extracted op-amp carries about 210 fF on each of x1p and x1n, of which about 145 fF is the
+fringe of the Cz, Cf and Cb top plates onto their own bottom plates. The kit's MIM model counts
+area only, so the drawn compensation is about 4 % larger than the schematic's. The extracted
+margins are 1.7 to 2.8° below the schematic's, with 51.6° left at slow_cold_rc_low (signoff sim
+of the op-amp bench, extracted), so the sizes were kept.
