@@ -16,8 +16,8 @@ BANK_C0_F = 7.16e-12
 BANK_UNIT_F = 0.186e-12
 MIM_MAX_SIDE_UM = 30.0
 
-# R3 and R4 of faiqua_biquad_hq, redrawn at the kit's fixed width
-NETWORK_OHM = kit.high_po_ohm(6, 57.8)
+# R3 and R4 of faiqua_biquad_hq, two 5.73 um strips in parallel, drawn here as one strip
+NETWORK_OHM = kit.high_po_ohm(5.73, 106.32) / 2
 NETWORK_WIDTH_UM = 5.73
 
 # wire loads of faiqua_biquad_hq on the integrator's nets

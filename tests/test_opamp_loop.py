@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -18,9 +19,18 @@ def test_bank_plates_add_up(code, farad):
     assert count * side ** 2 * kit.MIM_M3_F_PER_UM2 == pytest.approx(farad, rel=1e-3)
 
 
+def section_three_strip_um():
+    text = (Path(__file__).resolve().parent.parent / "spice" / "faiqua_filter.spice").read_text()
+    match = re.search(r"^xs3 .*\n\+.*\br3l=([0-9.]+)", text, re.MULTILINE)
+    assert match, "section 3 has no r3l"
+    return float(match.group(1))
+
+
 def test_network_resistors_keep_biquad_value():
+    pair = kit.high_po_ohm(5.73, section_three_strip_um()) / 2
     length = kit.high_po_length(opamp_loop.NETWORK_OHM, opamp_loop.NETWORK_WIDTH_UM)
-    assert kit.high_po_ohm(opamp_loop.NETWORK_WIDTH_UM, length) == pytest.approx(3200.4, rel=1e-3)
+    assert kit.high_po_ohm(opamp_loop.NETWORK_WIDTH_UM, length) == pytest.approx(pair, rel=1e-3)
+    assert pair == pytest.approx(3051.6, rel=1e-3)
 
 
 def test_every_corner_has_a_code():
