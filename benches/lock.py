@@ -1,12 +1,12 @@
-"""Lock run of the transistor loop with the logic in d_cosim, one code from the best typical code."""
+"""Lock run of the transistor loop with the logic in d_cosim, one code from the estimate's code."""
 
 from faiqua import bench, tuning
 
 
 def main():
     corner = bench.corner_from_env()
-    _, frequency = tuning.estimate_code(corner)
-    code_init = tuning.BEST_TYPICAL_CODE - 1
+    code, frequency = tuning.estimate_code(corner)
+    code_init = code - 1 if code > 0 else code + 1
     lock = tuning.tune(corner, code_init)
     lock.needed_code = tuning.needed_code(frequency, tuning.PROBE_CODE, tuning.target_frequency())
     bench.emit(code_init=code_init, **lock.figures(), codes_moved=abs(lock.code - code_init),

@@ -257,3 +257,68 @@ fringe of the Cz, Cf and Cb top plates onto their own bottom plates. The kit's M
 area only, so the drawn compensation is about 4 % larger than the schematic's. The extracted
 margins are 1.7 to 2.8° below the schematic's, with 51.6° left at slow_cold_rc_low (signoff sim
 of the op-amp bench, extracted), so the sizes were kept.
+
+Needed codes moved by the extracted bank
+----------------------------------------
+
+With faiqua_capbank simulated as Magic extracts it, C(12) at tt is 10.20 pF against 9.72 pF
+on the schematic (``signoff sim`` of bank at tt, extracted and schematic). The wiring does not
+follow the MIM corner, so the rise is 4.6 % at slow_hot and 5.5 % at fast_cold. With the
+resistors unchanged, the replica's needed code fell to -1.91 at slow_hot, 9.60 at tt and 26.82
+at fast_cold (``signoff sim`` of startup, replica at code 16, extracted bank), and slow_hot
+would have ended on code 0 far from TARGET. Every replica resistor is now 5.64 % lower in
+value, which gives needed codes of 0.23 at slow_hot and 30.73 at fast_cold in the same runs.
+
+Filter edge high against the replica
+------------------------------------
+
+With the filter's resistors lowered by the replica's 5.64 %, the filter's edge at the
+replica's needed code came out at 5.10 MHz at tt, and at 5.23 MHz at slow_hot on code 0,
+above the specification's 5.2 MHz (scratch .ac runs of the response deck at fixed codes,
+extracted bank). The extracted bank moved the replica's frequency further than the filter's
+edge. The filter's resistors are now lowered by 4.23 % only, which moved the edge down by
+1.5 % at every code in the same runs.
+
+Estimate and loop apart at code 0
+---------------------------------
+
+top at slow_hot ends on code 0 with a count of 128, three above TARGET, and prints clipped,
+while the estimate's needed code there is 0.23 (``signoff sim`` of top at slow_hot, extracted
+bank). The estimate scales the replica's frequency at code 16 linearly in the bank's
+capacitance, and near code 0 the loop runs about one code slower than that. At tt the lock
+count agrees with the estimate within the count's rounding. The edge at
+slow_hot is 5.147 MHz, inside the limits. We have not found the cause, and the centring
+follows the estimate's needed codes.
+
+Whole-circuit loop slower with the extracted cells
+--------------------------------------------------
+
+``signoff sim`` of top took about 15 CPU minutes at tt with the extracted bank, against 8 CPU
+minutes with every cell a schematic (cpu_s of top at tt in the CI run of this commit), and at
+fast_cold it overran the bench's time-out. Run outside signoff on the same header and cells,
+top at fast_cold took 43 minutes and locked at code 31 with the edge at 4.850 MHz. With the
+op-amp extracted as well, top at tt had not finished after 60 minutes. Magic writes every
+drawn finger as a device of its own (206 in the op-amp against 23 in its schematic, 124 in the
+bank against 56) and keeps the shorted dummy plates, and the filter and replica hold 8 op-amps
+and 16 banks. This is not fixed, so the models configuration still simulates the schematics.
+A netlist of the project's own with merged fingers, given as each cell's ``extracted``
+netlist, is the likely way.
+
+Comparator output lost during reset in a mismatch sample
+--------------------------------------------------------
+
+In ``signoff sim`` of response at tt with the extracted bank, mismatch sample 2 failed: its loop sees comparator rises
+one and three cycles apart, where four are due. A rerun of that sample's loop deck with the
+replica saved shows a clean replica and decisions of the right sign, but the comparator's
+output falls at the start of reset (the falling clock edge) and rises again at the next
+decision, with the input 64 to 250 mV and unchanged in sign. The output latch does not hold its
+state through reset with that sample's mismatch. The comparator is not changed yet. The other seven samples lock on code 12 or 13, and in
+the CI run of this commit, on the schematic bank, all eight samples locked.
+
+Lock bench started from a fixed code
+------------------------------------
+
+The lock bench started from code 11, one below the typical code of the first circuit. After
+the resistors were trimmed for the extracted bank, the schematic circuit locks on code 15 at
+tt, so the bench moved four codes in five windows. It now starts one code from the estimate's
+code at its corner.

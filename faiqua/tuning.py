@@ -21,8 +21,6 @@ RESET_RELEASE_S = 300e-9
 START_S = 500e-9
 ENABLE_S = 200e-9
 
-# the code whose count lies nearest TARGET at the typical corner
-BEST_TYPICAL_CODE = 12
 PROBE_CODE = 16             # the estimate's replica run
 
 # SOLVER

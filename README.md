@@ -29,45 +29,27 @@ cross-coupled Rf-Cf compensation between the stages, with Cf equal to Cz.
 
 ## Results
 
-All figures are of the transistor-level schematic, since no layout is drawn yet. They come
-from `signoff run signoff/faiqua.toml` as `.ci/run` ran it on a clean clone beside a copy of
-the shared lock on 2026-12-23,
-and the `signoff sim` runs of the same circuits gave the same values. The mismatch ranges at
-slow_hot, slow_cold and fast_cold come from `signoff sim ... response --corner` runs alone,
-since the sign-off run takes its mismatch samples at tt only. The configuration is
-signed off only by a last line of SIGNOFF PASS; that run ended SIGNOFF OPEN, with the model
-row as the only failure, and it is on the pending list.
+`doc/results.md` holds the results table of `signoff run signoff/faiqua.toml` from `.ci/run`
+on a clean clone, row by row and corner by corner, with the netlist that each figure came from.
+`make results` writes it from a finished run. The models configuration still simulates every
+cell as its schematic, because the extracted netlists make the whole-circuit runs far too slow
+for CI (`top_extracted` in `signoff/pending`), so every figure there is of the schematic.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Tuned edge, whole circuit from reset (top) | 4.8 to 5.2 MHz | 5.003 | 5.073 | 5.073 | 4.975 |
-| Tuned edge under mismatch, 8 samples (response) | 4.8 to 5.2 MHz | 4.991 to 5.013 | 5.064 to 5.083 | 4.941 to 5.085 | 4.906 to 4.984 |
-| Locked code (top, response) | | 12 | 0 | 2 | 30 |
-| Passband ripple to 4.5 MHz | ≤ 1.5 dB | 0.38 | 0.58 | 0.36 | 0.24 |
-| Rejection at 15 MHz | ≥ 55 dB (stretch 65) | 70.1 | 69.9 | 69.7 | 70.1 |
-| Differential phase margin, worst op-amp | ≥ 45° | 61.2 | 66.6 | 69.7 | 56.1 |
-| Common-mode phase margin, worst op-amp | ≥ 45° | 54.3 | 48.6 | 47.6 | 54.5 |
-| Replica start-up, enable to settled | ≤ 6.4 µs | 1.81 | 2.32 | 2.02 | 1.31 |
-| Replica amplitude per side | | 0.40 V | 0.46 V | 0.42 V | 0.33 V |
-| Input noise, 0.1 to 4.5 MHz | ≤ 50 nV/√Hz | 34.1 | 38.7 | | |
-| IM3, 1.5 and 2 MHz at 250 mV each | ≤ -50 dBc (stretch -55 at slow_hot) | -73.0 | -53.9 | | |
-| Supply current after lock | ≤ 16 mA | 8.86 | | | |
-| Output common mode error (top) | ≤ 50 mV | 12.7 | 10.0 | 12.1 | 16.1 |
-| Sections 1 and 2 common mode error after power-up (top, own row) | ≤ 50 mV | 12.7 | 10.0 | 12.1 | 16.1 |
-| Output common mode error, 8 samples (cmode) | ≤ 50 mV | 6.2 to 20.8 | | | |
-| Lock from one code away | ≤ 2 windows, 1 code moved | 2, 1 | | | |
-| Largest bank step within ±25 % | ≤ 2.5 % | 2.41 | 2.45 | 2.45 | 2.38 |
-| Bank span | ≥ 25 % | 27.6 | 27.8 | 27.9 | 27.3 |
-| Model against transistors | ≤ 2 % | not built | | | |
-| Logic testbench failures, reset unknowns | 0, 0 | 0, 0 | | | |
-| Routed logic: setup, hold slack, violations | ≥ 0 ns, ≥ 0 ns, 0 | 28.2, 0.090, 0 | | | |
+Both drawn cells are signed off alone on their extracted netlists, with SIGNOFF PASS from
+`signoff run` of their own configurations in the same CI run:
+
+| Cell | Row | Limit | Extracted layout | Area |
+|---|---|---|---|---|
+| faiqua_opamp | Phase margin, worse of the differential and CM loops | ≥ 45° | 51.6° at slow_cold_rc_low, 57.1 to 61.9° at the other corners | 10,397 µm² |
+| faiqua_capbank | Largest step within ±25 % of mid-code | ≤ 2.5 % | 2.39 to 2.46 % | 21,666 µm² |
+
+The op-amp's margins per corner come from `signoff sim signoff/faiqua_opamp.toml opamp`, one
+corner a run, on the extracted netlist. With both cells extracted in the filter, `signoff sim`
+of loopgain at slow_cold_rc_low gave 53.2° differential and 49.1° common-mode margin.
 
 Noise comes from .noise of the filter at its locked code with the replica and comparator
 powered down, as after lock; ngspice has no periodic noise analysis, so the clocked parts'
-noise is not in it. The stretch IM3 goal at slow_hot is missed by 1.1 dB. The op-amp
-bench, which is not a row of the specification, gives 52.9 dB of open-loop gain at 2.5 MHz and
-49.5 dB at 5.3 MHz at tt, with 1.44 mA (`signoff sim signoff/faiqua.toml opamp --corner tt`,
-schematic).
+noise is not in it.
 
 Open rows and parts still to build are listed, with their reasons, in `signoff/pending`.
 
@@ -111,9 +93,11 @@ every corner and holds each figure to the specification's limits in
 `signoff/faiqua.limits.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
-Every tuned bench now starts its loop from the replica estimate, top included. Run alone on
-an 8-core machine that other jobs shared, `signoff sim ... top` took 116 CPU seconds at tt and
-312 at fast_cold. The full CI run has not been timed since this change.
+Every command bench prints its CPU time as `cpu_s`. In the CI run that `doc/results.md` names,
+on 8 cores, the longest were top (487 CPU s at tt) and its other corners, response at
+fast_cold and loopgain; the whole run took about 30 minutes of wall time and 121 CPU minutes.
+The time-outs in `signoff/faiqua.toml` are twice or more the wall time of each bench in that
+run.
 
 ## Repository
 
