@@ -112,7 +112,9 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - moderate
      - Once drawn, top uses the extracted faiqua_opamp and faiqua_capbank for every instance,
        replica included, at all four corners, and fails if either netlist is missing
-     - Not built yet (no layout); listed in ``signoff/pending``
+     - Both cells are drawn and signed off alone on their extracted netlists. The models
+       configuration still simulates the schematics, because top with the extracted cells had
+       not finished at tt after 60 minutes; listed in ``signoff/pending`` as top_extracted
    * - 12
      - No run locks from either end of the code range on the model
      - Starting at code 0 at fast_cold leaves about 2 refclk samples per replica period; code
@@ -151,9 +153,11 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - Every tuned bench prints the unrounded needed code, the last count and a clipped flag.
        The resistors were trimmed again after the off-unit hold moved the bank (finding 17), so
        that the typical needed code is 12.0
-     - ``signoff sim`` of response (schematic): needed code 11.99 at tt and -0.30 at slow_hot,
-       where the search ends on code 0 with the count at 126, inside TARGET ± 1. C0 is not
-       trimmed on an extracted bank, because the bank is not drawn yet
+     - ``signoff sim`` of top with the extracted bank: needed code 0.23 at slow_hot, 12.44 at
+       tt and 2.79 at slow_cold, and 30.73 at fast_cold in response. The resistors, not C0, were
+       trimmed, since Cu/C0 stays and only the RC product moves. slow_hot ends on code 0 with the
+       count at 128 and is clipped. On the schematic bank that CI simulates, the needed codes
+       sit about three codes higher (14.99 at tt)
    * - 16
      - The bank bench and the well junction will not survive extraction
      - C read from the current into top counts the bottom plate's parasitic; cpw is an ideal
@@ -163,7 +167,8 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
        extracts the wells as capacitance and no diode, and the kit's pw2dn diode (series
        resistance of a few pΩ once divided by its area) fails the idle replica's operating point
      - ``tests/test_bank_deck.py``: a 2 pF parasitic on top and 0.5 pF on vg leave C(k) and the
-       step unchanged; the bank rows at every corner. The extracted bank is not drawn yet
+       step unchanged; the bank rows at every corner, and the extracted bank's own sign-off
+       (step 2.39 to 2.46 %)
    * - 17
      - IM3 at slow_hot
      - -53.9 dBc at code 0 against -73.0 at tt; off units' floating nodes follow about 96 % of
@@ -188,15 +193,16 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - The probe reads either netlist form (source or drain first) and fails when the control
        net has no gate or loses its diode. The wire loads are not added, since LVS refuses
        ideal elements inside the cell and no layout replaces them yet
-     - ``tests/test_probes.py`` on the schematic and an extracted-style case. Wire loads listed
-       in ``signoff/pending``
+     - ``tests/test_probes.py`` on the schematic and on Magic's extraction of the drawn op-amp,
+       whose nets are labelled. The wire loads wait on the op-amp's layout key in the models
+       configuration, listed in ``signoff/pending``
    * - 20
      - res_high_po widths off the kit's set
      - 0.5, 1, 2 and 4 µm in the cells to be drawn
      - moderate
-     - The op-amp's resistors are at 0.35, 1.41 and 5.73 µm with their resistance kept. The
-       biquads' 5 to 10 µm resistors are not changed, since no drawn cell holds them
-     - The op-amp bench and loopgain; the biquads' widths are listed in ``signoff/pending``
+     - Every resistor of the op-amp, the biquads and the replica is at 0.35, 1.41 or 5.73 µm.
+       R3 and R4 are two 5.73 µm strips in parallel, which keeps them above 300 µm²
+     - The op-amp's own sign-off, loopgain and top
    * - 21
      - cmp hold path not constrained
      - 10 ns input delay as both minimum and maximum

@@ -94,10 +94,10 @@ every corner and holds each figure to the specification's limits in
 means that everything that failed is on the pending list.
 
 Every command bench prints its CPU time as `cpu_s`. In the CI run that `doc/results.md` names,
-on 8 cores, the longest were top (487 CPU s at tt) and its other corners, response at
-fast_cold and loopgain; the whole run took about 30 minutes of wall time and 121 CPU minutes.
-The time-outs in `signoff/faiqua.toml` are twice or more the wall time of each bench in that
-run.
+on 8 cores, top was the longest bench (16.6 minutes of wall time at fast_cold, 9.1 at tt), and
+the whole run took 27.0 minutes of wall time and 121 CPU minutes. The time-outs in
+`signoff/faiqua.toml` are more than twice each bench's wall time in that run. CI has not been
+timed on 2 cores.
 
 ## Repository
 
