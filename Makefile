@@ -16,19 +16,19 @@ include mk/layout.mk
 
 # MAIN JOB
 # the whole circuit at tt, from reset to lock, then its response and supply current
-all: deps cosim layout main
+all: deps cosim extracted main
 
 deps:
 	$(PIP) numpy scipy
 
-main: deps cosim layout
+main: deps cosim extracted
 	$(SIGNOFF) sim signoff/faiqua.toml top --corner tt
 
 # ONE BENCH AT ONE CORNER
 BENCH ?= top
 CORNER ?= tt
 
-sim: deps cosim layout
+sim: deps cosim extracted
 	$(SIGNOFF) sim signoff/faiqua.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
@@ -38,10 +38,10 @@ test: deps test-deps cosim pytest signoff
 test-deps:
 	@$(PYTHON) -c "import pytest" 2> /dev/null || $(PIP) pytest
 
-pytest: deps test-deps
+pytest: deps test-deps extracted
 	$(PYTHON) -m pytest -q
 
-signoff: deps cosim layout
+signoff: deps cosim extracted
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -56,7 +56,7 @@ flow:
 
 # FULL-RANGE SEARCH
 # top from code 16 at every corner, failures included, into doc/full_range.md
-full-range: deps cosim layout
+full-range: deps cosim extracted
 	-FAIQUA_TOP_CODE_INIT=16 $(SIGNOFF) sim -j 2 --out build/signoff/full_range \
 	  signoff/faiqua.toml top --corner $(CORNERS)
 	PYTHONPATH=. $(PYTHON) benches/top.py --table build/signoff/full_range $(CORNERS) doc/full_range.md

@@ -298,11 +298,20 @@ minutes with every cell a schematic (cpu_s of top at tt in the CI run of this co
 fast_cold it overran the bench's time-out. Run outside signoff on the same header and cells,
 top at fast_cold took 43 minutes and locked at code 31 with the edge at 4.850 MHz. With the
 op-amp extracted as well, top at tt had not finished after 60 minutes. Magic writes every
-drawn finger as a device of its own (206 in the op-amp against 23 in its schematic, 124 in the
-bank against 56) and keeps the shorted dummy plates, and the filter and replica hold 8 op-amps
-and 16 banks. This is not fixed, so the models configuration still simulates the schematics.
-A netlist of the project's own with merged fingers, given as each cell's ``extracted``
-netlist, is the likely way.
+drawn finger as a device of its own (206 transistors in the op-amp against 23 in its
+schematic, 48 in the bank against 10) and keeps the shorted dummy transistors and plates, and
+the filter and replica hold 8 op-amps and 16 banks.
+
+Fix: ``make extracted`` takes Magic's netlist of each cell from ``signoff extract`` and writes
+it again with each device's parallel fingers as one instance of nf fingers, w and the
+diffusion areas and perimeters summed (faiqua/extracted.py, with tests), as the schematic
+writes them; it leaves out only transistors and plates with every terminal on one net, and
+keeps every wiring capacitance. The kit's mismatch scales with the whole instance's w times
+l, so a merged device keeps the mismatch of its fingers together. signoff/faiqua.toml gives
+these netlists as the cells' ``extracted`` key, which signoff matches against the schematic.
+With both cells so extracted, ``signoff sim`` of top took 606 CPU seconds at tt, against 487
+on the schematics, and 799 at fast_cold, and gave the same needed codes as the
+runs with Magic's bank netlist (0.21 at slow_hot to 30.69 at fast_cold, against 0.23 to 30.73).
 
 Comparator output lost during reset in a mismatch sample
 --------------------------------------------------------

@@ -5,10 +5,21 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT ?= klayout
 LAYER_PROPERTIES ?= $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: layout layout-png
+.PHONY: layout extracted layout-png
 
 layout:
 	$(LAYOUT_PYTHON) layout/faiqua_layout.py --out $(LAYOUT_DIR) $(addprefix --cell ,$(LAYOUT_CELLS))
+
+# NETLISTS FOR SIMULATION
+# Magic's extraction of each drawn cell (signoff extract, from the cell's own configuration),
+# with each device's fingers merged into one instance; signoff/faiqua.toml simulates these.
+MERGED_DIR := build/merged
+
+extracted: layout
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell; \
+	  PYTHONPATH=. $(PYTHON) -m faiqua.extracted build/extracted/$$cell.spice $(MERGED_DIR)/$$cell.spice; \
+	done
 
 # PICTURE
 layout-png: layout

@@ -4,10 +4,10 @@ RECORD_JOBS ?= 4
 
 .PHONY: crossings mismatch results
 
-crossings: cosim layout
+crossings: cosim extracted
 	$(PYTHON) -m faiqua.records crossings --jobs $(RECORD_JOBS) --doc doc/crossings.md
 
-mismatch: cosim layout
+mismatch: cosim extracted
 	$(PYTHON) -m faiqua.records mismatch --jobs $(RECORD_JOBS) --doc doc/mismatch.md
 
 # RESULTS TABLE

@@ -6,7 +6,8 @@ import pytest
 from faiqua import probes
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+# Magic's netlist of the drawn op-amp, written by make extracted
+MAGIC_OPAMP = ROOT / "build" / "extracted" / "faiqua_opamp.spice"
 
 
 def device_lines(text):
@@ -35,7 +36,7 @@ def mos_on(text, gate):
 
 
 def test_extracted_loads_move_with_source_first():
-    text = (CASES / "opamp_extracted.spice").read_text()
+    text = MAGIC_OPAMP.read_text()
     probed = probes.probe_control_net(text)
     moved = mos_on(probed, "cmc_load")
     # the 24 load fingers, Magic writing vdd first on half of them
@@ -52,13 +53,13 @@ def test_extracted_loads_move_with_source_first():
 
 
 def test_unlabelled_control_net_fails():
-    text = re.sub(r"\bcmc\b", "net17", (CASES / "opamp_extracted.spice").read_text())
+    text = re.sub(r"\bcmc\b", "net17", MAGIC_OPAMP.read_text())
     with pytest.raises(ValueError, match="no gate on cmc"):
         probes.probe_control_net(text)
 
 
 def test_control_net_without_diode_fails():
-    text = (CASES / "opamp_extracted.spice").read_text()
+    text = MAGIC_OPAMP.read_text()
     text = re.sub(r"^(X\d+) (vdd cmc) cmc vdd", r"\1 \2 net9 vdd", text, flags=re.MULTILINE)
     text = re.sub(r"^(X\d+) cmc (cmc vdd vdd)", r"\1 net9 \2", text, flags=re.MULTILINE)
     with pytest.raises(ValueError, match="no diode on cmc"):
@@ -68,3 +69,15 @@ def test_control_net_without_diode_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(ValueError, match="faiqua_opamp not found"):
         probes.probe_control_net("* empty\n")
+
+
+def test_merged_extraction_loads_move():
+    """The netlist that the models configuration simulates: Magic's with the fingers merged."""
+    from faiqua import extracted
+    text, _ = extracted.merge(MAGIC_OPAMP.read_text())
+    probed = probes.probe_control_net(text)
+    moved = mos_on(probed, "cmc_load")
+    assert {frozenset(pair) for pair in moved} == {frozenset({"x1p", "vdd"}), frozenset({"x1n", "vdd"})}
+    assert len(moved) == 2
+    kept = mos_on(probed, "cmc")
+    assert len(kept) == 1 and kept[0] == ("cmc", "vdd")
