@@ -321,8 +321,18 @@ one and three cycles apart, where four are due. A rerun of that sample's loop de
 replica saved shows a clean replica and decisions of the right sign, but the comparator's
 output falls at the start of reset (the falling clock edge) and rises again at the next
 decision, with the input 64 to 250 mV and unchanged in sign. The output latch does not hold its
-state through reset with that sample's mismatch. The comparator is not changed yet. The other seven samples lock on code 12 or 13, and in
-the CI run of this commit, on the schematic bank, all eight samples locked.
+state through reset with that sample's mismatch. The other seven samples lock on code 12 or 13, and in
+the CI run of that commit, on the schematic bank, all eight samples locked.
+
+Not reproduced since, and its cause is not found. With the op-amp extracted as well (commit
+266928c), ``signoff sim`` of response at tt with 8 samples locked every sample on code 12 or
+13. The new bench benches/cmp_hold.sp drives the comparator with the replica's swing, a
+4.7 MHz sine of 0.4 V peak differential whose second decision is 65.6 mV, and reads its output
+1 ns before each next edge, so an output lost in reset and restored at the next decision is
+counted; a steady 5 mV pair must not toggle. In ``signoff sim`` of cmp_hold over tt, slow_hot,
+slow_cold, fast_cold and slow_cold_rc_low with 30 samples each, all 150 runs had no miss. The
+comparator is unchanged, and the row comparator_decisions holds it to no miss over 16
+samples in every sign-off run.
 
 Lock bench started from a fixed code
 ------------------------------------

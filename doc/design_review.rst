@@ -6,7 +6,8 @@ kit's model files. We keep here each finding that held, its failing case, how se
 the fix that the circuit now carries and the test or run that covers it. A second reading of
 the plan, also without simulation, added three cases (10 to 12). A review of the first transistor-level circuit, by reading
 its netlists, benches and waveforms with a clean-clone CI run and five short simulations,
-added 13 to 21, and 22 was met while mending them. Where a covering run is not
+added 13 to 21, and 22 was met while mending them. 23 and 24 came from the runs with both
+drawn cells extracted. Where a covering run is not
 built yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -112,9 +113,13 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - moderate
      - Once drawn, top uses the extracted faiqua_opamp and faiqua_capbank for every instance,
        replica included, at all four corners, and fails if either netlist is missing
-     - Both cells are drawn and signed off alone on their extracted netlists. The models
-       configuration still simulates the schematics, because top with the extracted cells had
-       not finished at tt after 60 minutes; listed in ``signoff/pending`` as top_extracted
+     - Both cells are drawn and signed off alone on Magic's netlists. In the models
+       configuration every bench, top and the replica included, simulates both as extracted,
+       with each device's fingers merged (``make extracted``; Magic's netlist, with 206
+       transistors in each op-amp, had not finished top at tt in 60 minutes). In ``signoff run`` of
+       commit 266928c every row is met at every corner with both cells extracted: cutoff
+       4.857 to 5.158 MHz, ripple 0.26 to 1.38 dB, phase margin 52.9 to 66.1°, CM margin 48.4
+       to 64.6°
    * - 12
      - No run locks from either end of the code range on the model
      - Starting at code 0 at fast_cold leaves about 2 refclk samples per replica period; code
@@ -143,8 +148,10 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
        output common mode), so the crossover tracks the transistor poles and sits at 40 to
        54 MHz
      - Row cm_phase_margin_crossing of the sign-off configuration (loopgain at
-       slow_cold_rc_low): 69.5° in ``signoff sim`` of the schematic; the op-amp's own row
-       phase_margin at five corners, 59.0 to 70.7° on the schematic
+       slow_cold_rc_low): 48.4° in ``signoff run`` of commit 266928c with both cells extracted
+       (69.5° on the schematic, before the MIM fringe on x1p and x1n was drawn); the op-amp's
+       own row phase_margin, 51.6 to 61.9° on its extracted netlist; ``make crossings`` on the
+       extracted cells (doc/crossings.md): CM margin 48.4 to 73.9°, every row met
    * - 15
      - The tuning range is used up
      - needed codes -0.4 (slow_hot) to 30.4 (fast_cold); slow_hot ends on code 0 in its first
@@ -153,11 +160,13 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - Every tuned bench prints the unrounded needed code, the last count and a clipped flag.
        The resistors were trimmed again after the off-unit hold moved the bank (finding 17), so
        that the typical needed code is 12.0
-     - ``signoff sim`` of top with the extracted bank: needed code 0.23 at slow_hot, 12.44 at
-       tt and 2.79 at slow_cold, and 30.73 at fast_cold in response. The resistors, not C0, were
-       trimmed, since Cu/C0 stays and only the RC product moves. slow_hot ends on code 0 with the
-       count at 128 and is clipped. On the schematic bank that CI simulates, the needed codes
-       sit about three codes higher (14.99 at tt)
+     - ``signoff sim`` of top with both cells extracted: needed code 0.21 at slow_hot, 2.77 at
+       slow_cold, 12.42 at tt and 30.69 at fast_cold. The resistors, not C0, were trimmed, since
+       Cu/C0 stays and only the RC product moves. The spread takes 30.5 of the 31 codes, so the
+       fault is only partly mended: slow_hot ends on code 0 with the count at 128 and is
+       clipped, and in ``make mismatch`` (doc/mismatch.md) one fast_cold sample ends on code 31
+       with the count at 123, clipped too. Every cutoff stays inside the limits (4.862 to
+       5.163 MHz over those samples); a wider range needs a larger Cu/C0 and a new bank
    * - 16
      - The bank bench and the well junction will not survive extraction
      - C read from the current into top counts the bottom plate's parasitic; cpw is an ideal
@@ -193,9 +202,10 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - The probe reads either netlist form (source or drain first) and fails when the control
        net has no gate or loses its diode. The wire loads are not added, since LVS refuses
        ideal elements inside the cell and no layout replaces them yet
-     - ``tests/test_probes.py`` on the schematic and on Magic's extraction of the drawn op-amp,
-       whose nets are labelled. The wire loads wait on the op-amp's layout key in the models
-       configuration, listed in ``signoff/pending``
+     - ``tests/test_probes.py`` on the schematic, on Magic's extraction of the drawn op-amp,
+       whose nets are labelled, and on the merged netlist that the models configuration
+       simulates; there the extraction carries the wire loads, and loopgain runs on it at every
+       corner
    * - 20
      - res_high_po widths off the kit's set
      - 0.5, 1, 2 and 4 µm in the cells to be drawn
@@ -221,6 +231,30 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
        breakpoints, and every loop run fails when the comparator's decisions, read before each
        refclk edge as the logic reads them, rise other than about one replica period apart
      - Every tuned bench and top
+
+   * - 23
+     - Ripple grows with extraction and at low codes
+     - ``signoff run`` of commit 266928c, both cells extracted: ripple 1.38 dB at slow_hot
+       (code 0), 1.11 at slow_cold (code 3), 0.97 at tt, 0.35 at fast_cold, against 1.06,
+       0.76, 0.57 and 0.23 dB with both cells as schematics; the response rises towards
+       4.5 MHz, section 3's peak
+     - moderate
+     - Not mended. The rise follows the code: at code 0 every unit is off and hangs on its
+       hold pfet, a lossy branch that leads the integrators' phase and raises Q3, and the
+       extracted op-amp adds about 0.4 dB at every code. A lower Q3 (a shorter R2 in section 3)
+       with the filter's resistors trimmed again would centre the ripple, at the cost of the
+       cutoff's margin at fast_cold (4.857 MHz at slow_cold_rc_low)
+     - Row ripple, met at every corner with 0.12 dB of margin at slow_hot
+   * - 24
+     - The comparator's output lost through reset
+     - One mismatch sample of response at tt with the extracted bank counted false edges
+     - moderate
+     - Not reproduced with both cells extracted; no cause found and the comparator unchanged.
+       benches/cmp_hold.sp drives it with the replica's swing and reads its output before each
+       next edge
+     - Row comparator_decisions over 16 samples in every sign-off run, with the planted fault
+       tests/faults/cmp_latch_cleared_by_clock.patch; ``signoff sim`` of cmp_hold with 30
+       samples at five corners: no miss in 150 runs
 
 The plan's checks of noise, rejection, feedback factor, replica start-up, comparator sampling
 and supply current with the replica still on found no fault.

@@ -175,6 +175,19 @@ def differential_loop(mode_signs, voltage, current, cross_gm, rx):
     return network
 
 
+def analytic_loop(mode, cross_gm, rx):
+    """Loop gain of differential_loop in one mode, written out from its circuit."""
+    s = 2j * math.pi * FREQ
+    gm = GM1 - cross_gm if mode == "differential" else GM1 + cross_gm
+    load = 2 / rx if mode == "differential" else 0
+    z_a = 1 / (1 / RA + s * CA)
+    z_input = RIN + 1 / (s * CIN)
+    z_divider = 1 / (1 / RG + s * CN + 1 / z_input)
+    z_output = 1 / (1 / RO + s * CO + load + 1 / (RF + z_divider))
+    beta = z_divider / (RF + z_divider) / (s * CIN * z_input)
+    return gm * z_a * GM2 * z_output * beta
+
+
 @pytest.mark.parametrize("mode, signs", [("differential", (0.5, -0.5)), ("common", (0.5, 0.5))])
 def test_tian_differential_and_common_mode(mode, signs):
     cross_gm, rx = -0.3e-3, 8e3
@@ -189,16 +202,7 @@ def test_tian_differential_and_common_mode(mode, signs):
             ip.append(combine(solution[first_probe], solution[first_probe + 1]))
         quantities += [np.array(vx), np.array(ip)]
     t = loopgain.tian_loop_gain(*quantities)
-
-    s = 2j * math.pi * FREQ
-    gm = GM1 - cross_gm if mode == "differential" else GM1 + cross_gm
-    load = 2 / rx if mode == "differential" else 0
-    z_a = 1 / (1 / RA + s * CA)
-    z_input = RIN + 1 / (s * CIN)
-    z_divider = 1 / (1 / RG + s * CN + 1 / z_input)
-    z_output = 1 / (1 / RO + s * CO + load + 1 / (RF + z_divider))
-    beta = z_divider / (RF + z_divider) / (s * CIN * z_input)
-    expected = gm * z_a * GM2 * z_output * beta
+    expected = analytic_loop(mode, cross_gm, rx)
     assert np.max(np.abs(t / expected - 1)) < 1e-6
 
 
@@ -373,13 +377,7 @@ def test_margin_from_runs_differential_known_answer():
     cross_gm, rx = -0.3e-3, 8e3
     vrun, irun = differential_runs((0.5, -0.5))
     vectors = ["v(op)", "v(om)", "i(vprobe_p)", "i(vprobe_m)"]
-    s = 2j * math.pi * FREQ
-    z_a = 1 / (1 / RA + s * CA)
-    z_input = RIN + 1 / (s * CIN)
-    z_divider = 1 / (1 / RG + s * CN + 1 / z_input)
-    z_output = 1 / (1 / RO + s * CO + 2 / rx + 1 / (RF + z_divider))
-    beta = z_divider / (RF + z_divider) / (s * CIN * z_input)
-    expected = (GM1 - cross_gm) * z_a * GM2 * z_output * beta
+    expected = analytic_loop("differential", cross_gm, rx)
     margin, crossing = loopgain.margin_from_runs(vrun, irun, vectors)
     assert margin == pytest.approx(loopgain.phase_margin_deg(FREQ, expected), abs=1e-3)
     assert crossing == pytest.approx(loopgain.crossover_hz(FREQ, expected), rel=1e-4)

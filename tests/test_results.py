@@ -44,3 +44,10 @@ def test_report_without_spec_items_fails(tmp_path):
 def test_row_without_limit_fails():
     with pytest.raises(ValueError, match="no limit"):
         results.limit_text({"name": "odd", "unit": "dB"})
+
+
+def test_project_netlist_named_as_merged_extraction():
+    values = [("cutoff", "tt", 5.0, "MHz", "configured")]
+    specs = [{"name": "cutoff", "min": 4.8, "max": 5.2, "unit": "MHz"}]
+    line = results.table(values, specs, {"cutoff": "pass"}, ["tt"]).splitlines()[2]
+    assert "| extracted layout, fingers merged | pass |" in line

@@ -31,12 +31,17 @@ cross-coupled Rf-Cf compensation between the stages, with Cf equal to Cz.
 
 `doc/results.md` holds the results table of `signoff run signoff/faiqua.toml` from `.ci/run`
 on a clean clone, row by row and corner by corner, with the netlist that each figure came from.
-`make results` writes it from a finished run. The models configuration still simulates every
-cell as its schematic, because the extracted netlists make the whole-circuit runs far too slow
-for CI (`top_extracted` in `signoff/pending`), so every figure there is of the schematic.
+`make results` writes it from a finished run.
 
-Both drawn cells are signed off alone on their extracted netlists, with SIGNOFF PASS from
-`signoff run` of their own configurations in the same CI run:
+In every bench of that configuration, top and the replica included, faiqua_opamp and
+faiqua_capbank are simulated as their drawn layouts: `make extracted` takes Magic's netlist
+of each from `signoff extract` and writes it again with each device's fingers as one instance
+of nf fingers (faiqua/extracted.py), and signoff matches that netlist against the schematic
+and Magic's capacitance before it is used. faiqua_bias and faiqua_comparator are not drawn,
+so signoff names a row's netlist schematic wherever its bench holds them.
+
+Both drawn cells are also signed off alone on Magic's netlist, with SIGNOFF PASS from
+`signoff run` of their own configurations:
 
 | Cell | Row | Limit | Extracted layout | Area |
 |---|---|---|---|---|
@@ -44,8 +49,16 @@ Both drawn cells are signed off alone on their extracted netlists, with SIGNOFF 
 | faiqua_capbank | Largest step within ±25 % of mid-code | ≤ 2.5 % | 2.39 to 2.46 % | 21,666 µm² |
 
 The op-amp's margins per corner come from `signoff sim signoff/faiqua_opamp.toml opamp`, one
-corner a run, on the extracted netlist. With both cells extracted in the filter, `signoff sim`
-of loopgain at slow_cold_rc_low gave 53.2° differential and 49.1° common-mode margin.
+corner a run, on the extracted netlist.
+
+The tuning range is nearly all used. With both cells extracted, `signoff sim` of top gave
+needed codes (the unrounded code at which the replica would run at 5.0 MHz) of 0.21 at
+slow_hot, 2.77 at slow_cold, 12.42 at tt and 30.69 at fast_cold. The search ends clipped only
+at slow_hot: on code 0, the nearest code, with its last count at 128 against a target of
+125 ± 1, and the cutoff there is 5.158 MHz, inside the specification's 4.8 to 5.2 MHz.
+`make crossings` (doc/crossings.md) and `make mismatch` (doc/mismatch.md) record the runs at
+the crossings of the specification's ranges and the mismatch samples at the extreme corners,
+outside CI.
 
 Noise comes from .noise of the filter at its locked code with the replica and comparator
 powered down, as after lock; ngspice has no periodic noise analysis, so the clocked parts'
