@@ -243,7 +243,11 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
        hold pfet, a lossy branch that leads the integrators' phase and raises Q3, and the
        extracted op-amp adds about 0.4 dB at every code. A lower Q3 (a shorter R2 in section 3)
        with the filter's resistors trimmed again would centre the ripple, at the cost of the
-       cutoff's margin at fast_cold (4.857 MHz at slow_cold_rc_low)
+       cutoff's margin at fast_cold (4.857 MHz at slow_cold_rc_low). A trial on a scratch copy
+       with section 3's R2 10 % shorter (``signoff sim`` of response, not kept) gave 0.96 dB
+       at slow_hot and 0.46 dB at tt, but the cutoff at tt fell from 4.975 to 4.814 MHz and
+       the fast_cold response no longer came back up to its passband level, so that its edge
+       could not be read
      - Row ripple, met at every corner with 0.12 dB of margin at slow_hot
    * - 24
      - The comparator's output lost through reset

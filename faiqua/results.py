@@ -9,13 +9,14 @@ from faiqua.records import read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST_WORDS = {"schematic": "schematic", "extracted": "extracted layout", "model": "model",
-                 "configured": "extracted layout, fingers merged"}
+                 "configured": "no schematic cell"}
 NETLIST_NOTE = (
     "The Netlist column is signoff's: a row is of the schematic when any cell of its bench is.\n"
     "faiqua_bias and faiqua_comparator are not drawn, so every row whose bench holds them says\n"
     "schematic, while faiqua_opamp and faiqua_capbank are simulated in every bench as their\n"
-    "extracted layout with each device's fingers merged (make extracted), which signoff calls\n"
-    "configured.")
+    "extracted layout with each device's fingers merged (make extracted). A row with no\n"
+    "schematic cell says so: the bank rows, whose bench holds only the merged extraction of\n"
+    "faiqua_capbank, and the logic and flow rows, which hold no analog cell.")
 
 
 def read_specs(config):

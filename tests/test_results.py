@@ -46,8 +46,8 @@ def test_row_without_limit_fails():
         results.limit_text({"name": "odd", "unit": "dB"})
 
 
-def test_project_netlist_named_as_merged_extraction():
+def test_project_netlist_named_as_no_schematic():
     values = [("cutoff", "tt", 5.0, "MHz", "configured")]
     specs = [{"name": "cutoff", "min": 4.8, "max": 5.2, "unit": "MHz"}]
     line = results.table(values, specs, {"cutoff": "pass"}, ["tt"]).splitlines()[2]
-    assert "| extracted layout, fingers merged | pass |" in line
+    assert "| no schematic cell | pass |" in line

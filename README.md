@@ -85,7 +85,8 @@ Open rows and parts still to build are listed, with their reasons, in `signoff/p
 
 Two commands do everything, from the project's root:
 
-    make          # installs NumPy and SciPy, builds the d_cosim library, runs top at tt
+    make          # installs NumPy and SciPy, builds the d_cosim library, draws and extracts the
+                  # op-amp and the bank, runs top at tt
     make test     # installs pytest if missing, runs pytest, then signoff run on each configuration
 
 `make` ends with `signoff sim signoff/faiqua.toml top --corner tt`, the whole circuit from
@@ -106,11 +107,26 @@ every corner and holds each figure to the specification's limits in
 `signoff/faiqua.limits.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
-Every command bench prints its CPU time as `cpu_s`. In the CI run that `doc/results.md` names,
-on 8 cores, top was the longest bench (16.6 minutes of wall time at fast_cold, 9.1 at tt), and
-the whole run took 27.0 minutes of wall time and 121 CPU minutes. The time-outs in
-`signoff/faiqua.toml` are more than twice each bench's wall time in that run. CI has not been
-timed on 2 cores.
+Every command bench prints its CPU time as `cpu_s`. In the CI run that `doc/results.md` names
+(commit 1206518, both drawn cells extracted, 8 cores), the whole run took 27.3 minutes of wall
+time and 134 CPU minutes. The long benches, by their worst corner, in CPU minutes and wall
+minutes of that run:
+
+| Bench | Worst corner | CPU min | Wall min | Time-out min |
+|---|---|---|---|---|
+| top | fast_cold | 13.8 | 13.8 | 120 |
+| loopgain | fast_cold | 7.5 | 7.6 | 60 |
+| response | fast_cold | 6.5 | 6.5 | 60 |
+| im3 | tt | 2.7 | 2.7 | 30 |
+| startup | fast_cold | 2.4 | 2.4 | 30 |
+| noise | tt | 1.8 | 1.8 | 30 |
+| lock | tt | 1.8 | 1.8 | 60 |
+| flow | its own | not printed | 3.1 | 30 |
+
+top takes 10.4 CPU minutes at tt, the main job of `make`. Each time-out is more than twice its
+bench's wall time in that run. CI has not been timed on 2
+cores yet; 134 CPU minutes spread over 2 cores would take at least 67 minutes, an estimate and
+not a run.
 
 ## Repository
 
@@ -119,8 +135,10 @@ timed on 2 cores.
 | spice/ | One block a file: leaf cells, then faiqua_biquad, faiqua_replica, faiqua_filter, faiqua_top |
 | rtl/, tb/ | Tuning logic, its d_cosim wrapper and its testbenches |
 | benches/ | ngspice decks and the command benches |
-| faiqua/ | Python: Chebyshev synthesis, measurements, deck assembly and the tuning loop |
+| layout/ | The klayout.db script that draws faiqua_opamp and faiqua_capbank, and their pictures |
+| mk/ | Make rules of the logic, the layout and the recorded runs |
+| faiqua/ | Python: Chebyshev synthesis, measurements, deck assembly, the tuning loop and the merged extraction |
 | flow/ | OpenROAD run of the tuning logic |
 | signoff/ | Configuration, locked limits and the pending list |
-| doc/ | Design review and design failure notes |
+| doc/ | Design review, design failure notes, the results table, the recorded crossing and mismatch runs, and the layout pictures |
 | tests/ | pytest tests and their inputs |
