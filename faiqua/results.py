@@ -5,18 +5,9 @@ import json
 import tomllib
 from pathlib import Path
 
-from faiqua.records import read_values
+from faiqua.records import NETLIST_NOTE, netlists, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST_WORDS = {"schematic": "schematic", "extracted": "extracted layout", "model": "model",
-                 "configured": "no schematic cell"}
-NETLIST_NOTE = (
-    "The Netlist column is signoff's: a row is of the schematic when any cell of its bench is.\n"
-    "faiqua_bias and faiqua_comparator are not drawn, so every row whose bench holds them says\n"
-    "schematic, while faiqua_opamp and faiqua_capbank are simulated in every bench as their\n"
-    "extracted layout with each device's fingers merged (make extracted). A row with no\n"
-    "schematic cell says so: the bank rows, whose bench holds only the merged extraction of\n"
-    "faiqua_capbank, and the logic and flow rows, which hold no analog cell.")
 
 
 def read_specs(config):
@@ -83,10 +74,9 @@ def table(values, specs, status, corners):
             if samples:
                 text = f"{text}, samples {cell(samples)}" if text else f"samples {cell(samples)}"
             cells.append(text)
-        kinds = sorted({NETLIST_WORDS.get(row[4], row[4]) for row in rows})
         default = "stretch, gates nothing" if spec.get("stretch") else "not in report"
         lines.append(f"| {spec.get('about', name)} | {limit_text(spec)} | " + " | ".join(cells)
-                     + f" | {', '.join(kinds) or 'none'} | {status.get(name, default)} |")
+                     + f" | {netlists(rows)} | {status.get(name, default)} |")
     return "\n".join(lines)
 
 

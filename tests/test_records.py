@@ -47,7 +47,7 @@ def test_samples_follow_their_corner_and_keep_their_own_values():
 
 def test_netlists_named():
     rows = records.read_values(CASES / "values_corners.csv")
-    assert records.netlists(rows) == "extracted, schematic"
+    assert records.netlists(rows) == "extracted layout, schematic"
 
 
 def test_bench_figures_known_lines():
