@@ -254,9 +254,10 @@ MIM fringe on the first-stage outputs
 
 The extracted op-amp carries about 210 fF on each of x1p and x1n, of which about 145 fF is the
 fringe of the Cz, Cf and Cb top plates onto their own bottom plates. The kit's MIM model counts
-area only, so the drawn compensation is about 4 % larger than the schematic's. The extracted
-margins are 1.7 to 2.8° below the schematic's, with 51.6° left at slow_cold_rc_low (signoff sim
-of the op-amp bench, extracted), so the sizes were kept.
+area only, so the drawn compensation is about 4 % larger than the schematic's. When the op-amp
+was first drawn, its extracted margins were 1.7 to 2.8° below the schematic's (signoff sim of
+the op-amp bench, extracted and schematic). 52.0° is left at slow_cold_rc_low in ``signoff run``
+of the op-amp's configuration in the CI run that doc/results.md names, so the sizes were kept.
 
 Needed codes moved by the extracted bank
 ----------------------------------------

@@ -150,7 +150,8 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - Row cm_phase_margin_crossing of the sign-off configuration (loopgain at
        slow_cold_rc_low): 48.4° in ``signoff run`` of commit 266928c with both cells extracted
        (69.5° on the schematic, before the MIM fringe on x1p and x1n was drawn); the op-amp's
-       own row phase_margin, 51.6 to 61.9° on its extracted netlist; ``make crossings`` on the
+       own row phase_margin, 52.0 to 62.1° on its extracted netlist in the CI run that
+       doc/results.md names; ``make crossings`` on the
        extracted cells (doc/crossings.md): CM margin 48.4 to 73.9°, every row met
    * - 15
      - The tuning range is used up

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from faiqua import probes
+from faiqua import extracted, probes
 
 ROOT = Path(__file__).resolve().parent.parent
 # Magic's netlist of the drawn op-amp, written by make extracted
@@ -73,7 +73,6 @@ def test_missing_subcircuit_fails():
 
 def test_merged_extraction_loads_move():
     """The netlist that the models configuration simulates: Magic's with the fingers merged."""
-    from faiqua import extracted
     text, _ = extracted.merge(MAGIC_OPAMP.read_text())
     probed = probes.probe_control_net(text)
     moved = mos_on(probed, "cmc_load")

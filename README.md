@@ -45,17 +45,19 @@ Both drawn cells are also signed off alone on Magic's netlist, with SIGNOFF PASS
 
 | Cell | Row | Limit | Extracted layout | Area |
 |---|---|---|---|---|
-| faiqua_opamp | Phase margin, worse of the differential and CM loops | ≥ 45° | 51.6° at slow_cold_rc_low, 57.1 to 61.9° at the other corners | 10,397 µm² |
+| faiqua_opamp | Phase margin, worse of the differential and CM loops | ≥ 45° | 52.0° at slow_cold_rc_low, 57.4 to 62.1° at the other corners | 10,397 µm² |
 | faiqua_capbank | Largest step within ±25 % of mid-code | ≤ 2.5 % | 2.39 to 2.46 % | 21,666 µm² |
 
-The op-amp's margins per corner come from `signoff sim signoff/faiqua_opamp.toml opamp`, one
-corner a run, on the extracted netlist.
+Both rows come from `signoff run` of the two cells' configurations, on Magic's netlist, in the
+CI run that `doc/results.md` names.
 
-The tuning range is nearly all used. With both cells extracted, `signoff sim` of top gave
-needed codes (the unrounded code at which the replica would run at 5.0 MHz) of 0.21 at
-slow_hot, 2.77 at slow_cold, 12.42 at tt and 30.69 at fast_cold. The search ends clipped only
-at slow_hot: on code 0, the nearest code, with its last count at 128 against a target of
-125 ± 1, and the cutoff there is 5.158 MHz, inside the specification's 4.8 to 5.2 MHz.
+The tuning range is nearly all used. With both cells extracted, top in the CI run that
+`doc/results.md` names gave needed codes (the unrounded code at which the replica would run at
+5.0 MHz) of 0.21 at slow_hot, 2.77 at slow_cold, 12.42 at tt and 30.69 at fast_cold. Of those
+corners the search ends clipped only at slow_hot: on code 0, the nearest code, with its last
+count at 128 against a target of 125 ± 1, and the cutoff there is 5.158 MHz, inside the
+specification's 4.8 to 5.2 MHz. In the mismatch record, one of the eight fast_cold samples also ends clipped,
+on code 31 with its last count at 123, and its cutoff is 4.869 MHz.
 `make crossings` (doc/crossings.md) and `make mismatch` (doc/mismatch.md) record the runs at
 the crossings of the specification's ranges and the mismatch samples at the extreme corners,
 outside CI.
