@@ -110,25 +110,27 @@ every corner and holds each figure to the specification's limits in
 means that everything that failed is on the pending list.
 
 Every command bench prints its CPU time as `cpu_s`. In the CI run that `doc/results.md` names
-(commit 1206518, both drawn cells extracted, 8 cores), the whole run took 27.3 minutes of wall
-time and 134 CPU minutes. The long benches, by their worst corner, in CPU minutes and wall
-minutes of that run:
+(commit 7f7d8b4, both drawn cells extracted, 8 cores), the whole of `.ci/run` took 22.2 minutes
+of wall time, and the command benches of `signoff run signoff/faiqua.toml` printed 87 CPU
+minutes in all. The long benches, by their worst corner, in CPU minutes and wall minutes of
+that run:
 
 | Bench | Worst corner | CPU min | Wall min | Time-out min |
 |---|---|---|---|---|
-| top | fast_cold | 13.8 | 13.8 | 120 |
-| loopgain | fast_cold | 7.5 | 7.6 | 60 |
-| response | fast_cold | 6.5 | 6.5 | 60 |
-| im3 | tt | 2.7 | 2.7 | 30 |
-| startup | fast_cold | 2.4 | 2.4 | 30 |
-| noise | tt | 1.8 | 1.8 | 30 |
-| lock | tt | 1.8 | 1.8 | 60 |
+| top | fast_cold | 10.8 | 10.8 | 120 |
+| loopgain | fast_cold | 7.2 | 7.2 | 60 |
+| response | fast_cold | 5.7 | 5.7 | 60 |
+| im3 | tt | 2.2 | 2.2 | 30 |
+| startup | fast_cold | 1.9 | 1.9 | 30 |
+| lock | tt | 1.6 | 1.6 | 60 |
+| noise | tt | 1.5 | 1.6 | 30 |
 | flow | its own | not printed | 3.1 | 30 |
 
-top takes 10.4 CPU minutes at tt, the main job of `make`. Each time-out is more than twice its
-bench's wall time in that run. On 2 cores (`.ci/run` of commit 8160cd8
-on a clean clone, pinned to two cores with `taskset -c 0,1`, CI=true, empty HOME), CI passed in
-65.1 minutes of wall time, of which `signoff run signoff/faiqua.toml` took 52 minutes.
+top at tt took 8.7 CPU minutes in that signoff run and 6.9 in the main job of `make`, which
+runs it alone. Each time-out is more than twice its bench's wall time in that run. On 2 cores
+(`.ci/run` of commit 8160cd8 on a clean clone, pinned to two cores with `taskset -c 0,1`,
+CI=true, empty HOME), CI passed in 65.1 minutes of wall time, of which `signoff run
+signoff/faiqua.toml` took 52 minutes.
 
 ## Repository
 
