@@ -11,37 +11,38 @@ CORNERS := tt,slow_hot,slow_cold,fast_cold
 include mk/logic.mk
 include mk/records.mk
 include mk/layout.mk
+include mk/model.mk
 
 .PHONY: all deps test-deps main sim test pytest signoff pending flow full-range clean
 
 # MAIN JOB
 # the whole circuit at tt, from reset to lock, then its response and supply current
-all: deps cosim extracted main
+all: deps cosim model extracted main
 
 deps:
 	$(PIP) numpy scipy
 
-main: deps cosim extracted
+main: deps cosim model extracted
 	$(SIGNOFF) sim signoff/faiqua.toml top --corner tt
 
 # ONE BENCH AT ONE CORNER
 BENCH ?= top
 CORNER ?= tt
 
-sim: deps cosim extracted
+sim: deps cosim model extracted
 	$(SIGNOFF) sim signoff/faiqua.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
 # pytest first, then every configuration
-test: deps test-deps cosim pytest signoff
+test: deps test-deps cosim model pytest signoff
 
 test-deps:
 	@$(PYTHON) -c "import pytest" 2> /dev/null || $(PIP) pytest
 
-pytest: deps test-deps extracted
+pytest: deps test-deps model extracted
 	$(PYTHON) -m pytest -q
 
-signoff: deps cosim extracted
+signoff: deps cosim model extracted
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -60,6 +61,16 @@ full-range: deps cosim extracted
 	-FAIQUA_TOP_CODE_INIT=16 $(SIGNOFF) sim -j 2 --out build/signoff/full_range \
 	  signoff/faiqua.toml top --corner $(CORNERS)
 	PYTHONPATH=. $(PYTHON) benches/top.py --table build/signoff/full_range $(CORNERS) doc/full_range.md
+
+# DATASHEET
+# from a finished signoff run of the models configuration, as for the results table
+.PHONY: datasheet datasheet-deps
+
+datasheet-deps:
+	@$(PYTHON) -c "import matplotlib" 2> /dev/null || $(PIP) matplotlib
+
+datasheet: datasheet-deps
+	$(PYTHON) -m faiqua.datasheet $(RUN) --name "$(RUN_NAME)" --doc doc/datasheet.md
 
 clean:
 	rm -rf build

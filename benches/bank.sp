@@ -93,6 +93,15 @@ if valid
   echo "c12_pf = $&c12_pf"
   echo "c16_pf = $&c16_pf"
   echo "c31_pf = $&c31_pf"
+
+  * C AGAINST CODE
+  setplot new
+  let code = vector(32)
+  let capacitance = const.cap
+  setscale code
+  set wr_vecnames
+  set wr_singlescale
+  wrdata capacitance.txt capacitance
 else
   quit 1
 end

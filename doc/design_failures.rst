@@ -342,3 +342,34 @@ The lock bench started from code 11, one below the typical code of the first cir
 the resistors were trimmed for the extracted bank, the schematic circuit locks on code 15 at
 tt, so the bench moved four codes in five windows. It now starts one code from the estimate's
 code at its corner.
+
+Model op-amp fitted under one load
+----------------------------------
+
+The first Verilog-A model took the op-amp's open-loop gain under one fixed load (the op-amp
+bench's 3.2 kOhm and 3.1 pF) and put it behind an ideal output. At tt its cutoff at the
+transistors' code 13 was 4.824 MHz against 4.975 MHz, and section 3's Q, from a biquad fit of
+each section's response, was 4.95 against 5.28. The extracted op-amp's open-loop output
+impedance is about 4 kOhm at low frequency and 2.5 kOhm at 5 MHz, so its gain depends on
+each integrator's own load, and the bank's off units load the output and lag its coupling.
+
+Fix: the op-amp became a Thevenin source whose open-circuit gain and output impedance are
+fitted with one denominator, the bank gained its held load and its lag, both per bit, and the
+gain inside section 3 then agreed with the transistors' within 0.3 dB and 2 degrees at 5 MHz.
+The model bench's cutoffs came within 0.28 % at tt and 0.97 % at worst (doc/model.md).
+
+Model transients stalled
+------------------------
+
+Where the model's AC runs agreed, its transients stalled: ngspice cut the step to 1e-21 s in
+the first picoseconds, or at a reference clock edge in the loop runs, at some codes and
+corners. Removing one element at a time on a failing deck found three causes: a capacitance
+that varied with a code line's voltage through a steep tanh, the lag written as a
+two-terminal admittance, and the summing nodes' capacitance. An eigenvalue check of one
+section's linearised model with the fitted op-amp showed every pole in the left half-plane,
+so the stalls are the solver's and not the model's.
+
+Fix: a bit turns on over 0.1 V around 55 % of the supply, the lag acts one way as a
+current into the summing node, and the summing nodes' capacitance is left out, which
+doc/model.md states. The replica at codes 0, 13 and 31 and the loops from codes 0, 16 and 31 then
+ran at tt and fast_cold, and every run of the model bench and of ``make model-lock`` since.

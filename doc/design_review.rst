@@ -7,7 +7,7 @@ the fix that the circuit now carries and the test or run that covers it. A secon
 the plan, also without simulation, added three cases (10 to 12). A review of the first transistor-level circuit, by reading
 its netlists, benches and waveforms with a clean-clone CI run and five short simulations,
 added 13 to 21, and 22 was met while mending them. 23 and 24 came from the runs with both
-drawn cells extracted. Where a covering run is not
+drawn cells extracted, and 25 and 26 from building the Verilog-A model. Where a covering run is not
 built yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -260,6 +260,29 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - Row comparator_decisions over 16 samples in every sign-off run, with the planted fault
        tests/faults/cmp_latch_cleared_by_clock.patch; ``signoff sim`` of cmp_hold with 30
        samples at five corners: no miss in 150 runs
+
+   * - 25
+     - A model op-amp of gain and bandwidth alone misses the integrators' load
+     - The extracted op-amp's open-loop output impedance is about 4 kOhm below 2 MHz and 2.5 kOhm
+       at 5 MHz, and each integrator loads it with 7.8 to 15.5 pF of bank and the held units;
+       with its loaded gain under one load, the model's cutoff at tt was 2.2 % low and section
+       3's Q 7 % low against the transistors
+     - serious
+     - The model's op-amp is a Thevenin source whose open-circuit gain and output impedance
+       share one fitted denominator, so each integrator's own load sets its gain, and each bank
+       carries its held load and its lag (doc/model.md)
+     - Row model_agreement at every corner; ``tests/test_model.py`` for the fit
+   * - 26
+     - The model's transients stall where its AC runs agree
+     - A capacitance that varied with the code line's voltage, the lag as a two-terminal
+       admittance, and the summing nodes' capacitance each stalled ngspice in the model's
+       replica or loop runs, at the first steps or at a reference clock edge, at some codes
+       and corners
+     - moderate
+     - Bits turn on over 0.1 V, the lag acts one way, the summing nodes' capacitance is left out,
+       and the model's loop decks set ``xtrtol=7``; each failed run is a failure of its bench
+     - ``make model-lock`` at every corner from both ends; the model bench's own loop at
+       every corner in CI
 
 The plan's checks of noise, rejection, feedback factor, replica start-up, comparator sampling
 and supply current with the replica still on found no fault.

@@ -18,13 +18,28 @@ def code_lines(corner, code):
     return "\n".join(lines)
 
 
-def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1"):
-    """Bias block and filter at a code, with the 1 kOhm source and the next stage's load.
+def source_and_load(corner, emf):
+    """The 1 kOhm source around vcm and the next stage's load, on inp, inn, outp and outn.
 
     The source EMF is the node emf against ground, split into two antiphase halves around
     vcm by noiseless controlled sources; the 500 Ohm legs are real resistors. emf holds
     the lines that drive it.
     """
+    return "\n".join([
+        emf,
+        f"vsrccm srccm 0 {corner.vcm}",
+        "esrcp srcp srccm emf 0 0.5",
+        "esrcn srcn srccm emf 0 -0.5",
+        f"rsrcp srcp inp {SOURCE_LEG_OHM}",
+        f"rsrcn srcn inn {SOURCE_LEG_OHM}",
+        f"rload outp outn {LOAD_DIFF_OHM:g}",
+        f"cloadp outp 0 {LOAD_SIDE_F:g}",
+        f"cloadn outn 0 {LOAD_SIDE_F:g}",
+    ])
+
+
+def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1"):
+    """Bias block and filter at a code, with the 1 kOhm source and the next stage's load."""
     return "\n".join([
         f"vsupply vdd 0 {corner.vdd}",
         "iref 0 ibias 10u",
@@ -32,17 +47,9 @@ def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1"):
         "* replica held off, as after lock",
         "xbias ibias 0 vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
         code_lines(corner, code),
-        emf,
-        f"vsrccm srccm 0 {corner.vcm}",
-        "esrcp srcp srccm emf 0 0.5",
-        "esrcn srcn srccm emf 0 -0.5",
-        f"rsrcp srcp inp {SOURCE_LEG_OHM}",
-        f"rsrcn srcn inn {SOURCE_LEG_OHM}",
         "xfilter inp inn outp outn code4 code3 code2 code1 code0 vcm ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 "
         "faiqua_filter",
-        f"rload outp outn {LOAD_DIFF_OHM:g}",
-        f"cloadp outp 0 {LOAD_SIDE_F:g}",
-        f"cloadn outn 0 {LOAD_SIDE_F:g}",
+        source_and_load(corner, emf),
     ])
 
 

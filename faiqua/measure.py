@@ -160,41 +160,50 @@ def _common_period(f1_hz, f2_hz):
     return 1 / float(spacing), [int(tone / spacing) for tone in tones]
 
 
-def im3_dbc(time_s, v, f1_hz=1.5e6, f2_hz=2.0e6, *, t_start_s, periods):
-    """Worse third-order product of a two-tone record, in dBc.
+def _line_spectrum(time, signal, t_start_s, period_s, periods, top_harmonic):
+    """Peak amplitudes at the harmonics of 1 / period_s over whole periods from t_start_s.
 
-    The record is resampled uniformly over an integer number of common
-    periods from t_start_s and transformed with a rectangular window. Both
-    products at 2 f1 - f2 and 2 f2 - f1 are read against the smaller
-    fundamental. The time axis may have variable steps.
+    The record is resampled uniformly, at least as finely as the simulator stepped, and
+    transformed with a rectangular window. Entry h * periods is harmonic h.
     """
-    time = _axis(time_s, "time")
-    signal = _samples(v, time, "signal", real=True)
-    if f1_hz == f2_hz:
-        raise ValueError("the two tones are equal")
-    if int(periods) != periods or periods < 1:
-        raise ValueError(f"periods must be a positive integer, got {periods}")
-    periods = int(periods)
-
-    period_s, harmonics = _common_period(f1_hz, f2_hz)
-    low_product = 2 * harmonics[0] - harmonics[1]
-    high_product = 2 * harmonics[1] - harmonics[0]
-    if low_product <= 0 or high_product <= 0:
-        raise ValueError("a third-order product falls at or below DC")
-
     window_s = periods * period_s
     t_stop_s = t_start_s + window_s
     tolerance = 1e-9 * window_s
     if t_start_s < time[0] - tolerance or t_stop_s > time[-1] + tolerance:
         raise ValueError(f"record from {time[0]:g} to {time[-1]:g} s does not cover "
                          f"{periods} periods from {t_start_s:g} s")
-
-    # Resample at least as finely as the simulator stepped
     steps_inside = np.count_nonzero((time >= t_start_s) & (time <= t_stop_s))
-    count = max(steps_inside, 64 * periods * max(harmonics))
+    count = max(steps_inside, 64 * periods * top_harmonic)
     uniform = t_start_s + window_s * np.arange(count) / count
     uniform = np.clip(uniform, time[0], time[-1])
-    spectrum = np.abs(np.fft.rfft(CubicSpline(time, signal)(uniform))) * 2 / count
+    return np.abs(np.fft.rfft(CubicSpline(time, signal)(uniform))) * 2 / count
+
+
+def _whole_periods(periods):
+    if int(periods) != periods or periods < 1:
+        raise ValueError(f"periods must be a positive integer, got {periods}")
+    return int(periods)
+
+
+def im3_dbc(time_s, v, f1_hz=1.5e6, f2_hz=2.0e6, *, t_start_s, periods):
+    """Worse third-order product of a two-tone record, in dBc.
+
+    The record is read over an integer number of common periods from t_start_s. Both
+    products at 2 f1 - f2 and 2 f2 - f1 are read against the smaller fundamental. The time
+    axis may have variable steps.
+    """
+    time = _axis(time_s, "time")
+    signal = _samples(v, time, "signal", real=True)
+    if f1_hz == f2_hz:
+        raise ValueError("the two tones are equal")
+    periods = _whole_periods(periods)
+
+    period_s, harmonics = _common_period(f1_hz, f2_hz)
+    low_product = 2 * harmonics[0] - harmonics[1]
+    high_product = 2 * harmonics[1] - harmonics[0]
+    if low_product <= 0 or high_product <= 0:
+        raise ValueError("a third-order product falls at or below DC")
+    spectrum = _line_spectrum(time, signal, t_start_s, period_s, periods, max(harmonics))
 
     def amplitude(harmonic):
         index = harmonic * periods
@@ -209,6 +218,40 @@ def im3_dbc(time_s, v, f1_hz=1.5e6, f2_hz=2.0e6, *, t_start_s, periods):
     if product == 0:
         return -math.inf
     return 20 * math.log10(product / fundamental)
+
+
+def tone_amplitude(time_s, v, f_hz, *, t_start_s, periods):
+    """Peak amplitude of the tone at f_hz over whole periods from t_start_s."""
+    time = _axis(time_s, "time")
+    signal = _samples(v, time, "signal", real=True)
+    if not f_hz > 0:
+        raise ValueError(f"tone frequency {f_hz} must be positive")
+    periods = _whole_periods(periods)
+    return float(_line_spectrum(time, signal, t_start_s, 1 / f_hz, periods, 3)[periods])
+
+
+def compression_point(levels, gains_db, drop_db=1.0):
+    """Input level at which the gain has fallen drop_db below its value at the lowest level.
+
+    Levels must rise. Between the two levels that straddle the drop, the level is
+    interpolated on a log scale. A gain that never falls so far raises.
+    """
+    levels = np.asarray(levels, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape or levels.size < 2:
+        raise ValueError("one gain per level, at two levels or more")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(gains)):
+        raise ValueError("levels and gains must be finite")
+    if np.any(levels <= 0) or np.any(np.diff(levels) <= 0):
+        raise ValueError("levels must be positive and rising")
+    drop = gains[0] - gains
+    beyond = np.nonzero(drop >= drop_db)[0]
+    if beyond.size == 0:
+        raise ValueError(f"the gain falls only {drop.max():.2f} dB up to {levels[-1]:g}")
+    index = beyond[0]
+    fraction = (drop_db - drop[index - 1]) / (drop[index] - drop[index - 1])
+    return float(np.exp(np.log(levels[index - 1])
+                        + fraction * (np.log(levels[index]) - np.log(levels[index - 1]))))
 
 
 # OSCILLATION

@@ -1,12 +1,20 @@
 """Frequency response of the filter at a code, and its figures."""
 
+from pathlib import Path
+
 import numpy as np
 
-from faiqua import bench, decks, measure
+from faiqua import bench, decks, measure, tuning
 from faiqua.spice import read_wrdata
 
+EDGE_HZ = (3.5e6, 7e6)
 
-def ac_control(points_per_decade_wide=50, points_per_decade_edge=1000):
+# CUTOFF BEFORE TUNING
+FIXED_CODE = 16
+FIXED_EDGE_HZ = (2.5e6, 9e6)    # the corners put the untuned edge from about 3.6 to 6.3 MHz
+
+
+def ac_control(points_per_decade_wide=50, points_per_decade_edge=1000, edge_hz=EDGE_HZ):
     # fine sweep around the edge, since the edge is read by interpolation
     return f"""
 .control
@@ -17,19 +25,24 @@ save v(outp) v(outn)
 ac dec {points_per_decade_wide} 10k 30meg
 let hdiff = v(outp) - v(outn)
 wrdata wide.txt hdiff
-ac dec {points_per_decade_edge} 3.5meg 7meg
+ac dec {points_per_decade_edge} {edge_hz[0]:g} {edge_hz[1]:g}
 let hdiff = v(outp) - v(outn)
 wrdata edge.txt hdiff
 .endc
 """
 
 
-def response(corner, code, folder):
+def response(corner, code, folder, edge_hz=EDGE_HZ):
     """Merged wide and edge sweeps of the differential gain from the source EMF."""
-    body = decks.filter_netlist(corner, code) + ac_control()
+    body = decks.filter_netlist(corner, code) + ac_control(edge_hz=edge_hz)
     bench.run(bench.deck(corner, f"filter response at code {code}", body, decks.FILTER_UPPER),
               folder, "response")
-    parts = [read_wrdata(folder / name, ["hdiff"]) for name in ("wide.txt", "edge.txt")]
+    return read_response(folder)
+
+
+def read_response(folder):
+    """The wide and edge sweeps of a response run, merged on one frequency axis."""
+    parts = [read_wrdata(Path(folder) / name, ["hdiff"]) for name in ("wide.txt", "edge.txt")]
     freq = np.concatenate([part.scale for part in parts])
     h = np.concatenate([part.vectors["hdiff"] for part in parts])
     order = np.argsort(freq, kind="stable")
@@ -45,3 +58,16 @@ def figures(freq, h):
         "rejection_db": measure.rejection_db(freq, h),
         "dc_gain_db": float(20 * np.log10(abs(h[0]))),
     }
+
+
+def fixed_cutoff_hz(freq, h, tuned_code, fixed_code=FIXED_CODE):
+    """Ripple-band edge of the response at fixed_code, for a filter that tunes to tuned_code.
+
+    Untuned, the edge can fall below 4.5 MHz, where the passband minimum would be read in the
+    stopband, so the passband and the search start are scaled by the bank's capacitance ratio
+    to where they sit on the tuned response.
+    """
+    if not (0 <= tuned_code <= 31 and 0 <= fixed_code <= 31):
+        raise ValueError(f"codes {tuned_code} and {fixed_code} must lie in 0 to 31")
+    scale = (1 + tuned_code * tuning.UNIT_RATIO) / (1 + fixed_code * tuning.UNIT_RATIO)
+    return measure.cutoff_hz(freq, h, search_from_hz=15e6 * scale, band=(0.1e6, 4.5e6 * scale))

@@ -201,16 +201,28 @@ def last_window_count(time_s, cmp, threshold, lock_time_s, first_edge_s=FIRST_ED
     return int(round((window[-1] - window[0]) / cycle))
 
 
+def settled_points(time_s, vectors):
+    """The last point of each run of points that share one time.
+
+    ngspice can write several points at one time as the logic's events settle there, and
+    the last is the settled one. Time that runs backwards is left for the readers to refuse.
+    """
+    time = np.asarray(time_s, dtype=float)
+    keep = np.append(np.diff(time) != 0, True)
+    return time[keep], {name: np.asarray(values)[keep] for name, values in vectors.items()}
+
+
 def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp="v(cmp)"):
     """Code, windows, count and lock time from a loop run; a run that never locked raises."""
     data = read_wrdata(folder / "loop.txt", saved)
+    time, vectors = settled_points(data.scale, data.vectors)
     half = corner.vdd / 2
-    code = sum((data.vectors[f"v(code{bit})"].real > half).astype(int) << bit for bit in range(5))
-    locked = data.vectors["v(locked)"].real > half
+    code = sum((vectors[f"v(code{bit})"].real > half).astype(int) << bit for bit in range(5))
+    locked = vectors["v(locked)"].real > half
     try:
         lock_time, final, windows = measure.lock_events(
-            data.scale, code, locked, count_from_s=START_S + SETTLE_S)
-        count = last_window_count(data.scale, data.vectors[cmp].real, half, lock_time)
+            time, code, locked, count_from_s=START_S + SETTLE_S)
+        count = last_window_count(time, vectors[cmp].real, half, lock_time)
     except ValueError as error:
         raise bench.SimulationError(f"{error} within {t_stop * 1e6:.1f} us") from error
     if lock_time >= t_stop * 0.999:

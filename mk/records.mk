@@ -2,13 +2,19 @@
 # Outside CI: each writes its table to doc/, misses and failed benches included.
 RECORD_JOBS ?= 4
 
-.PHONY: crossings mismatch results
+.PHONY: crossings mismatch model-lock model-linearity results
 
 crossings: cosim extracted
 	$(PYTHON) -m faiqua.records crossings --jobs $(RECORD_JOBS) --doc doc/crossings.md
 
 mismatch: cosim extracted
 	$(PYTHON) -m faiqua.records mismatch --jobs $(RECORD_JOBS) --doc doc/mismatch.md
+
+model-lock: cosim model extracted
+	$(PYTHON) -m faiqua.records model_lock --jobs $(RECORD_JOBS) --doc doc/model_lock.md
+
+model-linearity: cosim model extracted
+	$(PYTHON) -m faiqua.records model_linearity --jobs $(RECORD_JOBS) --doc doc/model_linearity.md
 
 # RESULTS TABLE
 # from a finished signoff run of the models configuration; RUN_NAME says which run it was

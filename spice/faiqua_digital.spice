@@ -1,6 +1,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt faiqua_digital clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 d4 d3 d2 d1 d0 locked replica_en vdd vss
+* The tuning logic behind its bridges, with analog outputs ad4..ad0, alocked and areplica_en
+.subckt faiqua_logic clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 ad4 ad3 ad2 ad1 ad0 alocked areplica_en
 
 * INPUT BRIDGES
 * clk is bridged with a shorter delay than cmp, so a comparator edge that
@@ -19,6 +20,12 @@ atune [dci4 dci3 dci2 dci1 dci0 dcmp dstart drst_n dclk] [dreplica_en dlocked dd
 * OUTPUT BRIDGES
 aout [dd4 dd3 dd2 dd1 dd0 dlocked dreplica_en] [ad4 ad3 ad2 ad1 ad0 alocked areplica_en] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
+.ends faiqua_logic
+
+.subckt faiqua_digital clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 d4 d3 d2 d1 d0 locked replica_en vdd vss
+
+* LOGIC
+xlogic clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 ad4 ad3 ad2 ad1 ad0 alocked areplica_en faiqua_logic
 
 * OUTPUT BUFFERS
 * Each code line drives one switch gate in each of the filter's 20 banks and the

@@ -284,3 +284,36 @@ def test_im3_rejects_garbled_record():
         measure.im3_dbc(time[::-1], v[::-1], t_start_s=1e-6, periods=4)
     with pytest.raises(ValueError):
         measure.im3_dbc(time, two_tone(time, (-60, -52)), t_start_s=1e-6, periods=2.5)
+
+
+# SINGLE TONE AND COMPRESSION
+
+def test_tone_amplitude_known_answer():
+    time = np.linspace(0, 5e-6, 4001)
+    signal = 0.3 * np.sin(2 * np.pi * 1e6 * time) + 0.05 * np.sin(2 * np.pi * 3e6 * time)
+    assert measure.tone_amplitude(time, signal, 1e6, t_start_s=1e-6, periods=3) == pytest.approx(0.3, rel=1e-3)
+    assert measure.tone_amplitude(time, signal, 3e6, t_start_s=1e-6, periods=9) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_tone_amplitude_refuses_a_short_record():
+    time = np.linspace(0, 2e-6, 1001)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * 1e6 * time), 1e6, t_start_s=1e-6, periods=3)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * 1e6 * time), 0, t_start_s=0, periods=1)
+
+
+def test_compression_point_known_answer():
+    levels = [0.1, 0.2, 0.4, 0.8]
+    assert measure.compression_point(levels, [6.0, 6.0, 5.5, 4.5]) == pytest.approx(0.4 * 2 ** 0.5)
+    # a gain that falls 2 dB at once puts the point halfway on a log scale
+    assert measure.compression_point([0.1, 0.4], [6.0, 4.0]) == pytest.approx(0.2)
+
+
+def test_compression_point_refuses_what_never_compresses_or_is_garbled():
+    with pytest.raises(ValueError, match="falls only"):
+        measure.compression_point([0.1, 0.2], [6.0, 5.5])
+    with pytest.raises(ValueError):
+        measure.compression_point([0.2, 0.1], [6.0, 4.0])
+    with pytest.raises(ValueError):
+        measure.compression_point([0.1, 0.2], [6.0, float("nan")])

@@ -1,0 +1,180 @@
+import json
+
+import numpy as np
+import pytest
+
+from faiqua import model, tuning
+
+FREQ = np.logspace(4, np.log10(3e8), 111)
+
+
+def rational(numerator, denominator, freq=FREQ):
+    return model.rational_response(freq, numerator, denominator)
+
+
+# OP-AMP FIT
+
+def test_fit_recovers_a_shared_denominator():
+    denominator = np.array([1, 12.0, 20.0, 18.0, 0.1, 2e-4])
+    gain = np.array([480.0, 11000.0, 1900.0, 12.0, -0.02])
+    impedance = np.array([4.0, 42.0, 47.0, 4.3, 0.016])
+    (fitted_gain, fitted_impedance), fitted = model.fit_rational(
+        FREQ, [rational(gain, denominator), rational(impedance, denominator)], 4, 5)
+    assert fitted == pytest.approx(denominator, rel=1e-6)
+    assert fitted_gain[0] == pytest.approx(480, rel=1e-6)
+    assert fitted_impedance[0] == pytest.approx(4.0, rel=1e-6)
+    assert model.fit_error_db(FREQ, rational(gain, denominator), fitted_gain, fitted) < 1e-6
+
+
+def test_fit_error_sees_a_factor_of_two():
+    denominator = np.array([1, 2.0])
+    h = rational([100.0], denominator)
+    assert model.fit_error_db(FREQ, h, [200.0], denominator) == pytest.approx(6.02, abs=0.01)
+    # a sign flip is a phase error of pi
+    assert model.fit_error_db(FREQ, h, [-100.0], denominator) > 20
+
+
+def test_fit_refuses_a_right_half_plane_pole():
+    unstable = rational([1.0], [1, -2.0])
+    with pytest.raises(ValueError, match="right half-plane"):
+        model.fit_rational(FREQ, [unstable], 0, 1)
+
+
+def test_fit_refuses_garbled_input():
+    good = rational([1.0], [1, 2.0])
+    with pytest.raises(ValueError):
+        model.fit_rational(FREQ[::-1], [good], 0, 1)
+    with pytest.raises(ValueError):
+        model.fit_rational(FREQ, [good[:-1]], 0, 1)
+    bad = good.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        model.fit_rational(FREQ, [bad], 0, 1)
+    with pytest.raises(ValueError):
+        model.fit_rational(FREQ[:3], [good[:3]], 1, 2)
+
+
+# BANK
+
+def lag(fr, k=1e-21, hz=5e6):
+    return [-k * (2 * np.pi * f) ** 2 / (1 + (f / fr) ** 2) for f in (hz / 2, hz, 1.5 * hz)]
+
+
+def test_lag_rolloff_known_answer():
+    assert model.lag_rolloff_hz(*lag(9e6)) == pytest.approx(9e6, rel=1e-9)
+    assert model.lag_rolloff_hz(*lag(30e6)) == pytest.approx(30e6, rel=1e-9)
+
+
+def test_lag_rolloff_refuses_what_is_no_lag():
+    low, middle, high = lag(9e6)
+    with pytest.raises(model.ModelError):
+        model.lag_rolloff_hz(high, middle, low)
+    with pytest.raises(model.ModelError):
+        model.lag_rolloff_hz(low, 1.1 * middle, high)
+
+
+def synthetic_bank(c0=7e-12, unit=0.2e-12, parasitic=0.25e-12, held_ratio=0.8, conductance=2e-6):
+    """Admittances of a bank whose bit k has 2^k units, at the codes that the model reads."""
+    measured = {"c": {}, "held": {}, "loss": {}, "heldloss": {}}
+    for code in model.BANK_CODES:
+        off = 31 - code
+        measured["c"][code] = c0 + code * unit
+        measured["held"][code] = parasitic + off * unit * held_ratio
+        measured["loss"][code] = -1e-7 * (1 + off / 31)
+        measured["heldloss"][code] = off * conductance
+    measured["loss_points"] = lag(9e6)
+    return measured
+
+
+def test_bank_parameters_known_answer():
+    bank = model.bank_parameters(synthetic_bank())
+    assert bank["c0"] == pytest.approx(7e-12)
+    assert [bank[f"u{bit}"] for bit in range(5)] == pytest.approx([0.2e-12 * 2 ** bit for bit in range(5)])
+    assert bank["cp"] == pytest.approx(0.25e-12)
+    assert [bank[f"w{bit}"] for bit in range(5)] == pytest.approx([0.16e-12 * 2 ** bit for bit in range(5)])
+    assert [bank[f"g{bit}"] for bit in range(5)] == pytest.approx([2e-6 * 2 ** bit for bit in range(5)])
+    assert bank["fr"] == pytest.approx(9e6)
+    # a unit that is on lessens the lag, so its coefficient has the other sign to the base's
+    assert bank["k"] > 0 > bank["k4"]
+
+
+def test_bank_parameters_refuse_a_negative_step():
+    measured = synthetic_bank()
+    measured["c"][4] = measured["c"][0] - 1e-13
+    with pytest.raises(model.ModelError):
+        model.bank_parameters(measured)
+
+
+# NETLISTS
+
+def test_resistor_lengths_follow_the_netlists():
+    lengths = model.resistor_lengths()
+    assert set(lengths) == {"xs1", "xs2", "xs3", "replica"}
+    assert lengths["xs1"] == {"r1l": 18.19, "r2l": 32.18, "r3l": 110.37, "r4l": 110.37}
+    assert lengths["replica"]["r2l"] == pytest.approx(243.23)
+
+
+def test_cards_carry_every_section():
+    params = model.Parameters.load(model.bench.ROOT / "model" / "faiqua_parameters_tt.json")
+    cards = params.cards(1.8).splitlines()
+    assert [line.split()[1] for line in cards] == [
+        "faiqua_section_1", "faiqua_section_2", "faiqua_section_3", "faiqua_replica_model",
+        "faiqua_comparator_model"]
+    assert "banks=2" in cards[0] and "banks=1" in cards[2]
+    assert f"r2={params.sections['xs3']['r2']:.8g}" in cards[2]
+
+
+def test_kept_parameters_say_where_they_come_from():
+    text = (model.bench.ROOT / "model" / "faiqua_parameters_tt.json").read_text()
+    assert json.loads(text)["source"].startswith("generated by make model-parameters")
+
+
+def test_parameters_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"corner": "tt"}')
+    with pytest.raises(model.ModelError):
+        model.Parameters.load(path)
+    with pytest.raises(model.ModelError):
+        model.Parameters.load(tmp_path / "missing.json")
+
+
+# LOOP DATA
+
+def test_settled_points_keep_the_last_point_at_a_time():
+    time = np.array([0.0, 1.0, 1.0, 1.0, 2.0])
+    level = np.array([0.0, 0.1, 0.5, 0.9, 1.0])
+    kept_time, kept = tuning.settled_points(time, {"level": level})
+    assert kept_time.tolist() == [0.0, 1.0, 2.0]
+    assert kept["level"].tolist() == [0.0, 0.9, 1.0]
+
+
+def test_settled_points_leave_backward_time_to_the_readers():
+    time = np.array([0.0, 2.0, 1.0])
+    kept_time, _ = tuning.settled_points(time, {"level": np.zeros(3)})
+    assert kept_time.tolist() == [0.0, 2.0, 1.0]
+
+
+# NEEDED CODE
+
+def test_best_codes_known_answer_and_lock_band():
+    assert model.best_codes({11: 121.4, 12: 124.6, 13: 127.8}, 125) == [12]
+    # the next code reads within one of TARGET at some phase, so the logic may end there
+    assert model.best_codes({30: 123.8, 31: 125.6}, 125) == [30, 31]
+    assert model.best_codes({12: 122.9, 13: 126.2}, 125) == [13]
+    # an end code is the nearest when every count lies on one side
+    assert model.best_codes({0: 128.5, 1: 131.6}, 125) == [0]
+    assert model.best_codes({30: 118.0, 31: 121.1}, 125) == [31]
+
+
+def test_best_codes_refuse_counts_that_do_not_rise():
+    with pytest.raises(model.ModelError):
+        model.best_codes({11: 127.0, 12: 124.6}, 125)
+    with pytest.raises(model.ModelError):
+        model.best_codes({}, 125)
+
+
+def test_replica_count_at_the_target_frequency():
+    assert model.replica_count(5.12e6) == pytest.approx(125)
+    assert model.replica_count(2 * 5.12e6) == pytest.approx(62.5)
+    with pytest.raises(model.ModelError):
+        model.replica_count(0)

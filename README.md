@@ -68,6 +68,42 @@ noise is not in it.
 
 Open rows and parts still to build are listed, with their reasons, in `signoff/pending`.
 
+## Model
+
+`make model` compiles the Verilog-A model (model/faiqua_model.va) with OpenVAF. Each section is
+its two integrators around an op-amp whose gain and output impedance are fitted to the
+extracted op-amp's, each bank is C0 plus its code's units with the measured steps, held
+load and lag, and the replica adds its pair's saturating negative damping. faiqua/model.py
+takes every parameter from block simulations at the corner of the run, and doc/model.md
+gives the equations, the block runs and what the model leaves out.
+
+The bench model runs those block simulations, the transistor tuning loop and .ac, the model's
+.ac at the same code and the model's own loop with faiqua_tune in d_cosim, at every corner;
+its row model_agreement holds the two cutoffs within 2 %. Two records run the model where
+transistors would take too long, failures included:
+
+- `make model-lock` (doc/model_lock.md): the model's loop from code 0 and from code 31 at every
+  corner, each checked against the code that the model's own replica needs.
+- `make model-linearity` (doc/model_linearity.md): IM3 of the 1.5 and 2 MHz tones from 50 to
+  500 mV peak differential each, and the 1 dB compression point at 1 MHz, at every corner.
+
+The logic bench also runs faiqua_tune in ngspice through d_cosim against the model's replica,
+with the typical parameters kept in model/faiqua_parameters_tt.json (`make model-parameters`
+writes them again from a run of the model bench at tt).
+
+## Planted faults
+
+Each is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and
+each must turn a passing check into a failing one:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| cmp_latch_cleared_by_clock | The comparator's output latch is cleared by the clock gate in place of the enable | faiqua: comparator_decisions |
+| error_from_registered_count | The logic reads a window's error from the count before its closing cycle | faiqua: logic_bench |
+| rz_to_opposite_output | Rz-Cz returned to the opposite output, in schematic and layout | faiqua_opamp: phase_margin |
+| compensation_caps_halved | Cz and Cf drawn at half their area, in schematic and layout; it moves the op-amp's gain that the model takes | faiqua_opamp: phase_margin |
+| capbank_unit_off_bus | One bank unit drawn off its bus | faiqua_capbank: LVS |
+
 ## Ports
 
 | Port | Direction | Function |
@@ -87,20 +123,25 @@ Open rows and parts still to build are listed, with their reasons, in `signoff/p
 
 Two commands do everything, from the project's root:
 
-    make          # installs NumPy and SciPy, builds the d_cosim library, draws and extracts the
-                  # op-amp and the bank, runs top at tt
+    make          # installs NumPy and SciPy, builds the d_cosim library and the Verilog-A
+                  # model, draws and extracts the op-amp and the bank, runs top at tt
     make test     # installs pytest if missing, runs pytest, then signoff run on each configuration
 
 `make` ends with `signoff sim signoff/faiqua.toml top --corner tt`, the whole circuit from
 reset to lock, which prints the locked code (`code`), the cutoff (`fc_mhz`) and the supply
-current (`idd_ma`). `make sim BENCH=response CORNER=fast_cold` runs one bench at one corner.
+current (`idd_ma`). `make sim BENCH=name CORNER=corner` runs one bench at one corner, for
+example `make sim BENCH=response CORNER=fast_cold`.
 `make full-range` runs top from code 16 at every corner and writes its
 results, failed runs included, to `doc/full_range.md`. It takes far longer than CI and is not
 part of it.
+`make datasheet RUN=folder RUN_NAME="which run"` writes `doc/datasheet.md` and its curves
+(`doc/datasheet_*.png`) from a finished run of `signoff run signoff/faiqua.toml`, and stops on
+any file or figure that the run lacks. It installs matplotlib first (`make datasheet-deps`),
+which nothing else needs.
 
 `.ci/run` installs the missing Debian packages, checks the tools of the machine image, runs
 the same two commands from a clean tree and prints `signoff/pending`. It needs, on PATH,
-ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD and Yosys, the SKY130 kit under
+ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenVAF, OpenROAD and Yosys, the SKY130 kit under
 `$PDK_ROOT` and the stock OpenROAD-flow-scripts under `$FLOW_HOME`. Python packages come from
 PyPI.
 
@@ -140,8 +181,9 @@ signoff/faiqua.toml` took 52 minutes.
 | rtl/, tb/ | Tuning logic, its d_cosim wrapper and its testbenches |
 | benches/ | ngspice decks and the command benches |
 | layout/ | The klayout.db script that draws faiqua_opamp and faiqua_capbank, and their pictures |
-| mk/ | Make rules of the logic, the layout and the recorded runs |
-| faiqua/ | Python: Chebyshev synthesis, measurements, deck assembly, the tuning loop and the merged extraction |
+| model/ | The Verilog-A model, its filter netlist and its kept typical parameters |
+| mk/ | Make rules of the logic, the model, the layout and the recorded runs |
+| faiqua/ | Python: Chebyshev synthesis, measurements, deck assembly, the tuning loop, the model's parameters and the merged extraction |
 | flow/ | OpenROAD run of the tuning logic |
 | signoff/ | Configuration, locked limits and the pending list |
 | doc/ | Design review, design failure notes, the results table, the recorded crossing and mismatch runs, and the layout pictures |
