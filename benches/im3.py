@@ -18,17 +18,7 @@ def main():
     tones = (f"vin emf tone2 sin(0 {TONE_PEAK_V} {F1_HZ:g})\n"
              f"vtone2 tone2 0 sin(0 {TONE_PEAK_V} {F2_HZ:g})")
     netlist = decks.filter_netlist(corner, lock.code, emf=tones)
-    control = f"""
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save v(outp) v(outn)
-tran 1n {t_stop:g} 0 1n
-let vdiff = v(outp) - v(outn)
-wrdata tones.txt vdiff
-.endc
-"""
+    control = decks.output_transient_control(t_stop)
     bench.run(bench.deck(corner, f"two-tone test at code {lock.code}", netlist + control,
                          decks.FILTER_UPPER), folder, "im3")
     data = read_wrdata(folder / "tones.txt", ["vdiff"])

@@ -5,7 +5,7 @@ Records only, run by make model-linearity; the transistors' IM3 row is the im3 b
 
 import numpy as np
 
-from faiqua import bench, measure, model, tuning
+from faiqua import bench, decks, measure, model, tuning
 from faiqua.spice import read_wrdata
 
 TONES_HZ = (1.5e6, 2.0e6)
@@ -18,17 +18,7 @@ SINGLE_PERIODS = 4
 
 
 def transient(corner, params, code, emf, t_stop, folder):
-    body = model.filter_model_netlist(corner, code, emf=emf) + f"""
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save v(outp) v(outn)
-tran 1n {t_stop:g} 0 1n
-let vdiff = v(outp) - v(outn)
-wrdata tones.txt vdiff
-.endc
-"""
+    body = model.filter_model_netlist(corner, code, emf=emf) + decks.output_transient_control(t_stop)
     bench.run(model.model_deck(corner, params, f"model transient at code {code}", body),
               folder, "tones")
     data = read_wrdata(folder / "tones.txt", ["vdiff"])

@@ -54,3 +54,15 @@ def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1"):
 
 
 FILTER_UPPER = ("faiqua_biquad", "faiqua_filter", "faiqua_digital")
+
+
+def control(lines):
+    """A .control block of one thread that writes vectors with their names on one scale."""
+    return "\n".join([".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+                      *lines, ".endc"])
+
+
+def output_transient_control(t_stop):
+    """A transient at 1 ns steps that writes the differential output to tones.txt."""
+    return "\n" + control(["save v(outp) v(outn)", f"tran 1n {t_stop:g} 0 1n",
+                            "let vdiff = v(outp) - v(outn)", "wrdata tones.txt vdiff"]) + "\n"

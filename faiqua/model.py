@@ -221,11 +221,6 @@ def resistor_lengths():
 
 # BLOCK SIMULATIONS
 
-def _control(lines):
-    return "\n".join([".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-                      *lines, ".endc"])
-
-
 def blocks_deck(corner, lengths):
     """Op-amp, bias, resistors and the replica pair at the corner, in one deck."""
     strips = sorted({length for values in lengths.values() for length in values.values()})
@@ -283,7 +278,7 @@ def blocks_deck(corner, lengths):
     ]
     echoes = [f'let strip{index} = 0.1 / i(vr{index})' for index in range(len(strips))]
     echoes += [f'echo "strip{index} = $&strip{index}"' for index in range(len(strips))]
-    control = _control([
+    control = decks.control([
         "op",
         "let ib7 = i(vsense7)",
         'echo "bias_ib7 = $&ib7"',
@@ -331,7 +326,7 @@ def bank_deck(corner):
                       f'echo "bank_loss{code}_{name} = $&value"',
                       f"let value = real(top[{index}])",
                       f'echo "bank_heldloss{code}_{name} = $&value"']
-    return "\n".join(lines) + "\n" + _control(steps)
+    return "\n".join(lines) + "\n" + decks.control(steps)
 
 
 def lag_rolloff_hz(low, middle, high, hz=BANK_HZ):
@@ -517,7 +512,7 @@ def replica_frequency(corner, params, code, folder, t_stop=12e-6, t_from=4e-6):
         code_sources(corner, code),
         f"ven en 0 pwl(0 0 {tuning.ENABLE_S:g} 0 {tuning.ENABLE_S + 1e-9:g} {corner.vdd})",
         "nreplica rp rn vcm code4 code3 code2 code1 code0 en faiqua_replica_model",
-        _control(["save v(rp) v(rn)", f"tran 0.5n {t_stop:g} 0 2n", "let vdiff = v(rp) - v(rn)",
+        decks.control(["save v(rp) v(rn)", f"tran 0.5n {t_stop:g} 0 2n", "let vdiff = v(rp) - v(rn)",
                   "wrdata replica.txt vdiff"]),
     ])
     bench.run(model_deck(corner, params, f"model replica at code {code}", body), folder, "replica")
