@@ -1,6 +1,7 @@
 """Datasheet of a finished signoff run of the models configuration, with its curves."""
 
 import argparse
+import itertools
 import math
 import re
 import shutil
@@ -351,14 +352,15 @@ def plot_bank(run, folder):
     printed = bench_figures(run, "bank")
     corners = sorted(printed, key=place_order)
     figure, axes = new_figure()
-    for corner in corners:
+    # corners that share a capacitor corner draw one line, so each has its own dashes
+    for corner, dashes in zip(corners, itertools.cycle(["-", "--", ":", "-.", (0, (6, 2, 1, 2))])):
         data = read_wrdata(bench_folder(run, "bank", corner, "capacitance.txt"), ["capacitance"])
         if data.scale.size != 32 or not np.array_equal(data.scale, np.arange(32)):
             raise ValueError(f"bank at {corner}: capacitance.txt does not hold codes 0 to 31")
         picofarads = data.vectors["capacitance"] * 1e12
         agree(picofarads[16], need(printed[corner], corner, "bank", "c16_pf")[0],
               f"bank C(16) at {corner}")
-        axes.plot(data.scale, picofarads, ".-", linewidth=1, markersize=3, label=corner)
+        axes.plot(data.scale, picofarads, linestyle=dashes, linewidth=1, label=corner)
     axes.set(xlabel="Code", ylabel="C (pF), one bank side", xlim=(0, 31))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
@@ -375,17 +377,18 @@ def plot_lock(run, folder, config, where="tt"):
         figures[where], where, "lock", "code_init", "code", "windows", "count"))
     data = read_wrdata(bench_folder(run, "lock", where, f"tune{code_init}", "loop.txt"),
                        tuning.LOCK_VECTORS)
+    time, vectors = tuning.settled_points(data.scale, data.vectors)
     half = corner_vdd(config, where) / 2
-    code = sum((data.vectors[f"v(code{bit})"] > half).astype(int) << bit for bit in range(5))
-    found = lock_windows(data.scale, code, data.vectors["v(locked)"] > half,
-                         data.vectors["v(cmp)"], half, tuning.START_S + tuning.SETTLE_S)
+    code = sum((vectors[f"v(code{bit})"] > half).astype(int) << bit for bit in range(5))
+    found = lock_windows(time, code, vectors["v(locked)"] > half, vectors["v(cmp)"], half,
+                         tuning.START_S + tuning.SETTLE_S)
     if (len(found), found[-1][2], int(code[-1])) != (windows, count, final):
         raise ValueError(f"lock at {where}: {len(found)} windows, count {found[-1][2]} and code "
                          f"{int(code[-1])} from loop.txt against {windows}, {count} and {final}")
 
     target = tuning.target_count()
     figure, (upper, lower) = new_figure(2, 1, sharex=True)
-    times = [tuning.START_S] + [end for end, _, _ in found] + [float(data.scale[-1])]
+    times = [tuning.START_S] + [end for end, _, _ in found] + [float(time[-1])]
     codes = [window_code for _, window_code, _ in found] + [final, final]
     upper.step(np.array(times) * 1e6, codes, where="post")
     upper.set(ylabel="Code")

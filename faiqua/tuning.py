@@ -212,6 +212,26 @@ def settled_points(time_s, vectors):
     return time[keep], {name: np.asarray(values)[keep] for name, values in vectors.items()}
 
 
+def final_window_end(time_s, code, final, lock_time_s):
+    """When the last window counted at the final code ended.
+
+    That is the lock, unless the logic stepped back to the code before on lock: its window
+    then ended at the step away from it, one window earlier.
+    """
+    time = np.asarray(time_s, dtype=float)
+    code = np.asarray(code)
+    before = code[time <= lock_time_s - 3 / REFCLK_HZ]
+    if before.size == 0:
+        raise ValueError("no code before lock")
+    if before[-1] == final:
+        return lock_time_s
+    leaving = np.nonzero((code[:-1] == final) & (code[1:] != final))[0] + 1
+    leaving = leaving[time[leaving] < lock_time_s - 3 / REFCLK_HZ]
+    if leaving.size == 0:
+        raise ValueError(f"the loop locked on code {final}, which no window counted")
+    return float(time[leaving[-1]])
+
+
 def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp="v(cmp)"):
     """Code, windows, count and lock time from a loop run; a run that never locked raises."""
     data = read_wrdata(folder / "loop.txt", saved)
@@ -222,7 +242,8 @@ def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp="v(cmp)
     try:
         lock_time, final, windows = measure.lock_events(
             time, code, locked, count_from_s=START_S + SETTLE_S)
-        count = last_window_count(time, vectors[cmp].real, half, lock_time)
+        count = last_window_count(time, vectors[cmp].real, half,
+                                  final_window_end(time, code, final, lock_time))
     except ValueError as error:
         raise bench.SimulationError(f"{error} within {t_stop * 1e6:.1f} us") from error
     if lock_time >= t_stop * 0.999:

@@ -122,3 +122,28 @@ def test_filter_code_load_is_twenty_banks_of_switches():
     assert " code4 " in bit4 and "w=3200 " in bit4 and "nf=320 " in bit4
     bit0 = next(line for line in lines if line.startswith("xswitch0 "))
     assert "w=200 " in bit0 and "nf=40 " in bit0
+
+
+# FINAL WINDOW
+
+def test_final_window_ends_at_lock_without_a_step_back():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    code = np.array([16, 15, 14, 14, 14])
+    assert tuning.final_window_end(time, code, 14, 3.5e-6) == 3.5e-6
+
+
+def test_final_window_is_the_one_before_a_step_back():
+    # 1 to 0 at 2 us, then back to 1 on lock at 3 us: code 1's window ended at 2 us
+    time = np.array([0.0, 1e-6, 2e-6, 2.5e-6, 3e-6, 3.2e-6])
+    code = np.array([2, 1, 0, 0, 1, 1])
+    assert tuning.final_window_end(time, code, 1, 3e-6) == 2e-6
+    # the other way round, with the codes swapped in value
+    code = np.array([29, 30, 31, 31, 30, 30])
+    assert tuning.final_window_end(time, code, 30, 3e-6) == 2e-6
+
+
+def test_final_window_refuses_a_code_never_counted():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    code = np.array([5, 5, 5, 6])
+    with pytest.raises(ValueError):
+        tuning.final_window_end(time, code, 6, 2.9e-6)
