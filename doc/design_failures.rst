@@ -347,16 +347,18 @@ Model op-amp fitted under one load
 ----------------------------------
 
 The first Verilog-A model took the op-amp's open-loop gain under one fixed load (the op-amp
-bench's 3.2 kOhm and 3.1 pF) and put it behind an ideal output. At tt its cutoff at the
-transistors' code 13 was 4.824 MHz against 4.975 MHz, and section 3's Q, from a biquad fit of
-each section's response, was 4.95 against 5.28. The extracted op-amp's open-loop output
+bench's 3.2 kOhm and 3.1 pF) and put it behind an ideal output. At tt, with its parameters
+from block runs on the extracted cells of the CI run of commit 7f7d8b4, its cutoff at the
+transistors' code 13 was 4.824 MHz against 4.975 MHz from that run's response bench, and
+section 3's Q, from a biquad fit of each section's response, was 4.95 against 5.28. The extracted op-amp's open-loop output
 impedance is about 4 kOhm at low frequency and 2.5 kOhm at 5 MHz, so its gain depends on
 each integrator's own load, and the bank's off units load the output and lag its coupling.
 
 Fix: the op-amp became a Thevenin source whose open-circuit gain and output impedance are
 fitted with one denominator, the bank gained its held load and its lag, both per bit, and the
 gain inside section 3 then agreed with the transistors' within 0.3 dB and 2 degrees at 5 MHz.
-The model bench's cutoffs came within 0.28 % at tt and 0.97 % at worst (doc/model.md).
+In the CI run of commit a5ecce7 the model bench's cutoffs came within 0.28 % at tt and
+1.88 % at worst, at slow_cold_rc_low (doc/model.md).
 
 Model transients stalled
 ------------------------
@@ -373,3 +375,17 @@ Fix: a bit turns on over 0.1 V around 55 % of the supply, the lag acts one way a
 current into the summing node, and the summing nodes' capacitance is left out, which
 doc/model.md states. The replica at codes 0, 13 and 31 and the loops from codes 0, 16 and 31 then
 ran at tt and fast_cold, and every run of the model bench and of ``make model-lock`` since.
+
+Lock count read from the other code's window
+--------------------------------------------
+
+The tuned benches printed the count of the last window before lock as the locked code's, and
+flagged a search clipped when it ended on code 0 or 31 with that count more than one from
+TARGET. When the logic steps back on lock, keeping the code that read closer, the last window
+is the other code's. In the CI run of commit 7f7d8b4, top at slow_hot read 124 at code 0 and
+128 at code 1, kept code 0, and printed count 128 and clipped 1; the fast_cold mismatch sample
+7 of doc/mismatch.md kept code 31, which read 126, and printed code 30's 123.
+
+Fix: tuning.read_lock takes the count from the last window that ran at the final code, which
+ends at the step away from it when the logic stepped back (tuning.final_window_end, with
+tests). Read so, slow_hot's run gives count 124 and clipped 0.

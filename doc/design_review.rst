@@ -163,11 +163,12 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
        that the typical needed code is 12.0
      - ``signoff sim`` of top with both cells extracted: needed code 0.21 at slow_hot, 2.77 at
        slow_cold, 12.42 at tt and 30.69 at fast_cold. The resistors, not C0, were trimmed, since
-       Cu/C0 stays and only the RC product moves. The spread takes 30.5 of the 31 codes, so the
-       fault is only partly mended: slow_hot ends on code 0 with the count at 128 and is
-       clipped, and in ``make mismatch`` (doc/mismatch.md) one fast_cold sample ends on code 31
-       with the count at 123, clipped too. Every cutoff stays inside the limits (4.862 to
-       5.163 MHz over those samples); a wider range needs a larger Cu/C0 and a new bank
+       Cu/C0 stays and only the RC product moves. The spread takes 30.5 of the 31 codes, so
+       little range is left. Runs before the count was read from the final code's own window
+       flagged slow_hot, and one fast_cold mismatch sample of doc/mismatch.md, as clipped; in
+       the CI run of commit a5ecce7 slow_hot ends on code 0 with its count at 124 and fast_cold
+       on code 31 with 125, neither clipped. Every cutoff stays inside the limits (4.862 to
+       5.163 MHz over the mismatch samples); more range needs a larger Cu/C0 and a new bank
    * - 16
      - The bank bench and the well junction will not survive extraction
      - C read from the current into top counts the bottom plate's parasitic; cpw is an ideal
@@ -271,7 +272,8 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - The model's op-amp is a Thevenin source whose open-circuit gain and output impedance
        share one fitted denominator, so each integrator's own load sets its gain, and each bank
        carries its held load and its lag (doc/model.md)
-     - Row model_agreement at every corner; ``tests/test_model.py`` for the fit
+     - Row model_agreement at every corner: in the CI run of commit a5ecce7, 0.28 % at tt to
+       1.88 % at slow_cold_rc_low (code 31); ``tests/test_model.py`` for the fit
    * - 26
      - The model's transients stall where its AC runs agree
      - A capacitance that varied with the code line's voltage, the lag as a two-terminal

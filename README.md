@@ -53,11 +53,15 @@ CI run that `doc/results.md` names.
 
 The tuning range is nearly all used. With both cells extracted, top in the CI run that
 `doc/results.md` names gave needed codes (the unrounded code at which the replica would run at
-5.0 MHz) of 0.21 at slow_hot, 2.77 at slow_cold, 12.42 at tt and 30.69 at fast_cold. Of those
-corners the search ends clipped only at slow_hot: on code 0, the nearest code, with its last
-count at 128 against a target of 125 ± 1, and the cutoff there is 5.158 MHz, inside the
-specification's 4.8 to 5.2 MHz. In the mismatch record, one of the eight fast_cold samples also ends clipped,
-on code 31 with its last count at 123, and its cutoff is 4.869 MHz.
+5.0 MHz) of 0.21 at slow_hot, 2.77 at slow_cold, 12.42 at tt and 30.69 at fast_cold, and every
+search ended on the nearest code with its last count within one of the target of 125: code 0
+with 124 at slow_hot and code 31 with 125 at fast_cold. Earlier runs printed a clipped search
+at slow_hot and in one fast_cold mismatch sample; they read the count of the other code's
+window after the logic stepped back, which doc/design_failures.rst describes, and the mismatch
+record still carries those flags from its run before the fix.
+`doc/datasheet.md` gives the design, its ports, the results table and the curves, with the
+cutoff at the fixed code 16 (3.53 to 6.40 MHz over the corners) against the tuned cutoff
+(4.86 to 5.16 MHz), all from the same CI run.
 `make crossings` (doc/crossings.md) and `make mismatch` (doc/mismatch.md) record the runs at
 the crossings of the specification's ranges and the mismatch samples at the extreme corners,
 outside CI.
@@ -79,13 +83,20 @@ gives the equations, the block runs and what the model leaves out.
 
 The bench model runs those block simulations, the transistor tuning loop and .ac, the model's
 .ac at the same code and the model's own loop with faiqua_tune in d_cosim, at every corner;
-its row model_agreement holds the two cutoffs within 2 %. Two records run the model where
-transistors would take too long, failures included:
+its row model_agreement holds the two cutoffs within 2 %. In the CI run that
+`doc/results.md` names, the model's cutoff was within 0.28 % of the extracted circuit's at tt,
+0.62 to 0.97 % at slow_hot, slow_cold and fast_cold, and 1.88 % at slow_cold_rc_low, where the
+code is 31; the error grows towards either end of the code range. Two records run the model
+where transistors would take too long, failures included:
 
 - `make model-lock` (doc/model_lock.md): the model's loop from code 0 and from code 31 at every
-  corner, each checked against the code that the model's own replica needs.
+  corner, each checked against the code that the model's own replica needs. On commit a5ecce7
+  all eight searches ended right, in up to 32 windows.
 - `make model-linearity` (doc/model_linearity.md): IM3 of the 1.5 and 2 MHz tones from 50 to
-  500 mV peak differential each, and the 1 dB compression point at 1 MHz, at every corner.
+  500 mV peak differential each, and the 1 dB compression point at 1 MHz, at every corner. On
+  commit a5ecce7 the model gave -75.8 to -82.5 dBc at 250 mV, against -74.1 dBc of the
+  extracted circuit at tt in CI, so it is a few dB optimistic; its only distortion is the
+  op-amp's swing limit and the pair's tanh.
 
 The logic bench also runs faiqua_tune in ngspice through d_cosim against the model's replica,
 with the typical parameters kept in model/faiqua_parameters_tt.json (`make model-parameters`
@@ -132,8 +143,11 @@ reset to lock, which prints the locked code (`code`), the cutoff (`fc_mhz`) and 
 current (`idd_ma`). `make sim BENCH=name CORNER=corner` runs one bench at one corner, for
 example `make sim BENCH=response CORNER=fast_cold`.
 `make full-range` runs top from code 16 at every corner and writes its
-results, failed runs included, to `doc/full_range.md`. It takes far longer than CI and is not
-part of it.
+results, failed runs included, to `doc/full_range.md`. It is not part of CI: on the working
+tree between commits c95228a and e711e5a (both cells extracted), with two runs at a time on
+8 cores, it took 1 hour 58 minutes. Every corner locked from code 16: tt on code 12 in 5
+windows, slow_hot on 0 in 17, slow_cold on 3 in 14 and fast_cold on 30 in 15, with cutoffs
+of 4.957 to 5.158 MHz; fast_cold alone took 77 CPU minutes.
 `make datasheet RUN=folder RUN_NAME="which run"` writes `doc/datasheet.md` and its curves
 (`doc/datasheet_*.png`) from a finished run of `signoff run signoff/faiqua.toml`, and stops on
 any file or figure that the run lacks. It installs matplotlib first (`make datasheet-deps`),
@@ -151,27 +165,31 @@ every corner and holds each figure to the specification's limits in
 means that everything that failed is on the pending list.
 
 Every command bench prints its CPU time as `cpu_s`. In the CI run that `doc/results.md` names
-(commit 7f7d8b4, both drawn cells extracted, 8 cores), the whole of `.ci/run` took 22.2 minutes
-of wall time, and the command benches of `signoff run signoff/faiqua.toml` printed 87 CPU
-minutes in all. The long benches, by their worst corner, in CPU minutes and wall minutes of
-that run:
+(commit a5ecce7, both drawn cells extracted, 8 cores, nothing else running), the whole of
+`.ci/run` took 34.2 minutes of wall time, and the command benches of `signoff run
+signoff/faiqua.toml` printed 127 CPU minutes in all. The long benches, by their worst corner,
+in CPU minutes and wall minutes of that run:
 
 | Bench | Worst corner | CPU min | Wall min | Time-out min |
 |---|---|---|---|---|
-| top | fast_cold | 10.8 | 10.8 | 120 |
-| loopgain | fast_cold | 7.2 | 7.2 | 60 |
-| response | fast_cold | 5.7 | 5.7 | 60 |
-| im3 | tt | 2.2 | 2.2 | 30 |
-| startup | fast_cold | 1.9 | 1.9 | 30 |
-| lock | tt | 1.6 | 1.6 | 60 |
-| noise | tt | 1.5 | 1.6 | 30 |
-| flow | its own | not printed | 3.1 | 30 |
+| top | fast_cold | 14.6 | 14.7 | 120 |
+| loopgain | fast_cold | 8.6 | 8.7 | 60 |
+| response | fast_cold | 7.3 | 7.4 | 60 |
+| model | fast_cold | 7.1 | 7.1 | 60 |
+| im3 | tt | 3.3 | 3.4 | 30 |
+| startup | fast_cold | 2.3 | 2.4 | 30 |
+| lock | tt | 2.2 | 2.2 | 60 |
+| noise | tt | 2.0 | 2.0 | 30 |
+| logic | its own | not printed | 0.8 | 5 |
+| flow | its own | not printed | 3.9 | 30 |
 
-top at tt took 8.7 CPU minutes in that signoff run and 6.9 in the main job of `make`, which
+top at tt took 11.3 CPU minutes in that signoff run and 9.7 in the main job of `make`, which
 runs it alone. Each time-out is more than twice its bench's wall time in that run. On 2 cores
-(`.ci/run` of commit 8160cd8 on a clean clone, pinned to two cores with `taskset -c 0,1`,
-CI=true, empty HOME), CI passed in 65.1 minutes of wall time, of which `signoff run
-signoff/faiqua.toml` took 52 minutes.
+(`.ci/run` of commit 8160cd8, before the model, on a clean clone, pinned to two cores with
+`taskset -c 0,1`, CI=true, empty HOME), CI passed in 65.1 minutes of wall time, of which
+`signoff run signoff/faiqua.toml` took 52 minutes, for 87 CPU minutes of command benches in
+its 8-core run. The model bench and the fixed-code sweep have since added about 40 CPU
+minutes; scaled the same way, a 2-core run would take about 90 minutes, which was not run.
 
 ## Repository
 
