@@ -95,8 +95,8 @@ where transistors would take too long, failures included:
 - `make model-linearity` (doc/model_linearity.md): IM3 of the 1.5 and 2 MHz tones from 50 to
   500 mV peak differential each, and the 1 dB compression point at 1 MHz, at every corner. On
   commit a5ecce7 the model gave -75.8 to -82.5 dBc at 250 mV, against -74.1 dBc of the
-  extracted circuit at tt in CI, so it is a few dB optimistic; its only distortion is the
-  op-amp's swing limit and the pair's tanh.
+  extracted circuit at tt in CI, so it is a few dB optimistic; the filter model's only
+  distortion is the op-amp's swing limit.
 
 The logic bench also runs faiqua_tune in ngspice through d_cosim against the model's replica,
 with the typical parameters kept in model/faiqua_parameters_tt.json (`make model-parameters`
