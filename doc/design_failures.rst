@@ -371,9 +371,14 @@ two-terminal admittance, and the summing nodes' capacitance. An eigenvalue check
 section's linearised model with the fitted op-amp showed every pole in the left half-plane,
 so the stalls are the solver's and not the model's.
 
+Two more stalls came from the loop runs alone. ngspice cuts trtol to 1 when XSPICE devices
+are present, and the model's loop then stalled at its first step at tt. And the logic
+bridges start every code line at their undefined level of half the supply, which sat exactly
+on a bit threshold of half the supply.
+
 Fix: a bit turns on over 0.1 V around 55 % of the supply, the lag acts one way as a
-current into the summing node, and the summing nodes' capacitance is left out, which
-doc/model.md states. The replica at codes 0, 13 and 31 and the loops from codes 0, 16 and 31 then
+current into the summing node, the summing nodes' capacitance is left out, which
+doc/model.md states, and the model's loop decks set ``xtrtol=7``. The replica at codes 0, 13 and 31 and the loops from codes 0, 16 and 31 then
 ran at tt and fast_cold, and every run of the model bench and of ``make model-lock`` since.
 
 Lock count read from the other code's window
@@ -388,4 +393,24 @@ is the other code's. In the CI run of commit 7f7d8b4, top at slow_hot read 124 a
 
 Fix: tuning.read_lock takes the count from the last window that ran at the final code, which
 ends at the step away from it when the logic stepped back (tuning.final_window_end, with
-tests). Read so, slow_hot's run gives count 124 and clipped 0.
+tests). Read so, the saved loop data of that slow_hot run (extracted layout) give count 124
+and clipped 0, as top at slow_hot printed in the CI run of commit a5ecce7.
+
+Loop data with repeated time points
+-----------------------------------
+
+The model's first loop run at tt locked, and its reading then failed with "time is not
+strictly increasing": ngspice wrote 30 points at one time just after the first reference
+edge, as the logic's events settled there, and the lock readers refuse time that does not
+rise.
+
+Fix: tuning.read_lock keeps the last point of each run of points at one time
+(tuning.settled_points, with tests) and still refuses time that runs backwards.
+
+Model block runs on a shared bias output
+----------------------------------------
+
+In the first block deck of the model, two of the op-amp copies took their bias from
+outputs that also fed a bias diode, so each copy ran on about half its current: the output
+impedance read 6.4 kOhm at 30 kHz, against 4.0 kOhm with the op-amp alone. Each copy now has an
+output of its own, and only the unused outputs feed diodes.

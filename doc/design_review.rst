@@ -267,7 +267,7 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
      - The extracted op-amp's open-loop output impedance is about 4 kOhm below 2 MHz and 2.5 kOhm
        at 5 MHz, and each integrator loads it with 7.8 to 15.5 pF of bank and the held units;
        with its loaded gain under one load, the model's cutoff at tt was 2.2 % low and section
-       3's Q 7 % low against the transistors
+       3's Q 7 % low against the extracted circuit of the CI run of commit 7f7d8b4
      - serious
      - The model's op-amp is a Thevenin source whose open-circuit gain and output impedance
        share one fitted denominator, so each integrator's own load sets its gain, and each bank

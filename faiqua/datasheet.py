@@ -10,7 +10,6 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from benches import im3 as im3_bench
 from benches import loopgain as loopgain_bench
@@ -261,29 +260,6 @@ def corner_vdd(config, name):
 
 
 # SPECTRUM
-def spectrum(time_s, v, t_start_s, window_s, points=4096):
-    """Frequency and peak amplitude of each bin of v over window_s from t_start_s.
-
-    The record is resampled uniformly by a cubic spline and taken with a rectangular window,
-    so a tone with whole periods in the window reads its peak amplitude in its own bin.
-    """
-    time = np.asarray(time_s, dtype=float)
-    data = np.asarray(v, dtype=float)
-    if time.ndim != 1 or time.shape != data.shape or time.size < 4:
-        raise ValueError("a spectrum needs one sample per time point and four or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(data))):
-        raise ValueError("record contains NaN or inf")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("record time points are not increasing")
-    if window_s <= 0 or t_start_s < time[0] or t_start_s + window_s > time[-1] * (1 + 1e-12):
-        raise ValueError(f"record from {time[0]:g} to {time[-1]:g} s does not cover "
-                         f"{window_s:g} s from {t_start_s:g} s")
-    uniform = t_start_s + window_s * np.arange(points) / points
-    amplitude = np.abs(np.fft.rfft(CubicSpline(time, data)(uniform))) * 2 / points
-    amplitude[0] /= 2
-    return np.arange(amplitude.size) / window_s, amplitude
-
-
 def bin_at(freq, f_hz):
     index = int(round(f_hz / freq[1]))
     if index >= freq.size or not math.isclose(freq[index], f_hz, rel_tol=1e-6):
@@ -482,7 +458,7 @@ def plot_im3(run, folder, where="tt"):
     im3 = need(printed[where], where, "im3", "im3_dbc")[0]
     data = read_wrdata(bench_folder(run, "im3", where, "im3", "tones.txt"), ["vdiff"])
     window = im3_bench.PERIODS * IM3_PERIOD_S
-    freq, amplitude = spectrum(data.scale, data.vectors["vdiff"], im3_bench.SETTLE_S, window)
+    freq, amplitude = measure.line_spectrum(data.scale, data.vectors["vdiff"], im3_bench.SETTLE_S, window)
     f1, f2 = im3_bench.F1_HZ, im3_bench.F2_HZ
     tone = min(amplitude[bin_at(freq, f1)], amplitude[bin_at(freq, f2)])
     product = max(amplitude[bin_at(freq, 2 * f1 - f2)], amplitude[bin_at(freq, 2 * f2 - f1)])

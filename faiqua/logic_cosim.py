@@ -2,7 +2,6 @@
 
 import argparse
 import copy
-import math
 import shutil
 import sys
 import time
@@ -31,57 +30,6 @@ CASES = (
 SPARE_WINDOWS = 8
 
 
-class Undecided(ValueError):
-    """The nearest code so far has a neighbour whose frequency is still unknown."""
-
-    def __init__(self, code):
-        super().__init__(f"code {code} is needed to decide")
-        self.code = code
-
-
-# NEEDED CODE
-
-def window_count(frequency_hz):
-    return tuning.PERIODS * tuning.REFCLK_HZ / frequency_hz
-
-
-def needed_codes(frequencies_hz, target=None):
-    """The codes that the logic may end on, as model.best_codes decides them.
-
-    frequencies_hz maps codes to replica frequencies. The counts must run one way over the
-    codes, and the nearest code's neighbours must be among them, or Undecided names the
-    first one missing.
-    """
-    target = tuning.target_count() if target is None else target
-    if not frequencies_hz:
-        raise ValueError("no replica frequencies")
-    counts = {}
-    for code, frequency in frequencies_hz.items():
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= CODE_MAX:
-            raise ValueError(f"code {code!r} is outside 0 to {CODE_MAX}")
-        if not math.isfinite(frequency) or frequency <= 0:
-            raise ValueError(f"replica frequency {frequency!r} at code {code} is not positive")
-        counts[code] = window_count(frequency)
-
-    codes = sorted(counts)
-    steps = [counts[high] - counts[low] for low, high in zip(codes, codes[1:])]
-    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
-        raise ValueError("replica counts do not run one way over the codes: " + ", ".join(
-            f"{code}: {counts[code]:.2f}" for code in codes))
-
-    def distance(code):
-        return abs(counts[code] - target)
-
-    best = min(codes, key=distance)
-    for neighbour in (best - 1, best + 1):
-        if 0 <= neighbour <= CODE_MAX and neighbour not in counts:
-            raise Undecided(neighbour)
-    nearby = {code: counts[code] for code in (best - 1, best, best + 1) if code in counts}
-    if steps and steps[0] < 0:
-        raise ValueError("replica counts fall as the code rises")
-    return tuple(model.best_codes(nearby, target))
-
-
 def start_codes(accepted):
     """One code below and one above the accepted codes, then both ends of the range."""
     starts = [min(accepted) - 1, max(accepted) + 1, 0, CODE_MAX]
@@ -100,27 +48,14 @@ def scaled(params, scale):
 
 
 def replica_needs(corner, params, folder):
-    """The accepted codes, from the model's replica near the quick estimate's code."""
-    frequencies = {}
-
-    def measure(code):
-        frequencies[code] = model.replica_frequency(corner, params, code, folder / f"replica{code}")
-        return frequencies[code]
-
-    guess = tuning.code_for_frequency(measure(tuning.PROBE_CODE), tuning.PROBE_CODE,
-                                      tuning.target_frequency())
-    for code in (guess - 1, guess, guess + 1):
-        if 0 <= code <= CODE_MAX and code not in frequencies:
-            measure(code)
-    while True:
-        try:
-            accepted = needed_codes(frequencies)
-            break
-        except Undecided as missing:
-            measure(missing.code)
-    print("  counts " + ", ".join(f"{code}: {window_count(frequencies[code]):.2f}"
-                                  for code in sorted(frequencies)), flush=True)
-    return accepted
+    """The accepted codes, walking from the quick estimate's code with model.needed_code."""
+    probe = model.replica_frequency(corner, params, tuning.PROBE_CODE,
+                                    folder / f"probe{tuning.PROBE_CODE}")
+    guess = tuning.code_for_frequency(probe, tuning.PROBE_CODE, tuning.target_frequency())
+    accepted, counts = model.needed_code(corner, params, guess, folder)
+    print("  counts " + ", ".join(f"{code}: {counts[code]:.2f}" for code in sorted(counts)),
+          flush=True)
+    return tuple(accepted)
 
 
 def lock_from(corner, params, start, accepted, folder):

@@ -179,6 +179,18 @@ def _line_spectrum(time, signal, t_start_s, period_s, periods, top_harmonic):
     return np.abs(np.fft.rfft(CubicSpline(time, signal)(uniform))) * 2 / count
 
 
+def line_spectrum(time_s, v, t_start_s, window_s, points=4096):
+    """Frequency and peak amplitude of each bin of v over window_s from t_start_s.
+
+    A tone with whole periods in the window reads its peak amplitude in its own bin.
+    """
+    time = _axis(time_s, "time")
+    signal = _samples(v, time, "signal", real=True)
+    amplitude = _line_spectrum(time, signal, t_start_s, window_s, 1, -(-points // 64))
+    amplitude[0] /= 2
+    return np.arange(amplitude.size) / window_s, amplitude
+
+
 def _whole_periods(periods):
     if int(periods) != periods or periods < 1:
         raise ValueError(f"periods must be a positive integer, got {periods}")

@@ -141,7 +141,7 @@ def two_tones(first, second):
 
 @pytest.mark.parametrize("first, second", [(0.5, 0.01), (0.01, 0.5)])
 def test_spectrum_reads_peak_amplitudes_on_their_bins(first, second):
-    freq, amplitude = datasheet.spectrum(*two_tones(first, second), t_start_s=4e-6, window_s=6e-6)
+    freq, amplitude = measure.line_spectrum(*two_tones(first, second), t_start_s=4e-6, window_s=6e-6)
     assert amplitude[datasheet.bin_at(freq, 1.5e6)] == pytest.approx(first, abs=1e-4)
     assert amplitude[datasheet.bin_at(freq, 1e6)] == pytest.approx(second, abs=1e-4)
     assert amplitude[0] == pytest.approx(0.2, abs=1e-4)
@@ -151,12 +151,12 @@ def test_spectrum_reads_peak_amplitudes_on_their_bins(first, second):
 def test_spectrum_rejects_short_or_garbled_records():
     time, v = two_tones(0.5, 0.01)
     with pytest.raises(ValueError, match="does not cover"):
-        datasheet.spectrum(time, v, t_start_s=5e-6, window_s=6e-6)
+        measure.line_spectrum(time, v, t_start_s=5e-6, window_s=6e-6)
     garbled = v.copy()
     garbled[100] = np.nan
     with pytest.raises(ValueError, match="NaN"):
-        datasheet.spectrum(time, garbled, t_start_s=4e-6, window_s=6e-6)
-    freq, _ = datasheet.spectrum(time, v, t_start_s=4e-6, window_s=6e-6)
+        measure.line_spectrum(time, garbled, t_start_s=4e-6, window_s=6e-6)
+    freq, _ = measure.line_spectrum(time, v, t_start_s=4e-6, window_s=6e-6)
     with pytest.raises(ValueError, match="no bin"):
         datasheet.bin_at(freq, 1.1e6)
 

@@ -178,3 +178,23 @@ def test_replica_count_at_the_target_frequency():
     assert model.replica_count(2 * 5.12e6) == pytest.approx(62.5)
     with pytest.raises(model.ModelError):
         model.replica_count(0)
+
+
+def test_needed_code_walks_to_the_nearest_count(monkeypatch, tmp_path):
+    counts = {code: 100 + 2.5 * code for code in range(32)}      # 125 at code 10
+    asked = []
+
+    def frequency(corner, params, code, folder):
+        asked.append(code)
+        return 640e6 / counts[code]
+
+    monkeypatch.setattr(model, "replica_frequency", frequency)
+    best, read = model.needed_code(None, None, 4, tmp_path)
+    assert best == [10]
+    assert {9, 10, 11} <= set(read) and read[10] == pytest.approx(125)
+    # from the other side, and at an end of the range
+    asked.clear()
+    assert model.needed_code(None, None, 20, tmp_path)[0] == [10]
+    assert max(asked) <= 21
+    counts.update({code: 130 + code for code in range(32)})
+    assert model.needed_code(None, None, 3, tmp_path)[0] == [0]
