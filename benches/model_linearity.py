@@ -5,15 +5,12 @@ Records only, run by make model-linearity; the transistors' IM3 row is the im3 b
 
 import numpy as np
 
-from faiqua import bench, decks, measure, model, tuning
+from faiqua import bench, decks, im3, measure, model, tuning
 from faiqua.spice import read_wrdata
 
-TONES_HZ = (1.5e6, 2.0e6)
 TONE_LEVELS_MV = (50, 100, 150, 200, 250, 300, 400, 500)     # peak differential, each tone
 SINGLE_HZ = 1e6
 SINGLE_LEVELS_MV = (50, 100, 200, 300, 400, 500, 600, 700, 800, 1000, 1200, 1500)
-SETTLE_S = 4e-6
-TWO_TONE_PERIODS = 3        # of the 2 us common period
 SINGLE_PERIODS = 4
 
 
@@ -33,19 +30,16 @@ def main():
     figures = {"code": lock.code}
 
     for level in TONE_LEVELS_MV:
-        emf = (f"vin emf tone2 sin(0 {level / 1e3:g} {TONES_HZ[0]:g})\n"
-               f"vtone2 tone2 0 sin(0 {level / 1e3:g} {TONES_HZ[1]:g})")
-        time, v = transient(corner, params, lock.code, emf, SETTLE_S + TWO_TONE_PERIODS * 2e-6,
-                            corner.folder / f"two_tone_{level}mv")
-        figures[f"im3_dbc_{level}mv"] = measure.im3_dbc(time, v, *TONES_HZ, t_start_s=SETTLE_S,
-                                                        periods=TWO_TONE_PERIODS)
+        time, v = transient(corner, params, lock.code, im3.tone_sources(level / 1e3),
+                            im3.stop_time_s(), corner.folder / f"two_tone_{level}mv")
+        figures[f"im3_dbc_{level}mv"] = im3.im3_dbc(time, v)
 
     gains = []
     for level in SINGLE_LEVELS_MV:
         emf = f"vin emf 0 sin(0 {level / 1e3:g} {SINGLE_HZ:g})"
-        time, v = transient(corner, params, lock.code, emf, SETTLE_S + SINGLE_PERIODS / SINGLE_HZ,
-                            corner.folder / f"single_{level}mv")
-        out = measure.tone_amplitude(time, v, SINGLE_HZ, t_start_s=SETTLE_S, periods=SINGLE_PERIODS)
+        t_stop = im3.SETTLE_S + SINGLE_PERIODS / SINGLE_HZ
+        time, v = transient(corner, params, lock.code, emf, t_stop, corner.folder / f"single_{level}mv")
+        out = measure.tone_amplitude(time, v, SINGLE_HZ, t_start_s=im3.SETTLE_S, periods=SINGLE_PERIODS)
         gains.append(20 * np.log10(out / (level / 1e3)))
     figures["gain_1mhz_db"] = gains[0]
     figures["p1db_in_mv"] = 1e3 * measure.compression_point(

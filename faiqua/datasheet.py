@@ -11,8 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import im3 as im3_bench
-from benches import loopgain as loopgain_bench
+from faiqua import im3 as two_tone
 from faiqua import loopgain, measure, response, tuning
 from faiqua.records import NETLIST_NOTE, bench_logs, netlists, read_bench_figures, read_values
 from faiqua.results import read_specs
@@ -25,7 +24,6 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "slow_cold_rc_low")
 REQUIRED_CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 FIGURE_SIZE = (6, 4)        # inches at 100 dpi
 AGREEMENT = 1e-4            # relative, between a data file and the figure its bench printed
-IM3_PERIOD_S = 2e-6         # common period of the 1.5 and 2 MHz tones
 
 DESIGN = """\
 Faiqua is a sixth-order Chebyshev-I active-RC low-pass filter for SKY130 at 1.8 V, serving one
@@ -398,13 +396,11 @@ def loop_gain(run, where, file_v, file_i, vectors):
 def plot_loopgain(run, folder):
     """Loop gain of the op-amp with the worst differential margin and of the worst CMFB loop."""
     printed = bench_figures(run, "loopgain")
-    plan = loopgain_bench.runs()
+    plan = loopgain.probe_runs()
     worst = {}
     for where in sorted(printed, key=place_order):
         margins = {"dm": [], "cm": []}
-        for index in range(0, len(plan), 2):
-            (file_v, _, vectors), (file_i, _, _) = plan[index], plan[index + 1]
-            kind, tag = file_v[:2], file_v[5:-4]
+        for kind, tag, file_v, file_i, vectors in loopgain.loops(plan):
             margin, crossing, freq, t = loop_gain(run, where, file_v, file_i, vectors)
             margins[kind].append(margin)
             if kind not in worst or margin < worst[kind][0]:
@@ -457,9 +453,10 @@ def plot_im3(run, folder, where="tt"):
         raise ValueError(f"no im3 run at {where}")
     im3 = need(printed[where], where, "im3", "im3_dbc")[0]
     data = read_wrdata(bench_folder(run, "im3", where, "im3", "tones.txt"), ["vdiff"])
-    window = im3_bench.PERIODS * IM3_PERIOD_S
-    freq, amplitude = measure.line_spectrum(data.scale, data.vectors["vdiff"], im3_bench.SETTLE_S, window)
-    f1, f2 = im3_bench.F1_HZ, im3_bench.F2_HZ
+    window = two_tone.PERIODS * two_tone.COMMON_PERIOD_S
+    freq, amplitude = measure.line_spectrum(data.scale, data.vectors["vdiff"], two_tone.SETTLE_S,
+                                            window)
+    f1, f2 = two_tone.F1_HZ, two_tone.F2_HZ
     tone = min(amplitude[bin_at(freq, f1)], amplitude[bin_at(freq, f2)])
     product = max(amplitude[bin_at(freq, 2 * f1 - f2)], amplitude[bin_at(freq, 2 * f2 - f1)])
     read = 20 * math.log10(product / tone)
@@ -611,8 +608,8 @@ def render(run, name, config, folder):
         "![Two-tone output spectrum at tt](datasheet_im3.png)",
         "",
         f"Output spectrum at tt for tones at 1.5 and 2 MHz of 250 mV peak differential each, "
-        f"taken over {im3_bench.PERIODS} whole periods of {IM3_PERIOD_S * 1e6:g} µs after "
-        f"{im3_bench.SETTLE_S * 1e6:g} µs. "
+        f"taken over {two_tone.PERIODS} whole periods of {two_tone.COMMON_PERIOD_S * 1e6:g} µs "
+        f"after {two_tone.SETTLE_S * 1e6:g} µs. "
         f"The worse product is {im3:.1f} dBc. {netlist('im3')}",
         "",
         "### Drawn cells",

@@ -2,6 +2,10 @@ import math
 
 import numpy as np
 
+from faiqua import probes
+
+SWEEP = "ac dec 20 100k 3g"
+
 
 def tian_loop_gain(vx_vrun, ip_vrun, vx_irun, ip_irun):
     """Loop gain from the two AC runs of Tian's method.
@@ -133,3 +137,46 @@ def margin_from_runs(vrun, irun, vectors):
     vx_i, ip_i = quantities(irun)
     t = tian_loop_gain(vx_v, ip_v, vx_i, ip_i)
     return phase_margin_deg(vrun.scale, t), crossover_hz(vrun.scale, t)
+
+
+# PROBED FILTER
+def probe_runs():
+    """(file, settings, vectors) of every AC run of the tuned filter's loops, the voltage run of
+    each loop followed by its current run."""
+    plan = []
+    for section, amplifier in probes.positions():
+        prefix = f"xfilter.{section}"
+        nets = probes.AMPLIFIERS[amplifier]
+        vsrc = [f"v.{prefix}.vprobe_{net}" for net in nets]
+        isrc = [f"i.{prefix}.iprobe_{net}" for net in nets]
+        dm_vectors = [f"v({prefix}.{net})" for net in nets] + [f"i({source})" for source in vsrc]
+        tag = f"{section}_{amplifier}"
+        plan.append((f"dm_v_{tag}.txt", [(vsrc[0], 0.5, 0), (vsrc[1], 0.5, 180)], dm_vectors))
+        plan.append((f"dm_i_{tag}.txt", [(isrc[0], 0.5, 0), (isrc[1], 0.5, 180)], dm_vectors))
+        control = f"{prefix}.{amplifier}"
+        cm_vectors = [f"v({control}.{probes.CONTROL_NET})", f"i(v.{control}.vprobe_cm)"]
+        plan.append((f"cm_v_{tag}.txt", [(f"v.{control}.vprobe_cm", 1, 0)], cm_vectors))
+        plan.append((f"cm_i_{tag}.txt", [(f"i.{control}.iprobe_cm", 1, 0)], cm_vectors))
+    return plan
+
+
+def loops(plan):
+    """(kind, tag, voltage run's file, current run's file, vectors) of each loop of a plan."""
+    if len(plan) % 2:
+        raise ValueError("a plan holds a voltage and a current run for each loop")
+    for index in range(0, len(plan), 2):
+        (file_v, _, vectors), (file_i, _, _) = plan[index], plan[index + 1]
+        if file_v[2:5] != "_v_" or file_i != file_v[:3] + "i" + file_v[4:]:
+            raise ValueError(f"{file_v} and {file_i} are not one loop's two runs")
+        yield file_v[:2], file_v[5:-4], file_v, file_i, vectors
+
+
+def probe_control(plan):
+    """Control block of a plan; each run clears the probes it set."""
+    lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    for name, settings, vectors in plan:
+        lines += [injection(source, magnitude, phase) for source, magnitude, phase in settings]
+        lines += [SWEEP, f"wrdata {name} {' '.join(vectors)}"]
+        lines += [injection(source, 0) for source, _, _ in settings]
+    lines.append(".endc")
+    return "\n".join(lines)

@@ -403,3 +403,34 @@ def test_margin_from_runs_rejects_missing_or_odd_vectors():
         loopgain.margin_from_runs(vrun, irun, ["v(y)", "i(vprobe)"])
     with pytest.raises(ValueError):
         loopgain.margin_from_runs(vrun, irun, ["v(x)", "i(vprobe)", "v(x)"])
+
+
+# PROBED FILTER PLAN
+def test_probe_runs_pair_every_loop():
+    plan = loopgain.probe_runs()
+    found = list(loopgain.loops(plan))
+    assert len(found) == 12
+    assert [kind for kind, *_ in found].count("dm") == 6
+    kind, tag, file_v, file_i, vectors = found[0]
+    assert (kind, tag, file_v, file_i) == ("dm", "xs1_xa1", "dm_v_xs1_xa1.txt", "dm_i_xs1_xa1.txt")
+    assert vectors == ["v(xfilter.xs1.a1p)", "v(xfilter.xs1.a1n)",
+                       "i(v.xfilter.xs1.vprobe_a1p)", "i(v.xfilter.xs1.vprobe_a1n)"]
+    assert plan[0][1] == [("v.xfilter.xs1.vprobe_a1p", 0.5, 0), ("v.xfilter.xs1.vprobe_a1n", 0.5, 180)]
+
+
+def test_probe_control_clears_each_injection():
+    plan = loopgain.probe_runs()[:2]
+    lines = loopgain.probe_control(plan).splitlines()
+    assert lines[:2] == [".control", "set num_threads=1"]
+    assert lines.count(loopgain.SWEEP) == 2
+    set_at = lines.index("alter @v.xfilter.xs1.vprobe_a1p[acmag] = 0.5")
+    cleared_at = lines.index("alter @v.xfilter.xs1.vprobe_a1p[acmag] = 0")
+    assert set_at < lines.index(f"wrdata dm_v_xs1_xa1.txt {' '.join(plan[0][2])}") < cleared_at
+
+
+def test_loops_refuse_an_unpaired_plan():
+    plan = loopgain.probe_runs()
+    with pytest.raises(ValueError):
+        list(loopgain.loops(plan[:-1]))
+    with pytest.raises(ValueError):
+        list(loopgain.loops([plan[1], plan[0]]))
