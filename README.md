@@ -22,6 +22,28 @@ matches the 20 MHz reference. The ripple-band edge is then 5.0 MHz.
  ibias ─► faiqua_bias: mirrors, vcm divider, replica gating
 ```
 
+<!-- results: written by make results (faiqua/results.py) up to the end marker -->
+
+Worst figure over the corners of each main row, from signoff run signoff/faiqua.toml in .ci/run
+of commit a5ecce7 on a clean clone, 8 cores. doc/results.md holds every row at every corner.
+
+| Row | Limit | Worst | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| Tuned ripple-band edge | 4.8 to 5.2 MHz | 5.158 MHz | slow_hot | schematic | pass |
+| Passband ripple to 4.5 MHz | ≤ 1.5 dB | 1.383 dB | slow_hot | schematic | pass |
+| Rejection at 15 MHz | ≥ 55 dB | 70.56 dB | fast_cold | schematic | pass |
+| Differential phase margin of each op-amp | ≥ 45 deg | 52.89 deg | fast_cold | schematic | pass |
+| Input noise, 0.1 to 4.5 MHz | ≤ 50 nV/rtHz | 38.17 nV/rtHz | slow_hot | schematic | pass |
+| IM3, two tones of 250 mV peak | ≤ -50 dBc | -74.1 dBc | tt | schematic | pass |
+| Supply current after lock | ≤ 16 mA | 8.838 mA | tt | schematic | pass |
+| Model's cutoff error against the transistors | ≤ 2 % | 1.882 % | slow_cold_rc_low | schematic | pass |
+
+signoff labels a row schematic when any cell of its bench is, and faiqua_bias and
+faiqua_comparator are not drawn. faiqua_opamp and faiqua_capbank are simulated as their
+extracted layouts in every bench.
+
+<!-- results: end -->
+
 Each section is a fully differential Tow-Thomas loop of res_high_po resistors and two
 integrating capacitors, each a 5-bit cap_mim_m3_1 bank switched on the virtual-ground side.
 The six op-amps are two-stage Miller amplifiers with continuous-time common-mode feedback and
