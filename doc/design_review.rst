@@ -7,8 +7,12 @@ the fix that the circuit now carries and the test or run that covers it. A secon
 the plan, also without simulation, added three cases (10 to 12). A review of the first transistor-level circuit, by reading
 its netlists, benches and waveforms with a clean-clone CI run and five short simulations,
 added 13 to 21, and 22 was met while mending them. 23 and 24 came from the runs with both
-drawn cells extracted, and 25 and 26 from building the Verilog-A model. Where a covering run is not
-built yet, the table says so, and the item stands in ``signoff/pending``.
+drawn cells extracted, and 25 and 26 from building the Verilog-A model. A reading of the
+landed design at commit 1a03b6b, with a clean-clone CI run and three .ac runs of the filter at
+code 12 and tt at -40, 27 and 85 °C, added 27 to 33. A reading of the plan for the wide setting
+and power-down, by hand calculation and before any of it was built, added 34 to 38. Where a
+covering run is not built yet, the table says so, and the item stands in ``signoff/pending``.
+Rows marked open carry the fix as planned, not yet in the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +289,138 @@ built yet, the table says so, and the item stands in ``signoff/pending``.
        and the model's loop decks set ``xtrtol=7``; each failed run is a failure of its bench
      - ``make model-lock`` at every corner from both ends; the model bench's own loop at
        every corner in CI
+
+   * - 27
+     - The off-unit hold makes Q and the edge move with the code
+     - The weak pfets hold off units at vdd with a corner near 10 MHz, a lossy load on the
+       op-amp's output that is largest at code 0. In the CI run of commit 1a03b6b the ripple is
+       1.38 dB at slow_hot (code 0) and 0.26 to 0.35 dB at code 31, and the edge at the needed
+       code is +2.6 % at code 0.2 and -2.7 % at code 30.9. Half a step of quantization brings
+       the worst case to 3.9 % of the 4 % allowed. The slow_hot mismatch samples reach 1.435 dB
+     - serious
+     - An off unit's node follows the output at signal frequencies through a leaker to
+       about 1.3 V, with a corner of 50 kHz or less, so that no swing forward-biases a junction
+       and the unit loads the output by its parasitic alone. A hard AC ground is ruled out by
+       finding 34. The filter's resistors are trimmed again afterwards
+     - Open. Rows ripple and cutoff at every corner, ``make crossings`` and ``make mismatch``,
+       and loopgain at codes 0 and 31 (planned)
+   * - 28
+     - The op-amps' finite gain-bandwidth raises Q
+     - The ripple is 0.97 dB at tt against the prototype's 0.1 dB, with a 1.85 dB peak at
+       4.8 MHz at slow_hot. A two-integrator loop gains about 2.8·Q·ω0/ωt of Q, so the wide
+       setting, which doubles ω0, doubles the error
+     - serious
+     - An always-on switch in series with C0, at the unit switches' width per pF, gives
+       the whole bank one time constant at every code. Its width is set to cancel the op-amp's
+       lag at tt, and a half bank keeps the same time constant, so the compensation scales with
+       the setting. R2 and R3 = R4 are then predistorted again at tt. The aim is a ripple of
+       1.0 dB or less and a tuned cutoff within ±2.5 % at every corner and crossing
+     - Open. Rows ripple and cutoff, and .ac of the filter with the replica's frequency at fixed
+       codes 0, 16 and 31 at tt and the res and cap corners (planned)
+   * - 29
+     - The tuning range is exceeded at a crossing
+     - The needed code is -0.27 at ff, hot, res and cap high, and 30.86 at ss, -40 °C, res and
+       cap low. The tc1 of res_high_po alone spans about 6 % of RC over temperature
+     - serious
+     - The bank's reach grows to its bound within 5 bits, about ±29 % with the largest
+       step 2.5 % inside ±25 %, a ratio of 1.82 against the 1.81 needed. The kit has no resistor
+       with a cancelling tc1 that ngspice models. Every tuned bench prints the margin left at
+       each end of the code range, and the datasheet states it per corner
+     - Open. Rows bank_step and bank_span, and the needed code of every tuned bench at every
+       corner and in ``make crossings``
+   * - 30
+     - The cutoff drifts after lock
+     - At code 12 and tt the edge is 5.218, 5.079 and 4.900 MHz at -40, 27 and 85 °C, so a lock
+       at 27 °C followed by a warm-up to 85 °C moves it by -3.5 %. No bench locks at one
+       temperature and reads at another
+     - serious
+     - A drift record locks at one temperature and reads the response at the others, at
+       the slow and fast corners. The datasheet gives the drift per kelvin at a fixed code and
+       the temperature change after which a new search (a start pulse) is needed to stay within
+       4 %
+     - Open. The drift record, a make target outside CI (planned)
+   * - 31
+     - The lock ends on either neighbour of the needed code
+     - One code is about three counts and the rule accepts ±1. The tt mismatch samples split
+       between codes 12 and 13 (5.08 against 4.97 MHz), and top at tt ends on code 13 with a
+       needed code of 12.42
+     - moderate
+     - Both edges of refclk are counted, giving 0.42 % a count and about six counts a
+       code, with TARGET doubled and the counter one bit wider. Each window stays 32 replica
+       periods (finding 36). Every tuned bench prints the distance from the needed code, held
+       to half a code plus one count
+     - Open. Row lock, the logic testbench's phase sweep, and the printed distance in every
+       tuned bench
+   * - 32
+     - Devices outside the kit's ranges
+     - The C0 plates are 30.25 µm, over the kit's 30 µm MIM limit, and the vcm divider's
+       res_high_po is 2 µm wide, which is not a kit width
+     - moderate
+     - MIM plates of 30 µm or less, and the divider at one of the kit's widths
+     - Open. The bank's own sign-off on its drawn layout and the bank rows. The divider is in
+       faiqua_bias, which is not drawn
+   * - 33
+     - The README does not open with its results, and the library imports the benches
+     - The results table was in doc/results.md alone. faiqua/datasheet.py imported benches.im3
+       and benches.loopgain
+     - moderate
+     - ``make results`` writes the worst figure over the corners of each main row into the
+       README, right after the block diagram, and names the run. The two-tone test and the
+       loop-gain runs' plan are in faiqua/im3.py and faiqua/loopgain.py, which the benches and
+       the datasheet share
+     - ``tests/test_results.py``: a known answer, the worst in either order, a missing row and
+       a garbled run. ``tests/test_im3.py`` and ``tests/test_loopgain.py`` for the moved code.
+       ``signoff sim`` of im3 at tt after the move, labelled schematic as in CI: -74.10 dBc at
+       code 13, the figure of the CI run of commit a5ecce7. The README's figures are those of that run until ``make results`` is
+       run on the next
+   * - 34
+     - A hard AC ground on off units overloads the op-amps
+     - Sections 1 and 2 at code 0 would carry 2 × 31 Cu = 11.5 pF on each output in the narrow
+       setting and about 19 pF in the wide one, against the 3.1 pF that the output stage was
+       sized for. The second pole falls from about 190 to 35 MHz at fast_cold
+     - serious
+     - Folded into 27: off units and the open half bank are held through the leaker to
+       about 1.3 V with a corner of 50 kHz or less
+     - Open. Loopgain at codes 0 and 31, in both settings once the wide setting is built
+       (planned)
+   * - 35
+     - One code cannot hold the wide edge while the bank's phase lead moves with the code
+     - The unit switches lead the phase only where a unit is on, 0 at code 0 and 0.0018 rad at
+       code 31. That moves the edge by -1.9 % across the codes in the narrow setting and -3.8 %
+       in the wide one. With the op-amp spread, the lock and mismatch added, the wide setting
+       would need more than 6 % against 4 %
+     - serious
+     - Folded into 28: the always-on switch in series with C0 gives one time constant at
+       every code
+     - Open. The fixed-code sweep of 28, and the wide setting's rows once it is built (planned)
+   * - 36
+     - Extra windows to choose the nearer code break the lock row
+     - Choosing between the last two codes over more than one window each would take four
+       windows from a start one code away, and the specification allows two
+     - serious
+     - Folded into 31: more resolution in place of more windows, by counting both edges
+       of refclk
+     - Open. Row lock with the wider counter, two windows or fewer from one code away
+   * - 37
+     - A search in the wide setting cannot count the replica
+     - The comparator samples at 20 MHz, while the wide replica would run at 7.2 to 13 MHz with
+       its lock point at 10.24 MHz
+     - serious
+     - The replica always runs in the narrow setting, and one search serves both
+       settings. The fallback is a fixed trim at tt of the split between the two half banks
+     - Open. The wide setting is not built. Its rows are planned from the narrow lock in every
+       bench that locks once
+   * - 38
+     - Power-down is invisible to the logic
+     - With ``pd`` asserted during a search for 512 cycles or more, the search times out on an
+       intermediate code. A shorter ``pd`` adds to the count and can lock on a wrong code. On
+       release the replica gets no precharge, and after a reset during ``pd`` no search follows
+     - serious
+     - ``pd`` is synchronised into the logic. It aborts a search and restores the code
+       and ``locked``, the replica's precharge is keyed to replica_en and not to ``pd``, and a
+       search starts again on release
+     - Open. Power-down is not built. Each sequence is planned as a case of the logic
+       testbench, one of them with refclk stopped
 
 The plan's checks of noise, rejection, feedback factor, replica start-up, comparator sampling
 and supply current with the replica still on found no fault.
