@@ -371,8 +371,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - ``tests/test_results.py``: a known answer, the worst in either order, a missing row and
        a garbled run. ``tests/test_im3.py`` and ``tests/test_loopgain.py`` for the moved code.
        ``signoff sim`` at tt after the move, labelled schematic as in CI, gave the figures of
-       the CI run of commit a5ecce7: im3 -74.10 dBc at code 13, and loopgain 58.36° and 64.57°. The README's figures are those of that run until ``make results`` is
-       run on the next
+       the CI run of commit a5ecce7: im3 -74.10 dBc at code 13, and loopgain 58.36° and
+       64.57°. The README's figures are those of that run until ``make results`` is run on the
+       next
    * - 34
      - A hard AC ground on off units overloads the op-amps
      - Sections 1 and 2 at code 0 would carry 2 × 31 Cu = 11.5 pF on each output in the narrow
