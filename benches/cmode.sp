@@ -6,7 +6,7 @@
 vsupply vdd 0 {vdd}
 iref 0 ibias 10u
 rrefout ibias 0 10meg
-xbias ibias 0 vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias
+xbias ibias 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias
 
 * CODE 12
 vcode4 c4 0 0
@@ -24,7 +24,7 @@ xb0 c0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_8
 vsrccm srccm 0 {vdd/2}
 rsrcp srccm inp 500
 rsrcn srccm inn 500
-xfilter inp inn outp outn code4 code3 code2 code1 code0 vcm ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 faiqua_filter
+xfilter inp inn outp outn code4 code3 code2 code1 code0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 faiqua_filter
 rload outp outn 10k
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -12,12 +12,12 @@ SWEEP = "ac dec 20 100k 3g"
 CODES = {"tt": 12, "slow_hot": 0, "slow_cold": 2, "fast_cold": 30, "slow_cold_rc_low": 30}
 
 # faiqua_capbank as seen from its two ends, off units included
-BANK_C0_F = 7.16e-12
-BANK_UNIT_F = 0.186e-12
+BANK_C0_F = 7.68e-12
+BANK_UNIT_F = 0.199e-12
 MIM_MAX_SIDE_UM = 30.0
 
 # R3 and R4 of faiqua_biquad_hq, two 5.73 um strips in parallel, drawn here as one strip
-NETWORK_OHM = kit.high_po_ohm(5.73, 106.32) / 2
+NETWORK_OHM = kit.high_po_ohm(5.73, 103.09) / 2
 NETWORK_WIDTH_UM = 5.73
 
 # wire loads of faiqua_biquad_hq on the integrator's nets
@@ -81,7 +81,7 @@ def bias(corner):
         f"vsupply vdd 0 {corner.vdd}",
         "iref 0 ibias 10u",
         "rrefout ibias 0 10meg",
-        "xbias ibias 0 vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
+        "xbias ibias 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
     ])
 
 

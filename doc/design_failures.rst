@@ -414,3 +414,25 @@ In the first block deck of the model, two of the op-amp copies took their bias f
 outputs that also fed a bias diode, so each copy ran on about half its current: the output
 impedance read 6.4 kOhm at 30 kHz, against 4.0 kOhm with the op-amp alone. Each copy now has an
 output of its own, and only the unused outputs feed diodes.
+
+Bank step over the limit once off units followed the output
+-----------------------------------------------------------
+
+With the off units leaked to vhold through 2 MOhm instead of held near AC ground, the first
+drawn bank of this kind failed its step row in `signoff run signoff/faiqua_capbank.toml`:
+2.55 % at slow_cold (extracted layout), with unit plates already 1 % smaller than before. The
+steps of C(k) at tt showed why: bit 0 added 0.215 pF while bit 1 was off and 0.190 pF while it
+was on. An off unit's node now carries about 90 % of the output, and the metal5 buses of
+neighbouring bits ran 1.6 µm apart over the whole array, so each bus coupled its own state
+into the next bit's step.
+
+Fix: a metal5 shield on vdd between every two buses (the bus pitch doubled to 6.4 µm), which
+turns that coupling into load to ground. The same run then gave a largest step of 2.41 to
+2.43 %, and 2.43 to 2.46 % with the unit plates grown back to 9.64 µm.
+
+Bank output plate cut off from C0
+---------------------------------
+
+When the bus channel grew, the metal3 strap that joins the unit array's bottom plates to C0's
+moved above C0's own plate sheet, and LVS reported one cap_mim_m3_1 bottom plate on a net of
+its own. C0's metal3 sheet now runs up to the strap.

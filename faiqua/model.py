@@ -230,7 +230,7 @@ def blocks_deck(corner, lengths):
         "iref 0 ibias 10u",
         "rrefout ibias 0 10meg",
         "* replica enabled, ib1 to ib3 into the op-amp copies below, the others into bias diodes",
-        "xbias ibias vdd vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
+        "xbias ibias vdd vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
     ]
     for index in range(4, 9):
         lines.append(f"vsense{index} ib{index} load{index} 0")
@@ -308,9 +308,10 @@ def bank_deck(corner):
         f"vdd vdd 0 {vdd}",
         f"vvg vg 0 {vdd / 2}",
         f"vtop top 0 dc {vdd / 2} ac 1",
+        f"vvhold vhold 0 {0.72 * vdd:g}",
     ]
     lines += [f"vd{bit} d{bit} 0 {{b{bit}*{vdd}}}" for bit in range(5)]
-    lines.append("xbank top vg d4 d3 d2 d1 d0 vdd 0 faiqua_capbank")
+    lines.append("xbank top vg d4 d3 d2 d1 d0 vhold vdd 0 faiqua_capbank")
     steps = []
     for code in BANK_CODES:
         steps += [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(5)]

@@ -32,11 +32,11 @@ MAX_STEP_S = 2e-9
 # FILTER SWITCH GATES
 # (width, fingers, ad, as, pd, ps) of one bank's switch per bit, MSB first, as in faiqua_capbank
 SWITCH = (
-    (160, 16, 22.4, 25.4, 164.5, 185.1),
-    (80, 8, 11.2, 14.2, 82.24, 102.8),
-    (40, 4, 5.6, 8.6, 41.12, 61.72),
-    (20, 2, 2.8, 5.8, 20.56, 41.16),
-    (10, 2, 1.4, 2.9, 10.56, 21.16),
+    (64, 16, 8.96, 10.15, 68.48, 77.13),
+    (32, 8, 4.48, 5.64, 34.24, 42.85),
+    (16, 4, 2.24, 3.384, 17.12, 25.71),
+    (8, 2, 1.12, 2.256, 8.56, 17.14),
+    (4, 2, 0.56, 1.128, 4.56, 9.14),
 )
 FILTER_BANKS = 20
 
@@ -88,7 +88,7 @@ xclk1 clka 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4"""
 def bias_with_filter_loads():
     """The bias block, its replica outputs gated by replica_en, and the six filter op-amps'
     bias diodes in place of the filter."""
-    lines = ["xbias ibias replica_en vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias"]
+    lines = ["xbias ibias replica_en vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias"]
     for index in range(1, 7):
         lines.append(f"xload{index} ib{index} ib{index} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
                      "ad=1.16 as=1.16 pd=8.58 ps=8.58")
@@ -101,7 +101,7 @@ def loop_netlist(corner, code_init):
         sources(corner, code_init),
         CLOCK_BUFFER,
         bias_with_filter_loads(),
-        "xreplica rp rn code4 code3 code2 code1 code0 vcm ib7 ib8 replica_en vdd 0 faiqua_replica",
+        "xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd 0 faiqua_replica",
         "xcmp rp rn clk replica_en cmp vdd 0 faiqua_comparator",
         "xlogic clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked "
         "replica_en vdd 0 faiqua_digital",
@@ -317,7 +317,7 @@ def replica_run(corner, code, folder, t_stop=5e-6):
         "xenbuf ensrc 0 0 vdd vdd replica_en sky130_fd_sc_hd__buf_2",
         bias_with_filter_loads(),
         decks.code_lines(corner, code),
-        "xreplica rp rn code4 code3 code2 code1 code0 vcm ib7 ib8 replica_en vdd 0 faiqua_replica",
+        "xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd 0 faiqua_replica",
         "* comparator input load, clocked as in the loop",
         f"vref refsrc 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)",
         "rref refsrc refclk 50",

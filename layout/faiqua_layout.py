@@ -165,23 +165,25 @@ def mim(canvas, x, y, size, cut_pitch=CAPM_CUT_PITCH):
 
 
 # CAPACITOR BANK
-UNIT = 9.67
+UNIT = 9.64
 UNIT_GAP = 2.0
 UNIT_PITCH = UNIT + UNIT_GAP
 COLUMNS = 18
 ORDER = [4, 3, 4, 2, 4, 3, 4, 1, 0, 4, 3, 4, 2, 4, 3, 4]
 BUS_WIDTH = 1.6
-BUS_PITCH = 3.2
+BUS_PITCH = 6.4         # room for a shield between buses
 STUB_OFFSET = 2.5
 SHEET_MARGIN = 1.0
 CHANNEL_EDGE = 0.5
-PLATE = 30.25
+PLATE = 30.0
 PLATE_GAP = 2.0
 SWITCH_FINGERS = {4: 16, 3: 8, 2: 4, 1: 2, 0: 2}
-SWITCH_WIDTH = {4: 10.0, 3: 10.0, 2: 10.0, 1: 10.0, 0: 5.0}
-HOLD_FINGERS = {4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
-HOLD_WIDTH = {4: 0.84, 3: 0.84, 2: 0.84, 1: 0.84, 0: 0.42}
-HOLD_LENGTH = 2.0
+SWITCH_WIDTH = {4: 4.0, 3: 4.0, 2: 4.0, 1: 4.0, 0: 2.0}
+HOLD_WIDTH = 0.42
+HOLD_LENGTH = 20.0
+HOLD_RAIL = 0.3         # vhold rail over the hold row, metal2
+C0_SWITCH_FINGERS = 38
+C0_SWITCH_WIDTH = 4.0
 SWITCH_LENGTH = 0.15
 
 
@@ -253,6 +255,8 @@ def capbank(layout):
     switch_y = drain_y - 8.5
     tap_y = switch_y - TAP_GAP - TAP_HEIGHT
     hold_y = switch_y + 10.0 + GATE_EXTENSION + GATE_BAR + 1.0 + 0.5 + GATE_EXTENSION + GATE_BAR
+    rail_y = hold_y + HOLD_WIDTH + 0.4
+    ntap_y = rail_y + HOLD_RAIL + 0.6
     x = switch_x
     for bit in (4, 3, 2, 1, 0):
         fingers = SWITCH_FINGERS[bit]
@@ -264,15 +268,12 @@ def capbank(layout):
                 canvas.box("met1", m0, tap_y + 0.06, m1, ny + width)
             else:
                 canvas.cuts("via1", m0, drain_y - 0.2, m1, drain_y + 0.2, 0.15, 0.17)
-        hy = hold_y + (0.84 - HOLD_WIDTH[bit]) / 2
-        strips_p, gate_p, length_p = mos(canvas, "p", x, hy, HOLD_WIDTH[bit], HOLD_LENGTH,
-                                         HOLD_FINGERS[bit], "bottom")
-        hold_drain = hy + HOLD_WIDTH[bit] / 2
-        for j, (m0, m1) in enumerate(strips_p):
-            if j % 2 == 0:
-                canvas.box("met1", m0, hy, m1, hold_y + 0.84 + TAP_GAP + TAP_HEIGHT - 0.06)
-            else:
-                canvas.cuts("via1", m0, hold_drain - 0.2, m1, hold_drain + 0.2, 0.15, 0.17)
+        strips_p, gate_p, length_p = mos(canvas, "p", x, hold_y, HOLD_WIDTH, HOLD_LENGTH, 1, "bottom")
+        hold_drain = hold_y + HOLD_WIDTH / 2
+        (s0, s1), (h0, h1) = strips_p
+        canvas.box("met1", s0, hold_y, s1, rail_y + HOLD_RAIL + 0.1)
+        canvas.cuts("via1", s0, rail_y, s1, rail_y + HOLD_RAIL, 0.15, 0.17)
+        canvas.cuts("via1", h0, hold_drain - 0.2, h1, hold_drain + 0.2, 0.15, 0.17)
         span = max(length_n, length_p)
         canvas.box("met2", x, drain_y - 0.2, x + span, drain_y + 0.2)
         canvas.box("met2", x, hold_drain - 0.2, x + span, hold_drain + 0.2)
@@ -287,15 +288,45 @@ def capbank(layout):
         canvas.box("met1", x, gate_n[0], x + 0.4, gate_p[1])
         canvas.label("met1", "d%d" % bit, x + 0.2, (gate_n[1] + gate_p[0]) / 2)
         x += span + 2.0
-    switch_right = x - 2.0
+
+    # C0 switch, gate on vdd
+    ny = switch_y + 10.0 - C0_SWITCH_WIDTH
+    strips, gate_n, length_n = mos(canvas, "n", x, ny, C0_SWITCH_WIDTH, SWITCH_LENGTH, C0_SWITCH_FINGERS,
+                                   "top")
+    for j, (m0, m1) in enumerate(strips):
+        if j % 2 == 0:
+            canvas.box("met1", m0, tap_y + 0.06, m1, ny + C0_SWITCH_WIDTH)
+        else:
+            canvas.cuts("via1", m0, drain_y - 0.2, m1, drain_y + 0.2, 0.15, 0.17)
+    canvas.box("met2", x, drain_y - 0.2, x + length_n, drain_y + 0.2)
+    canvas.box("met1", x, gate_n[0], x + 0.4, ntap_y + 0.1)
+    c0_x = x + length_n - 0.4
+    via_stack(canvas, c0_x, drain_y, "met2", "met4")
+    switch_right = x + length_n
+    canvas.box("met2", switch_x, rail_y, switch_right, rail_y + HOLD_RAIL)
+    canvas.label("met2", "vhold", switch_x + 0.5, rail_y + HOLD_RAIL / 2)
 
     for bit, (low, high) in bus_span.items():
         canvas.box("met5", low, bus_y[bit] - BUS_WIDTH / 2, high, bus_y[bit] + BUS_WIDTH / 2)
 
+    # bus shields on vdd
+    # An off unit's node follows the output, so two neighbouring buses would couple one bit's
+    # state into the other's step. A vdd line between them turns that into load to ground.
+    shield_x = array_right + SHEET_MARGIN + 1.5
+    shield_low = min(low for low, _ in bus_span.values())
+    for k in range(4):
+        sy = bus_y[k] + BUS_PITCH / 2
+        canvas.box("met5", shield_low, sy - BUS_WIDTH / 2, shield_x + 0.8, sy + BUS_WIDTH / 2)
+        canvas.box("via4", shield_x - 0.4, sy - 0.4, shield_x + 0.4, sy + 0.4)
+    tie_y = ntap_y + TAP_HEIGHT / 2
+    canvas.box("met4", shield_x - 0.8, min(bus_y[0] + BUS_PITCH / 2 - 0.8, tie_y - 0.8), shield_x + 0.8,
+               bus_y[3] + BUS_PITCH / 2 + 0.8)
+    canvas.box("met4", shield_x - 0.8, tie_y - 0.8, switch_x + 2.0, tie_y + 0.8)
+    via_stack(canvas, switch_x + 1.5, tie_y, "met1", "met4")
+
     # body and hold supply taps
     tap(canvas, "p", switch_x, tap_y, switch_right, tap_y + TAP_HEIGHT)
     canvas.label("met1", "vg", switch_x + 0.5, tap_y + TAP_HEIGHT / 2)
-    ntap_y = hold_y + 0.84 + TAP_GAP
     tap(canvas, "n", switch_x, ntap_y, switch_right, ntap_y + TAP_HEIGHT)
     canvas.label("met1", "vdd", switch_x + 0.5, ntap_y + TAP_HEIGHT / 2)
 
@@ -316,23 +347,19 @@ def capbank(layout):
     # C0 plates
     plate_x = deep.right + DNWELL_OUTSIDE + 6.0
     plate_span = 2 * PLATE + PLATE_GAP
+    strap_top = array_top + SHEET_MARGIN
     canvas.box("met3", plate_x - SHEET_MARGIN, -SHEET_MARGIN, plate_x + plate_span + SHEET_MARGIN,
-               plate_span + SHEET_MARGIN)
+               max(plate_span + SHEET_MARGIN, strap_top))
     for i in range(2):
         for j in range(2):
             mim(canvas, plate_x + i * (PLATE + PLATE_GAP), j * (PLATE + PLATE_GAP), PLATE)
     canvas.box("met4", plate_x, 0, plate_x + plate_span, plate_span)
-    canvas.label("met4", "vg", plate_x + plate_span / 2, plate_span / 2)
 
     # top strap over the switches
-    strap_top = array_top + SHEET_MARGIN
     canvas.box("met3", array_right, strap_top - 3.0, plate_x, strap_top)
 
-    # vg strap to C0
-    vx = switch_right - 0.5
-    vy = tap_y + TAP_HEIGHT / 2
-    via_stack(canvas, vx, vy, "met1", "met4")
-    canvas.box("met4", vx - 0.3, vy - 0.8, plate_x + 1.0, vy + 0.8)
+    # C0 switch to C0
+    canvas.box("met4", c0_x - 0.3, drain_y - 0.8, plate_x + 1.0, drain_y + 0.8)
     return cell
 
 

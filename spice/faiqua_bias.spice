@@ -1,5 +1,5 @@
 * Bias block: op-amp currents from the 10 uA reference, replica gating and the vcm divider
-.subckt faiqua_bias ibias en vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss
+.subckt faiqua_bias ibias en vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss
 
 * REFERENCE
 * Every nfet of the mirror sits under an lvt cascode whose gate is vcm, the diode included, so
@@ -61,10 +61,14 @@ xmz8 ib8 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xmie enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* COMMON-MODE REFERENCE
-* 48 kOhm each, 19 uA at tt
-xrvt vdd vcm vss sky130_fd_pr__res_high_po w=2 l=300
-xrvb vcm vss vss sky130_fd_pr__res_high_po w=2 l=300
+* COMMON-MODE AND HOLD REFERENCES
+* One string of four strips, two lengths, each used once above and once below vcm, so vcm
+* sits at vdd/2 by symmetry and vhold at 0.72 vdd for the banks' off units. 96 kOhm, 19 uA at tt.
+xrva vdd vhold vss sky130_fd_pr__res_high_po w=1.41 l=115.41 $ 26.9 kOhm, 0.28 of the string
+xrvb vhold vcm vss sky130_fd_pr__res_high_po w=1.41 l=90.42 $ 21.1 kOhm, 0.22 of the string
+xrvc vcm rvm vss sky130_fd_pr__res_high_po w=1.41 l=90.42
+xrvd rvm vss vss sky130_fd_pr__res_high_po w=1.41 l=115.41
 xcv1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcv2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xch1 vhold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ the off units' return, 1.8 pF
 .ends faiqua_bias

@@ -4,8 +4,8 @@
 * output integrator's. Every res_high_po is drawn at the kit's 5.73 um width, and a length
 * parameter is the length of one strip.
 
-.subckt faiqua_biquad inp inn outp outn d4 d3 d2 d1 d0 vcm iba ibb vdd vss
-+ r1l=18.19 r2l=32.18 r3l=110.37 r4l=110.37
+.subckt faiqua_biquad inp inn outp outn d4 d3 d2 d1 d0 vcm vhold iba ibb vdd vss
++ r1l=17.34 r2l=31.18 r3l=107.02 r4l=107.02
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
@@ -14,10 +14,10 @@ xr1n inn a1p vss sky130_fd_pr__res_high_po w=5.73 l={r1l}
 xr2p b1p a1n vss sky130_fd_pr__res_high_po w=5.73 l={r2l} $ R2 sets Q, one strip at the kit width
 xr2n b1n a1p vss sky130_fd_pr__res_high_po w=5.73 l={r2l}
 * two banks in parallel on each side
-xc1pa b1p a1n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc1pb b1p a1n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc1na b1n a1p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc1nb b1n a1p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
+xc1pa b1p a1n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc1pb b1p a1n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc1na b1n a1p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc1nb b1n a1p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
 
 * OUTPUT INTEGRATOR
 xa2 a2p a2n outp outn vcm ibb vdd vss faiqua_opamp
@@ -25,10 +25,10 @@ xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two str
 xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4nb b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
-xc2pa outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc2pb outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc2na outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc2nb outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
+xc2pa outp a2n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc2pb outp a2n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc2na outn a2p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc2nb outn a2p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
 
 * LOOP
 * R3 and R4 are each two equal strips in parallel, since section 2's would take under 200 um2
@@ -51,8 +51,8 @@ cwo2n outn vss 60f
 
 * High-Q section: the same loop with one bank on each side of each integrator. R3 and R4 are
 * drawn as the replica's pairs, since one strip of the replica's would take under 300 um2.
-.subckt faiqua_biquad_hq inp inn outp outn d4 d3 d2 d1 d0 vcm iba ibb vdd vss
-+ r1l=52.52 r2l=248.06 r3l=106.32 r4l=106.32
+.subckt faiqua_biquad_hq inp inn outp outn d4 d3 d2 d1 d0 vcm vhold iba ibb vdd vss
++ r1l=50.91 r2l=240.58 r3l=103.09 r4l=103.09
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
@@ -60,8 +60,8 @@ xr1p inp a1n vss sky130_fd_pr__res_high_po w=5.73 l={r1l} $ R1 sets the section 
 xr1n inn a1p vss sky130_fd_pr__res_high_po w=5.73 l={r1l}
 xr2p b1p a1n vss sky130_fd_pr__res_high_po w=5.73 l={r2l} $ R2 sets Q, one strip at the kit width
 xr2n b1n a1p vss sky130_fd_pr__res_high_po w=5.73 l={r2l}
-xc1p b1p a1n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc1n b1n a1p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
+xc1p b1p a1n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc1n b1n a1p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
 
 * OUTPUT INTEGRATOR
 xa2 a2p a2n outp outn vcm ibb vdd vss faiqua_opamp
@@ -69,8 +69,8 @@ xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two str
 xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4nb b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
-xc2p outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc2n outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
+xc2p outp a2n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc2n outn a2p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
 
 * LOOP
 xr3pa outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, two strips for 300 um2

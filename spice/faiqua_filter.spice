@@ -1,20 +1,21 @@
 * Sixth-order Chebyshev-I channel filter: three Tow-Thomas sections, lowest Q first
 * Values from faiqua.synthesis for the 0.1 dB prototype with a 5.0 MHz ripple-band edge, then
-* every resistor 4.6 % lower in value for the extracted bank with the off-unit hold in place.
-* The replica's resistors sit 1.9 % below section 3's, which puts its needed codes evenly
+* every resistor 7.5 % lower in value, since the bank's switches lead the phase to cancel the
+* op-amps' lag and the edge then sits 6.5 % below the replica's frequency at every corner.
+* The replica's resistors sit 2.5 % above section 3's, which puts its needed codes evenly
 * inside the bank's range at the slow_hot and fast_cold corners. Lengths at 5.73 um from
 * faiqua.kit, per strip. Section 1 has a gain of 2, with R1 less the 500 Ohm source leg.
-.subckt faiqua_filter inp inn outp outn d4 d3 d2 d1 d0 vcm ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
+.subckt faiqua_filter inp inn outp outn d4 d3 d2 d1 d0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
 
 * SECTION 1, f0 2.566 MHz, Q 0.599
-xs1 inp inn s1p s1n d4 d3 d2 d1 d0 vcm ib1 ib2 vdd vss faiqua_biquad
-+ r1l=18.19 r2l=32.18 r3l=110.37 r4l=110.37
+xs1 inp inn s1p s1n d4 d3 d2 d1 d0 vcm vhold ib1 ib2 vdd vss faiqua_biquad
++ r1l=17.34 r2l=31.18 r3l=107.02 r4l=107.02
 
 * SECTION 2, f0 4.172 MHz, Q 1.332
-xs2 s1p s1n s2p s2n d4 d3 d2 d1 d0 vcm ib3 ib4 vdd vss faiqua_biquad
-+ r1l=33.02 r2l=44.45 r3l=67.32 r4l=67.32
+xs2 s1p s1n s2p s2n d4 d3 d2 d1 d0 vcm vhold ib3 ib4 vdd vss faiqua_biquad
++ r1l=31.99 r2l=43.08 r3l=65.26 r4l=65.26
 
 * SECTION 3, f0 5.314 MHz, Q 4.633
-xs3 s2p s2n outp outn d4 d3 d2 d1 d0 vcm ib5 ib6 vdd vss faiqua_biquad_hq
-+ r1l=52.52 r2l=248.06 r3l=106.32 r4l=106.32
+xs3 s2p s2n outp outn d4 d3 d2 d1 d0 vcm vhold ib5 ib6 vdd vss faiqua_biquad_hq
++ r1l=50.91 r2l=240.58 r3l=103.09 r4l=103.09
 .ends faiqua_filter

@@ -2,8 +2,8 @@
 * R1 stays in place so that the op-amps see the same feedback factor as in the filter. Its two
 * halves meet at a node of their own, not at vcm, so the replica never pulls DC current from
 * the vcm divider.
-.subckt faiqua_replica outp outn d4 d3 d2 d1 d0 vcm iba ibb en vdd vss
-+ r1l=51.47 r2l=243.23 r3l=104.23 r4l=104.23
+.subckt faiqua_replica outp outn d4 d3 d2 d1 d0 vcm vhold iba ibb en vdd vss
++ r1l=52.19 r2l=246.58 r3l=105.68 r4l=105.68
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
@@ -11,8 +11,8 @@ xr1p r1c a1n vss sky130_fd_pr__res_high_po w=5.73 l={r1l} $ as section 3, for th
 xr1n r1c a1p vss sky130_fd_pr__res_high_po w=5.73 l={r1l}
 xr2p b1p a1n vss sky130_fd_pr__res_high_po w=5.73 l={r2l} $ as section 3, the pair below sets the net damping
 xr2n b1n a1p vss sky130_fd_pr__res_high_po w=5.73 l={r2l}
-xc1p b1p a1n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc1n b1n a1p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
+xc1p b1p a1n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc1n b1n a1p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
 
 * NEGATIVE DAMPING AND AMPLITUDE
 * A cross-connected lvt pair pulls current out of the opposite summing node, a negative
@@ -36,8 +36,8 @@ xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two str
 xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4nb b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
-xc2p outp a2n d4 d3 d2 d1 d0 vdd vss faiqua_capbank
-xc2n outn a2p d4 d3 d2 d1 d0 vdd vss faiqua_capbank
+xc2p outp a2n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc2n outn a2p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
 
 * LOOP
 xr3pa outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, two strips as in section 3

@@ -7,14 +7,14 @@ xclk0 refclk vss vss vdd vdd clka sky130_fd_sc_hd__clkbuf_2
 xclk1 clka vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
 * BIAS
-xbias ibias replica_en vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss faiqua_bias
+xbias ibias replica_en vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss faiqua_bias
 
 * FILTER
-xfilter inp inn outp outn code4 code3 code2 code1 code0 vcm ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
+xfilter inp inn outp outn code4 code3 code2 code1 code0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
 + faiqua_filter
 
 * TUNING
-xreplica rp rn code4 code3 code2 code1 code0 vcm ib7 ib8 replica_en vdd vss faiqua_replica
+xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd vss faiqua_replica
 xcmp rp rn clk replica_en cmp vdd vss faiqua_comparator
 xlogic clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked replica_en
 + vdd vss faiqua_digital

@@ -110,8 +110,8 @@ def test_bank_parameters_refuse_a_negative_step():
 def test_resistor_lengths_follow_the_netlists():
     lengths = model.resistor_lengths()
     assert set(lengths) == {"xs1", "xs2", "xs3", "replica"}
-    assert lengths["xs1"] == {"r1l": 18.19, "r2l": 32.18, "r3l": 110.37, "r4l": 110.37}
-    assert lengths["replica"]["r2l"] == pytest.approx(243.23)
+    assert lengths["xs1"] == {"r1l": 17.34, "r2l": 31.18, "r3l": 107.02, "r4l": 107.02}
+    assert lengths["replica"]["r2l"] == pytest.approx(246.58)
 
 
 def test_cards_carry_every_section():
