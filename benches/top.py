@@ -38,12 +38,14 @@ def main():
 
     t_stop = tuning.loop_stop_time(windows=windows)
     inner = ["v(xtop.xfilter.s1p)", "v(xtop.xfilter.s1n)", "v(xtop.xfilter.s2p)", "v(xtop.xfilter.s2n)"]
-    lock_vectors = [name for name in tuning.LOCK_VECTORS if name != "v(cmp)"] + ["v(xtop.cmp)"]
+    trains = tuple(name.replace("v(", "v(xtop.") for name in tuning.CMP_VECTORS)
+    lock_vectors = [name for name in tuning.LOCK_VECTORS if name not in tuning.CMP_VECTORS]
+    lock_vectors += trains
     save = lock_vectors + ["v(outp)", "v(outn)", "i(vsupply)"] + inner
     body = top_netlist(corner, code_init) + tuning.lock_control(corner, t_stop, AFTER_LOCK_S, save)
     folder = corner.folder / "top"
     bench.run(bench.deck(corner, f"whole circuit from code {code_init}", body), folder, "loop")
-    lock = tuning.read_lock(folder, corner, code_init, t_stop, save, cmp="v(xtop.cmp)")
+    lock = tuning.read_lock(folder, corner, code_init, t_stop, save, cmp=trains)
     lock.needed_code = tuning.needed_code(frequency, tuning.PROBE_CODE, tuning.target_frequency())
 
     data = read_wrdata(folder / "loop.txt", save)
@@ -71,8 +73,8 @@ def main():
 
 
 # FULL-RANGE TABLE
-TABLE_FIGURES = ("code_init", "needed_code", "code", "windows", "count", "clipped", "lock_time_us",
-                 "fc_mhz", "idd_ma", "vocm_err_mv")
+TABLE_FIGURES = ("code_init", "needed_code", "code", "code_distance", "windows", "count", "clipped",
+                 "lock_time_us", "fc_mhz", "idd_ma", "vocm_err_mv")
 
 
 def full_range_table(folder, corners):

@@ -218,8 +218,10 @@ def spread_tables(cutoffs):
 
 
 # LOCK TRANSIENT
-def lock_windows(time_s, code, locked, cmp, threshold, count_from_s, merge_s=100e-9):
+def lock_windows(time_s, code, locked, trains, threshold, count_from_s, merge_s=100e-9):
     """(end time, code, count) of every count window of a tuning run, up to the lock.
+
+    trains are cmp and cmp_fall, the comparators' outputs on the two clock edges.
 
     A window ends with a code step or with the lock, and events within merge_s of each other
     end the same window, as measure.lock_events counts them. The code of a window is the one
@@ -240,7 +242,7 @@ def lock_windows(time_s, code, locked, cmp, threshold, count_from_s, merge_s=100
     found = []
     for end in ends:
         before = int(code[max(np.searchsorted(time, end) - 1, 0)])
-        found.append((end, before, tuning.last_window_count(time, cmp, threshold, end)))
+        found.append((end, before, tuning.last_window_count(time, *trains, threshold, end)))
     return found
 
 
@@ -356,7 +358,8 @@ def plot_lock(run, folder, config, where="tt"):
     time, vectors = tuning.settled_points(data.scale, data.vectors)
     half = corner_vdd(config, where) / 2
     code = sum((vectors[f"v(code{bit})"] > half).astype(int) << bit for bit in range(5))
-    found = lock_windows(time, code, vectors["v(locked)"] > half, vectors["v(cmp)"], half,
+    found = lock_windows(time, code, vectors["v(locked)"] > half,
+                         [vectors[name] for name in tuning.CMP_VECTORS], half,
                          tuning.START_S + tuning.SETTLE_S)
     if (len(found), found[-1][2], int(code[-1])) != (windows, count, final):
         raise ValueError(f"lock at {where}: {len(found)} windows, count {found[-1][2]} and code "

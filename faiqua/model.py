@@ -30,7 +30,7 @@ SWING_SWEEP_V = 0.05            # differential input, either way, far past the l
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
 BANK_HZ = 5e6
 BANK_POINTS = ("low", "middle", "high")    # BANK_HZ / 2, BANK_HZ, 1.5 BANK_HZ
-LOCK_BAND = 2                   # counts: a read within one of TARGET, off by one by phase
+LOCK_BAND = 2                   # counts: a read is up to one off by phase, either way
 HELD_FLOOR_S = 1e-7             # keeps the held R and C slower than 1 ns with every unit on
 
 # RESISTORS
@@ -475,10 +475,11 @@ def loop_netlist(corner, code_init):
     return "\n".join([
         tuning.sources(corner, code_init),
         f"vvcm vcm 0 {corner.vcm}",
-        "xlogic refclk rst_n start cmp ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked "
-        "replica_en faiqua_logic",
+        "xlogic refclk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 "
+        "locked replica_en faiqua_logic",
         "nreplica rp rn vcm code4 code3 code2 code1 code0 replica_en faiqua_replica_model",
         "ncmp rp rn replica_en cmp faiqua_comparator_model",
+        "ncmpf rp rn replica_en cmp_fall faiqua_comparator_model",
     ])
 
 
@@ -524,19 +525,20 @@ def replica_frequency(corner, params, code, folder, t_stop=12e-6, t_from=4e-6):
 
 
 def replica_count(frequency_hz):
-    """Reference cycles over the logic's window of replica periods, unrounded."""
+    """Half cycles of the reference over the logic's window of replica periods, unrounded."""
     if not frequency_hz > 0:
         raise ModelError(f"replica frequency {frequency_hz} is not positive")
-    return tuning.PERIODS * tuning.REFCLK_HZ / frequency_hz
+    return tuning.PERIODS * tuning.COUNTS_PER_CYCLE * tuning.REFCLK_HZ / frequency_hz
 
 
 def best_codes(counts, target):
     """The codes that the logic may lock on, from {code: unrounded count}.
 
-    The logic locks on a count within one of target, and a count is read one high or one low
-    by the replica's phase, so every code whose count lies less than two from target may end
-    a search, and the nearest code always may. The count rises with the code, as the bank
-    slows the replica; counts that do not rise raise.
+    A count is read up to one high or low by the replica's phase. A search may end on a code
+    whose read lies within one of target, or on the code that read nearer at a change of sign,
+    so every code whose count lies less than two counts further from target than the nearest
+    code's may end it. The count rises with the code, as the bank slows the replica; counts
+    that do not rise raise.
     """
     codes = sorted(counts)
     if not codes:
@@ -546,7 +548,7 @@ def best_codes(counts, target):
         raise ModelError(f"replica counts do not rise with the code: {counts}")
     errors = [abs(value - target) for value in values]
     least = min(errors)
-    return [code for code, error in zip(codes, errors) if error < LOCK_BAND or error == least]
+    return [code for code, error in zip(codes, errors) if error < least + LOCK_BAND]
 
 
 def needed_code(corner, params, near, folder):

@@ -9,6 +9,7 @@ from faiqua import bench, decks, measure
 from faiqua.spice import read_wrdata
 
 REFCLK_HZ = 20e6
+COUNTS_PER_CYCLE = 2        # the logic counts both edges of refclk
 PERIODS = 32
 WAIT_CYCLES = 128
 UNIT_RATIO = 0.026          # Cu/C0 of faiqua_capbank
@@ -16,7 +17,7 @@ SETTLE_S = WAIT_CYCLES / REFCLK_HZ
 POWER_RAMP_S = 200e-9
 CLOCK_DELAY_S = 250e-9
 FIRST_EDGE_S = CLOCK_DELAY_S + 0.5e-9   # middle of the first refclk rise
-SAMPLE_GUARD_S = 5e-9                   # cmp read this long before each edge
+SAMPLE_GUARD_S = 5e-9                   # cmp and cmp_fall read this long before each edge
 RESET_RELEASE_S = 300e-9
 START_S = 500e-9
 ENABLE_S = 200e-9
@@ -42,16 +43,17 @@ FILTER_BANKS = 20
 
 
 def target_count():
-    """TARGET as the RTL sets it, so that the estimate and the logic agree."""
+    """TARGET as the RTL sets it, in half cycles of refclk, so that the estimate and the logic
+    agree."""
     text = (bench.ROOT / "rtl" / "faiqua_tune.sv").read_text()
-    match = re.search(r"parameter\s+logic\s*\[7:0\]\s*TARGET\s*=\s*8'd(\d+)", text)
+    match = re.search(r"parameter\s+logic\s*\[8:0\]\s*TARGET\s*=\s*9'd(\d+)", text)
     if not match:
         raise bench.SimulationError("TARGET not found in rtl/faiqua_tune.sv")
     return int(match.group(1))
 
 
 def target_frequency():
-    return PERIODS * REFCLK_HZ / target_count()
+    return PERIODS * COUNTS_PER_CYCLE * REFCLK_HZ / target_count()
 
 
 def sources(corner, code_init=16):
@@ -82,7 +84,11 @@ def sources(corner, code_init=16):
 
 
 CLOCK_BUFFER = """xclk0 refclk 0 0 vdd vdd clka sky130_fd_sc_hd__clkbuf_2
-xclk1 clka 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4"""
+xclk1 clka 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+xclk2 clka 0 0 vdd vdd clkb sky130_fd_sc_hd__clkinv_2"""
+
+COMPARATORS = """xcmp rp rn clk replica_en cmp vdd 0 faiqua_comparator
+xcmpf rp rn clkb replica_en cmp_fall vdd 0 faiqua_comparator"""
 
 
 def bias_with_filter_loads():
@@ -102,9 +108,9 @@ def loop_netlist(corner, code_init):
         CLOCK_BUFFER,
         bias_with_filter_loads(),
         "xreplica rp rn code4 code3 code2 code1 code0 vcm ib7 ib8 replica_en vdd 0 faiqua_replica",
-        "xcmp rp rn clk replica_en cmp vdd 0 faiqua_comparator",
-        "xlogic clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked "
-        "replica_en vdd 0 faiqua_digital",
+        COMPARATORS,
+        "xlogic clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 "
+        "locked replica_en vdd 0 faiqua_digital",
     ]
     lines.append(filter_code_load(corner))
     return "\n".join(lines)
@@ -157,6 +163,11 @@ class Lock:
     needed_code: float = float("nan")
 
     @property
+    def code_distance(self):
+        """How far the locked code lies from the needed one, in codes."""
+        return abs(self.code - self.needed_code)
+
+    @property
     def clipped(self):
         """1 when the search stopped on an end code with the count still off TARGET."""
         return int(self.code in (0, 31) and abs(self.count - target_count()) > 1)
@@ -164,41 +175,53 @@ class Lock:
     def figures(self):
         """The lock figures that every tuned bench prints."""
         return {"code": self.code, "windows": self.windows, "count": self.count,
-                "needed_code": self.needed_code, "clipped": self.clipped}
+                "needed_code": self.needed_code, "code_distance": self.code_distance,
+                "clipped": self.clipped}
 
 
-LOCK_VECTORS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(locked)", "v(cmp)"]
+CMP_VECTORS = ("v(cmp)", "v(cmp_fall)")
+LOCK_VECTORS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(locked)",
+                *CMP_VECTORS]
 
 
-def last_window_count(time_s, cmp, threshold, lock_time_s, first_edge_s=FIRST_EDGE_S):
-    """Reference cycles over the last PERIODS replica periods before lock, as the logic counts them.
+def last_window_count(time_s, cmp, cmp_fall, threshold, lock_time_s, first_edge_s=FIRST_EDGE_S):
+    """Half cycles of refclk over the last PERIODS replica periods before lock, as the logic
+    counts them.
 
-    The logic samples cmp on refclk edges, so cmp is read just before each edge and taken as
-    the decision of the edge before. A metastable decision can leave a glitch of under a
-    nanosecond on cmp, which the logic never samples and which is not counted here either.
-    The logic asserts locked three cycles after the window's last rise and stops the replica
-    with it, so rises later than 2.5 cycles before lock are not the window's. A rise that
-    comes far from one replica period after the last is a false decision and raises.
+    The logic samples cmp on rising refclk edges and cmp_fall on falling ones, so each is read
+    just before its own edge and taken as the decision of the same edge one cycle before. The
+    two trains of decisions, interleaved, give one decision every half cycle. A metastable
+    decision can leave a glitch of under a nanosecond, which the logic never samples and which
+    is not counted here either. The logic asserts locked three cycles after a window that
+    closes on a rising-edge decision and 2.5 cycles after one that closes on a falling-edge
+    decision, and stops the replica with it, so rises later than 2.25 cycles before lock are
+    not the window's. A rise that comes far from one replica period after the last is a false
+    decision and raises.
     """
     time = np.asarray(time_s, dtype=float)
-    level = np.asarray(cmp, dtype=float)
-    if time.shape != level.shape or time.size < 2:
-        raise ValueError("cmp needs one sample per time point")
+    levels = [np.asarray(train, dtype=float) for train in (cmp, cmp_fall)]
+    if any(level.shape != time.shape for level in levels) or time.size < 2:
+        raise ValueError("cmp and cmp_fall need one sample per time point")
     if np.any(np.diff(time) < 0):
         raise ValueError("cmp time points are out of order")
     cycle = 1 / REFCLK_HZ
-    edges = first_edge_s + cycle * np.arange(int((time[-1] - first_edge_s) / cycle))
-    decided = np.interp(edges + cycle - SAMPLE_GUARD_S, time, level) > threshold
+    half = cycle / COUNTS_PER_CYCLE
+    edges = first_edge_s + half * np.arange(int((time[-1] - first_edge_s) / half))
+    decided = np.empty(edges.size, dtype=bool)
+    for offset, level in enumerate(levels):
+        decided[offset::2] = np.interp(edges[offset::2] + cycle - SAMPLE_GUARD_S,
+                                       time, level) > threshold
     rises = edges[1:][~decided[:-1] & decided[1:]]
-    rises = rises[rises < lock_time_s - 2.5 * cycle]
+    rises = rises[rises < lock_time_s - 2.25 * cycle]
     if rises.size < PERIODS + 1:
         raise ValueError(f"{rises.size} comparator edges before lock, fewer than {PERIODS + 1}")
     window = rises[-(PERIODS + 1):]
-    gaps = np.round(np.diff(window) / cycle)
+    gaps = np.round(np.diff(window) / half)
     typical = np.median(gaps)
     if np.any(np.abs(gaps - typical) > 1.5):
-        raise ValueError(f"comparator edges {', '.join(f'{gap:.0f}' for gap in gaps)} cycles apart")
-    return int(round((window[-1] - window[0]) / cycle))
+        raise ValueError(f"comparator edges {', '.join(f'{gap:.0f}' for gap in gaps)} "
+                         "half cycles apart")
+    return int(round((window[-1] - window[0]) / half))
 
 
 def settled_points(time_s, vectors):
@@ -232,7 +255,7 @@ def final_window_end(time_s, code, final, lock_time_s):
     return float(time[leaving[-1]])
 
 
-def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp="v(cmp)"):
+def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp=CMP_VECTORS):
     """Code, windows, count and lock time from a loop run; a run that never locked raises."""
     data = read_wrdata(folder / "loop.txt", saved)
     time, vectors = settled_points(data.scale, data.vectors)
@@ -242,7 +265,7 @@ def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp="v(cmp)
     try:
         lock_time, final, windows = measure.lock_events(
             time, code, locked, count_from_s=START_S + SETTLE_S)
-        count = last_window_count(time, vectors[cmp].real, half,
+        count = last_window_count(time, vectors[cmp[0]].real, vectors[cmp[1]].real, half,
                                   final_window_end(time, code, final, lock_time))
     except ValueError as error:
         raise bench.SimulationError(f"{error} within {t_stop * 1e6:.1f} us") from error
@@ -322,7 +345,7 @@ def replica_run(corner, code, folder, t_stop=5e-6):
         f"vref refsrc 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)",
         "rref refsrc refclk 50",
         CLOCK_BUFFER,
-        "xcmp rp rn clk replica_en cmp vdd 0 faiqua_comparator",
+        COMPARATORS,
         f"""
 .control
 set num_threads=1

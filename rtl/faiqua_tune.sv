@@ -1,6 +1,6 @@
 // Counter search that steps the filter tuning code until the replica period matches the reference clock.
 module faiqua_tune #(
-  parameter logic [7:0] TARGET = 8'd125,
+  parameter logic [8:0] TARGET = 9'd250,   // in half cycles of clk
   parameter int WAIT_CYCLES = 128,
   parameter int PERIODS = 32,
   parameter int TIMEOUT = 512
@@ -8,7 +8,8 @@ module faiqua_tune #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
-  input  logic       cmp,
+  input  logic       cmp,        // decided on the rising edge of clk
+  input  logic       cmp_fall,   // decided on the falling edge of clk
   input  logic [4:0] code_init,
   output logic [4:0] code,
   output logic       locked,
@@ -38,40 +39,58 @@ module faiqua_tune #(
   assign reset_n = reset_sync[1];
 
   // INPUT SYNCHRONISERS
-  // Both chains clear to zero, so a start held high through reset is taken as
+  // Every chain clears to zero, so a start held high through reset is taken as
   // a rising edge when reset is released.
   logic [2:0] start_sync;  // two stages, then the edge detector
   logic [2:0] cmp_sync;
+  logic       fall_sample;
+  logic [1:0] fall_sync;
   logic       start_rise;
+  logic       rise_even;
+  logic       rise_odd;
   logic       cmp_rise;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       start_sync <= 3'b000;
       cmp_sync   <= 3'b000;
+      fall_sync  <= 2'b00;
     end else begin
       start_sync <= {start_sync[1:0], start};
       cmp_sync   <= {cmp_sync[1:0], cmp};
+      fall_sync  <= {fall_sync[0], fall_sample};
     end
 
+  // cmp_fall is sampled on the falling edge, a whole cycle after its own
+  // decision as cmp is, and then has half a cycle to settle before the rising
+  // edge takes it. cmp_sync[1] and fall_sync[0] then hold the decisions of one
+  // clock period in order, and fall_sync[1] the one before them.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) fall_sample <= 1'b0;
+    else          fall_sample <= cmp_fall;
+
   assign start_rise = start_sync[1] & ~start_sync[2];
-  assign cmp_rise   = cmp_sync[1] & ~cmp_sync[2];
+  assign rise_even  = cmp_sync[1] & ~fall_sync[1];
+  assign rise_odd   = fall_sync[0] & ~cmp_sync[1];
+  assign cmp_rise   = rise_even | rise_odd;
 
   // SEARCH STATE
   state_t                 state;
   logic [TIMER_BITS-1:0]  timer;        // settling wait, then cycles since the last cmp edge
-  logic [7:0]             count;        // refclk cycles since the first cmp edge of the window
+  logic [8:0]             count;        // half cycles from the window's first cmp edge to this period's falling edge
   logic [EDGE_BITS-1:0]   edges;        // cmp edges since the first one
   logic                   first_window;
-  logic signed [8:0]      prev_error;
+  logic signed [9:0]      prev_error;
   logic [4:0]             code_reg;
   logic [4:0]             prev_code;
 
   // WINDOW DECISION
-  logic [7:0]        count_next;
-  logic signed [8:0] error;
-  logic [7:0]        error_mag;
-  logic [7:0]        prev_mag;
+  logic [8:0]        count_next;
+  logic [9:0]        count_sum;
+  logic [8:0]        window_count;
+  logic signed [9:0] error;
+  logic [8:0]        error_mag;
+  logic [8:0]        prev_mag;
   logic              slow;
   logic              fast;
   logic              at_end;
@@ -81,15 +100,21 @@ module faiqua_tune #(
   logic [4:0]        lock_code;
   logic [4:0]        step_code;
 
-  assign count_next = (count == 8'hff) ? count : count + 8'd1;
-  assign error      = $signed({1'b0, count_next}) - $signed({1'b0, TARGET});
-  assign error_mag  = error[8] ? 8'(-error) : error[7:0];
-  assign prev_mag   = prev_error[8] ? 8'(-prev_error) : prev_error[7:0];
-  assign slow       = !error[8] && (error != 9'sd0);
-  assign fast       = error[8];
+  // COUNT
+  // A window closing on a rising-edge decision ends half a cycle before this
+  // period's falling edge. Both sums saturate at 511.
+  assign count_next   = (count >= 9'd509) ? 9'd511 : count + 9'd2;
+  assign count_sum    = {1'b0, count} + 10'd2 - {9'd0, rise_even};
+  assign window_count = count_sum[9] ? 9'd511 : count_sum[8:0];
+
+  assign error      = $signed({1'b0, window_count}) - $signed({1'b0, TARGET});
+  assign error_mag  = error[9] ? 9'(-error) : error[8:0];
+  assign prev_mag   = prev_error[9] ? 9'(-prev_error) : prev_error[8:0];
+  assign slow       = !error[9] && (error != 10'sd0);
+  assign fast       = error[9];
   assign at_end     = (slow && code_reg == 5'd0) || (fast && code_reg == CODE_MAX);
-  assign sign_change = (fast && !prev_error[8] && prev_error != 9'sd0)
-                    || (slow && prev_error[8]);
+  assign sign_change = (fast && !prev_error[9] && prev_error != 10'sd0)
+                    || (slow && prev_error[9]);
 
   assign window_end = (state == COUNT) && cmp_rise && (edges == EDGE_BITS'(PERIODS - 1));
 
@@ -97,8 +122,8 @@ module faiqua_tune #(
     lock_now  = 1'b0;
     lock_code = code_reg;
     if (first_window) begin
-      lock_now = (error == 9'sd0) || at_end;
-    end else if (error_mag <= 8'd1) begin
+      lock_now = (error == 10'sd0) || at_end;
+    end else if (error_mag <= 9'd1) begin
       lock_now = 1'b1;
     end else if (sign_change) begin
       // The last step overshot, so keep whichever code read closer.
@@ -147,7 +172,7 @@ module faiqua_tune #(
 
           if (state == ARM && cmp_rise) begin
             state <= COUNT;
-            count <= '0;
+            count <= {8'd0, rise_even};
             edges <= '0;
           end else if (window_end) begin
             first_window <= 1'b0;

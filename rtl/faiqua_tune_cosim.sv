@@ -1,10 +1,10 @@
 // Tuning logic behind one input and one output vector for ngspice d_cosim.
 module faiqua_tune_cosim (
-  // din  = {code_init[4:0], cmp, start, rst_n, clk}
+  // din  = {code_init[4:0], cmp_fall, cmp, start, rst_n, clk}
   // dout = {replica_en, locked, code[4:0]}
   // d_cosim passes the most significant bit first, so the instance lists
-  // ci4 ci3 ci2 ci1 ci0 cmp start rst_n clk, then replica_en locked d4 .. d0.
-  input  logic [8:0] din,
+  // ci4 ci3 ci2 ci1 ci0 cmp_fall cmp start rst_n clk, then replica_en locked d4 .. d0.
+  input  logic [9:0] din,
   output logic [6:0] dout
 );
 
@@ -13,7 +13,8 @@ module faiqua_tune_cosim (
     .rst_n      (din[1]),
     .start      (din[2]),
     .cmp        (din[3]),
-    .code_init  (din[8:4]),
+    .cmp_fall   (din[4]),
+    .code_init  (din[9:5]),
     .code       (dout[4:0]),
     .locked     (dout[5]),
     .replica_en (dout[6])

@@ -11,6 +11,7 @@ module faiqua_tune_reset_tb;
   logic       rst_n = 1'bx;
   logic       start = 1'bx;
   logic       cmp = 1'bx;
+  logic       cmp_fall = 1'bx;
   logic [4:0] code_init = INIT;
   logic [4:0] code;
   logic       locked;
@@ -23,6 +24,7 @@ module faiqua_tune_reset_tb;
     .rst_n      (rst_n),
     .start      (start),
     .cmp        (cmp),
+    .cmp_fall   (cmp_fall),
     .code_init  (code_init),
     .code       (code),
     .locked     (locked),
@@ -51,6 +53,7 @@ module faiqua_tune_reset_tb;
     // Release between clock edges
     start = 1'b0;
     cmp   = 1'b0;
+    cmp_fall = 1'b0;
     #10 rst_n = 1'b1;
     repeat (8) begin
       @(posedge clk);

@@ -7,9 +7,9 @@ module faiqua_tune_tb;
   localparam int WAIT_CYCLES = 128;
   localparam int PERIODS = 32;
   localparam int TIMEOUT = 512;
-  localparam int COUNT_MAX = 255;
+  localparam int COUNT_MAX = 511;       // half cycles
   localparam int CODE_MAX = 31;
-  localparam int SYNC_CYCLES = 2;       // from a sampled comparator edge to the logic acting on it
+  localparam int SYNC_CYCLES = 2;       // from a sampled rising-edge decision to the logic acting on it
   localparam int BEST = 12;
   localparam int SEARCH_LIMIT = 20000;  // cycles, beyond a full-range search
   localparam real STEP = 0.026;
@@ -19,6 +19,7 @@ module faiqua_tune_tb;
   logic       start = 1'b0;
   logic [4:0] code_init = 5'd16;
   logic       cmp;
+  logic       cmp_fall;
   logic [4:0] code;
   logic       locked;
   logic       replica_en;
@@ -30,6 +31,7 @@ module faiqua_tune_tb;
     .rst_n      (rst_n),
     .start      (start),
     .cmp        (cmp),
+    .cmp_fall   (cmp_fall),
     .code_init  (code_init),
     .code       (code),
     .locked     (locked),
@@ -37,10 +39,11 @@ module faiqua_tune_tb;
   );
 
   faiqua_replica_model replica (
-    .clk    (clk),
-    .enable (replica_en),
-    .code   (code),
-    .cmp    (cmp)
+    .clk      (clk),
+    .enable   (replica_en),
+    .code     (code),
+    .cmp      (cmp),
+    .cmp_fall (cmp_fall)
   );
 
   // TARGET is read from the RTL, where it is set from simulation.
@@ -57,9 +60,10 @@ module faiqua_tune_tb;
 
   // WINDOW MONITOR
   // Every code change must follow a comparator edge within a few cycles (the
-  // synchroniser latency) and at least 33 edges after the window opened. An
-  // edge that rose within SYNC_CYCLES of the change is left for the next
-  // window, because a fast replica can rise again before the code moves.
+  // synchroniser latency) and at least 33 edges after the window opened. The
+  // edges are those of either comparator's latest decision. An edge that rose
+  // within SYNC_CYCLES of the change is left for the next window, because a
+  // fast replica can rise again before the code moves.
   bit         tracking = 1'b0;
   realtime    settle_end_ns = 0;
   realtime    last_cmp_rise_ns = 0;
@@ -70,7 +74,7 @@ module faiqua_tune_tb;
   int         stop_after_changes = -1;
   logic [4:0] last_code = 5'd0;
 
-  always @(posedge cmp) begin
+  always @(posedge replica.decision) begin
     last_cmp_rise_ns = $realtime;
     if (tracking && $realtime >= settle_end_ns) window_rises.push_back($realtime);
   end
@@ -99,14 +103,17 @@ module faiqua_tune_tb;
   end
 
   // REFERENCE MODEL
-  // The bench samples cmp on the same clock edge as the logic and applies the
-  // lock rule to its own windows. The first window opens on the first rising
-  // edge that reaches the logic after its wait of WAIT_CYCLES from replica_en,
-  // and each later window on the next edge after the last one counted. Every
-  // output is compared on every cycle of a search, so a decision that comes
-  // early, late or wrong fails once for that search.
+  // The bench samples cmp and cmp_fall on the same clock edges as the logic
+  // and applies the lock rule to its own windows, counted in half cycles. The
+  // decisions of one clock period are taken in order on the falling edge. The
+  // first window opens on the first rising edge that reaches the logic after
+  // its wait of WAIT_CYCLES from replica_en, and each later window on the next
+  // edge after the last one counted. Every output is compared on every cycle
+  // of a search, so a decision that comes early, late or wrong fails once for
+  // that search.
   int         cycle = 0;
-  bit         cmp_sampled = 1'b0;
+  bit         rising_sampled = 1'b0;
+  bit         falling_sampled = 1'b0;
   bit         enable_sampled = 1'b0;
   bit         following = 1'b0;   // a search is being compared
   bit         reading = 1'b0;     // windows are still being counted
@@ -144,7 +151,7 @@ module faiqua_tune_tb;
     return value < 0 ? -value : value;
   endfunction
 
-  task automatic decide(input int cycles);
+  task automatic decide(input int halves);
     int  count;
     int  error;
     bit  outward;
@@ -152,7 +159,7 @@ module faiqua_tune_tb;
     real expected;
     logic [4:0] lock_code;
 
-    count = cycles > COUNT_MAX ? COUNT_MAX : cycles;
+    count = halves > COUNT_MAX ? COUNT_MAX : halves;
     error = count - target;
     outward = (error > 0 && expect_code == 0) || (error < 0 && expect_code == CODE_MAX);
     lock_code = expect_code;
@@ -161,7 +168,7 @@ module faiqua_tune_tb;
     // The first period of a window can start under the previous code, so
     // the count may sit a little over one count from the model's value.
     expected = replica.true_count(expect_code);
-    if (cycles > COUNT_MAX) begin
+    if (halves > COUNT_MAX) begin
       cover_saturated++;
     end else begin
       check(abs_real(count - expected) < 1.1,
@@ -213,11 +220,8 @@ module faiqua_tune_tb;
   // Outputs are read before the logic updates them on this edge, so they show
   // what was expected after the edge before.
   always @(posedge clk) begin
-    bit rise;
-
     cycle++;
-    rise = cmp && !cmp_sampled;
-    cmp_sampled = cmp;
+    rising_sampled = cmp;
 
     if (!rst_n || !tracking) begin
       following = 1'b0;
@@ -244,21 +248,6 @@ module faiqua_tune_tb;
                               code, locked, replica_en, expect_code, expect_locked, expect_enable, counts));
       end
 
-      if (reading && cycle >= open_cycle) begin
-        if (rise) begin
-          quiet = 0;
-          if (window_edges == 0) window_first = cycle;
-          window_edges++;
-          if (window_edges == PERIODS + 1) begin
-            decide(cycle - window_first);
-            window_edges = 0;
-          end
-        end else begin
-          quiet++;
-          if (quiet == TIMEOUT) time_out();
-        end
-      end
-
       if (cycle == action_cycle) begin
         expect_code   = next_code;
         expect_locked = next_locked;
@@ -266,6 +255,30 @@ module faiqua_tune_tb;
       end
     end
     enable_sampled = replica_en;
+  end
+
+  always @(negedge clk) begin
+    bit rise_even;
+    bit rise_odd;
+
+    rise_even = rising_sampled && !falling_sampled;
+    rise_odd  = cmp_fall && !rising_sampled;
+    falling_sampled = cmp_fall;
+
+    if (following && reading && cycle >= open_cycle) begin
+      if (rise_even || rise_odd) begin
+        quiet = 0;
+        if (window_edges == 0) window_first = 2 * cycle + rise_odd;
+        window_edges++;
+        if (window_edges == PERIODS + 1) begin
+          decide(2 * cycle + rise_odd - window_first);
+          window_edges = 0;
+        end
+      end else begin
+        quiet++;
+        if (quiet == TIMEOUT) time_out();
+      end
+    end
   end
 
   // SEARCH
@@ -336,7 +349,7 @@ module faiqua_tune_tb;
 
   // Frequency scale that puts the count of one code at a given value.
   function automatic real scale_for(input real count, input int at, input real step);
-    return 32.0 * replica.PERIOD_AT_ZERO_NS * (1.0 + step * at) / CLK_PERIOD_NS / count;
+    return 64.0 * replica.PERIOD_AT_ZERO_NS * (1.0 + step * at) / CLK_PERIOD_NS / count;
   endfunction
 
   function automatic real count_error(input int at);
@@ -347,8 +360,14 @@ module faiqua_tune_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
+  // Counts between the best code and the next, at the STEP of the cases
+  function automatic real counts_per_code();
+    return target * STEP / (1.0 + STEP * BEST);
+  endfunction
+
   // CASES
   real offsets[3] = '{-0.45, 0.2, 0.45};
+  real fractions[4] = '{-0.35, -0.2, 0.2, 0.35};  // of a step, count above target
   int  sweep_step_backs;
   real coarse_step;
 
@@ -366,14 +385,29 @@ module faiqua_tune_tb;
                           BEST + side, target + offsets[i], k, locked, code, windows));
         end
 
-    // Start on the best code: lock within two windows on a code read within one count
+    // Start on the best code: lock on it within two windows
     foreach (offsets[i])
       for (int k = 0; k < 8; k++) begin
         replica.configure(scale_for(target + offsets[i], BEST, STEP), k / 8.0, STEP, 1'b1);
         search(5'(BEST));
-        check(locked && windows <= 2 && abs_real(count_error(code)) <= 2.0,
+        check(locked && windows <= 2 && code == BEST,
               $sformatf("from the best code, count %.2f, phase %0d/8: locked %0b code %0d windows %0d",
                         target + offsets[i], k, locked, code, windows));
+      end
+
+    // Needed code up to 0.35 of a step from the best code: the search ends on
+    // the best code from either side
+    foreach (fractions[i])
+      for (int k = 0; k < 4; k++) begin
+        replica.configure(scale_for(target + fractions[i] * counts_per_code(), BEST, STEP), k / 4.0, STEP, 1'b1);
+        search(5'(BEST - 2));
+        check(locked && code == BEST,
+              $sformatf("needed %.2f from %0d, phase %0d/4: locked %0b code %0d windows %0d",
+                        BEST - fractions[i], BEST - 2, k, locked, code, windows));
+        search(5'(BEST + 2));
+        check(locked && code == BEST,
+              $sformatf("needed %.2f from %0d, phase %0d/4: locked %0b code %0d windows %0d",
+                        BEST - fractions[i], BEST + 2, k, locked, code, windows));
       end
 
     // A count one and a half off never locks in the first window
@@ -403,13 +437,13 @@ module faiqua_tune_tb;
             $sformatf("from 31, phase %0d/3: locked %0b code %0d windows %0d", k, locked, code, windows));
     end
 
-    // Fastest and slowest replica over the corners: 66 counts at code 0 and 213 at code 31
+    // Fastest and slowest replica over the corners: 132 counts at code 0 and 426 at code 31
     for (int k = 0; k < 3; k++) begin
-      replica.configure(scale_for(66.0, 0, STEP), k / 3.0, STEP, 1'b1);
+      replica.configure(scale_for(132.0, 0, STEP), k / 3.0, STEP, 1'b1);
       search(5'd0);
       check(locked,
             $sformatf("fastest replica from 0, phase %0d/3: locked %0b code %0d windows %0d", k, locked, code, windows));
-      replica.configure(scale_for(213.0, CODE_MAX, STEP), k / 3.0, STEP, 1'b1);
+      replica.configure(scale_for(426.0, CODE_MAX, STEP), k / 3.0, STEP, 1'b1);
       search(5'(CODE_MAX));
       check(locked,
             $sformatf("slowest replica from 31, phase %0d/3: locked %0b code %0d windows %0d", k, locked, code, windows));
@@ -432,19 +466,19 @@ module faiqua_tune_tb;
           $sformatf("fast replica from 31: locked %0b code %0d windows %0d", locked, code, windows));
 
     // A replica slow enough to saturate the counter still steps down
-    // A wrapping counter would read 300 as 44, which is under any target in
+    // A wrapping counter would read 600 as 88, which is under any target in
     // the counter's working range, and step up instead.
-    replica.configure(scale_for(300.0, 0, STEP), 0.3, STEP, 1'b1);
+    replica.configure(scale_for(600.0, 0, STEP), 0.3, STEP, 1'b1);
     search(5'd2);
     check(locked && code == 0 && windows == 3,
           $sformatf("very slow replica from 2: locked %0b code %0d windows %0d", locked, code, windows));
 
     // Overshoot on a coarse bank: the code with the smaller error is kept
-    // The coarse bank moves the count by five per code at the best code.
-    coarse_step = 5.0 / (target - 5.0 * BEST);
+    // The coarse bank moves the count by ten per code at the best code.
+    coarse_step = 10.0 / (target - 10.0 * BEST);
     sweep_step_backs = 0;
     for (int k = 0; k < 8; k++) begin
-      replica.configure(scale_for(target - 1.6, BEST, coarse_step), k / 8.0, coarse_step, 1'b1);
+      replica.configure(scale_for(target - 3.2, BEST, coarse_step), k / 8.0, coarse_step, 1'b1);
       search(5'(BEST - 1));
       sweep_step_backs += step_backs;
       check(locked && code == BEST && windows <= 3,
@@ -486,11 +520,11 @@ module faiqua_tune_tb;
                     (end_ns - last_cmp_rise_ns) / CLK_PERIOD_NS));
 
     // Comparator edges just inside and just outside the time-out
-    replica.configure(scale_for(32.0 * (TIMEOUT - 7), 0, STEP), 0.6, STEP, 1'b1);
+    replica.configure(scale_for(64.0 * (TIMEOUT - 7), 0, STEP), 0.6, STEP, 1'b1);
     search(5'd0);
     check(locked && code == 0 && windows == 1,
           $sformatf("edges %0d cycles apart: locked %0b code %0d windows %0d", TIMEOUT - 7, locked, code, windows));
-    replica.configure(scale_for(32.0 * (TIMEOUT + 8), 0, STEP), 0.6, STEP, 1'b1);
+    replica.configure(scale_for(64.0 * (TIMEOUT + 8), 0, STEP), 0.6, STEP, 1'b1);
     search(5'd0);
     check(!locked && code == 0 && windows == 0,
           $sformatf("edges %0d cycles apart: locked %0b code %0d windows %0d", TIMEOUT + 8, locked, code, windows));

@@ -109,18 +109,20 @@ def loop_run(first_period, second_period, lock=True):
 
 def windows(run):
     time, code, locked, cmp = run
-    return datasheet.lock_windows(time, code, locked, cmp, 0.9, tuning.START_S + tuning.SETTLE_S)
+    # one continuous train read on both edges, as the model's comparator gives it
+    return datasheet.lock_windows(time, code, locked, (cmp, cmp), 0.9,
+                                  tuning.START_S + tuning.SETTLE_S)
 
 
 def test_lock_windows_give_each_code_and_count():
     found = windows(loop_run(4 * CYCLE, 3.5 * CYCLE))
-    assert [(code, count) for _, code, count in found] == [(11, 128), (12, 112)]
+    assert [(code, count) for _, code, count in found] == [(11, 256), (12, 224)]
     assert [end for end, _, _ in found] == pytest.approx([14e-6, 21e-6], abs=2e-9)
 
 
 def test_lock_windows_keep_their_order():
     found = windows(loop_run(3.5 * CYCLE, 4 * CYCLE))
-    assert [(code, count) for _, code, count in found] == [(11, 112), (12, 128)]
+    assert [(code, count) for _, code, count in found] == [(11, 224), (12, 256)]
 
 
 def test_lock_windows_fail_without_lock_or_edges():

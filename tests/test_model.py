@@ -157,44 +157,46 @@ def test_settled_points_leave_backward_time_to_the_readers():
 # NEEDED CODE
 
 def test_best_codes_known_answer_and_lock_band():
-    assert model.best_codes({11: 121.4, 12: 124.6, 13: 127.8}, 125) == [12]
-    # the next code reads within one of TARGET at some phase, so the logic may end there
-    assert model.best_codes({30: 123.8, 31: 125.6}, 125) == [30, 31]
-    assert model.best_codes({12: 122.9, 13: 126.2}, 125) == [13]
+    assert model.best_codes({11: 242.8, 12: 249.2, 13: 255.6}, 250) == [12]
+    assert model.best_codes({12: 244.6, 13: 252.4}, 250) == [13]
+    # code 31 can read 251, inside the lock band, and code 30 can read 248 against 252
+    assert model.best_codes({30: 247.6, 31: 251.2}, 250) == [30, 31]
+    # reads of 247 and 253 change sign with equal errors, which keeps the present code
+    assert model.best_codes({12: 246.4, 13: 252.4}, 250) == [12, 13]
     # an end code is the nearest when every count lies on one side
-    assert model.best_codes({0: 128.5, 1: 131.6}, 125) == [0]
-    assert model.best_codes({30: 118.0, 31: 121.1}, 125) == [31]
+    assert model.best_codes({0: 257.0, 1: 263.2}, 250) == [0]
+    assert model.best_codes({30: 236.0, 31: 242.2}, 250) == [31]
 
 
 def test_best_codes_refuse_counts_that_do_not_rise():
     with pytest.raises(model.ModelError):
-        model.best_codes({11: 127.0, 12: 124.6}, 125)
+        model.best_codes({11: 254.0, 12: 249.2}, 250)
     with pytest.raises(model.ModelError):
-        model.best_codes({}, 125)
+        model.best_codes({}, 250)
 
 
 def test_replica_count_at_the_target_frequency():
-    assert model.replica_count(5.12e6) == pytest.approx(125)
-    assert model.replica_count(2 * 5.12e6) == pytest.approx(62.5)
+    assert model.replica_count(5.12e6) == pytest.approx(250)
+    assert model.replica_count(2 * 5.12e6) == pytest.approx(125)
     with pytest.raises(model.ModelError):
         model.replica_count(0)
 
 
 def test_needed_code_walks_to_the_nearest_count(monkeypatch, tmp_path):
-    counts = {code: 100 + 2.5 * code for code in range(32)}      # 125 at code 10
+    counts = {code: 200 + 5 * code for code in range(32)}        # 250 at code 10
     asked = []
 
     def frequency(corner, params, code, folder):
         asked.append(code)
-        return 640e6 / counts[code]
+        return 1280e6 / counts[code]
 
     monkeypatch.setattr(model, "replica_frequency", frequency)
     best, read = model.needed_code(None, None, 4, tmp_path)
     assert best == [10]
-    assert {9, 10, 11} <= set(read) and read[10] == pytest.approx(125)
+    assert {9, 10, 11} <= set(read) and read[10] == pytest.approx(250)
     # from the other side, and at an end of the range
     asked.clear()
     assert model.needed_code(None, None, 20, tmp_path)[0] == [10]
     assert max(asked) <= 21
-    counts.update({code: 130 + code for code in range(32)})
+    counts.update({code: 260 + 2 * code for code in range(32)})
     assert model.needed_code(None, None, 3, tmp_path)[0] == [0]
