@@ -18,8 +18,7 @@ CODE_MAX = 31
 # REPLICA CASES
 # The replica's r3 and r4 are scaled together, which scales its period, so that the needed
 # code sits low, mid-range and high with its count close to TARGET. Near code 29 one code
-# moves the count by under two, so a neighbour there can read one count from TARGET and
-# fall inside the logic's lock band from some clock phases.
+# moves the count by under four, the least over the range.
 CASES = (
     ("low", 1.25),
     ("mid", 0.965),

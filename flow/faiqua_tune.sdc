@@ -8,7 +8,7 @@ set_clock_uncertainty 0.25 [get_clocks refclk]
 # PORT BUDGETS
 # start, rst_n and code_init are asynchronous or static and get a fifth of the period.
 set io_delay [expr {0.2 * $period}]
-set_input_delay $io_delay -clock refclk [delete_from_list [all_inputs] [get_ports {clk cmp}]]
+set_input_delay $io_delay -clock refclk [delete_from_list [all_inputs] [get_ports {clk cmp cmp_fall}]]
 
 # COMPARATOR
 # cmp changes after every rising edge of clk, measured from clk by benches/cmp_delay.sp:
@@ -17,6 +17,11 @@ set_input_delay $io_delay -clock refclk [delete_from_list [all_inputs] [get_port
 # synchroniser on cmp absorbs.
 set_input_delay -min 0.25 -clock refclk [get_ports cmp]
 set_input_delay -max 3.0 -clock refclk [get_ports cmp]
+# cmp_fall comes from the same comparator clocked through one kit inverter, so it
+# changes after every falling edge with the same budget, and is sampled on the
+# falling edge.
+set_input_delay -min 0.25 -clock refclk -clock_fall [get_ports cmp_fall]
+set_input_delay -max 3.0 -clock refclk -clock_fall [get_ports cmp_fall]
 set_output_delay $io_delay -clock refclk [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [delete_from_list [all_inputs] [get_ports clk]]
 set_load 0.02 [all_outputs]

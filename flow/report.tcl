@@ -36,6 +36,18 @@ proc worst_slack { type } {
   return [sta::time_sta_ui $worst]
 }
 
+# FALLING EDGE
+# cmp_fall is sampled on the falling edge of refclk, so a design that lost
+# that register would time one edge only.
+set falling [all_registers -fall_clock refclk -edge_triggered -cells]
+if { [llength $falling] == 0 } {
+  error "no register is clocked on the falling edge of refclk"
+}
+foreach corner {slow fast} {
+  report_checks -path_delay min_max -scenes $corner -from $falling -format full_clock_expanded
+  report_checks -path_delay min_max -scenes $corner -to $falling -format full_clock_expanded
+}
+
 set setup_slack [worst_slack max]
 set hold_slack [worst_slack min]
 foreach corner {slow fast} {

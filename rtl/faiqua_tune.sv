@@ -46,8 +46,8 @@ module faiqua_tune #(
   logic       fall_sample;
   logic [1:0] fall_sync;
   logic       start_rise;
-  logic       rise_even;
-  logic       rise_odd;
+  logic       rise_even;   // on a rising-edge decision
+  logic       rise_odd;    // on a falling-edge decision
   logic       cmp_rise;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -77,7 +77,7 @@ module faiqua_tune #(
   // SEARCH STATE
   state_t                 state;
   logic [TIMER_BITS-1:0]  timer;        // settling wait, then cycles since the last cmp edge
-  logic [8:0]             count;        // half cycles from the window's first cmp edge to this period's falling edge
+  logic [8:0]             count;        // half cycles from the window's first cmp edge to the last fall_sync[0]
   logic [EDGE_BITS-1:0]   edges;        // cmp edges since the first one
   logic                   first_window;
   logic signed [9:0]      prev_error;
@@ -101,8 +101,9 @@ module faiqua_tune #(
   logic [4:0]        step_code;
 
   // COUNT
-  // A window closing on a rising-edge decision ends half a cycle before this
-  // period's falling edge. Both sums saturate at 511.
+  // count_next reaches the falling-edge decision of the period in hand, so a
+  // window that closes on its rising-edge decision is one half cycle shorter.
+  // Both saturate at 511.
   assign count_next   = (count >= 9'd509) ? 9'd511 : count + 9'd2;
   assign count_sum    = {1'b0, count} + 10'd2 - {9'd0, rise_even};
   assign window_count = count_sum[9] ? 9'd511 : count_sum[8:0];

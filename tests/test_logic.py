@@ -64,7 +64,7 @@ def test_settled_states_rejects_garbled_input():
 
 def rtl_target():
     text = (ROOT / "rtl/faiqua_tune.sv").read_text()
-    match = re.search(r"TARGET\s*=\s*8'd(\d+)", text)
+    match = re.search(r"TARGET\s*=\s*9'd(\d+)", text)
     assert match, "no TARGET in rtl/faiqua_tune.sv"
     return int(match.group(1))
 
@@ -90,9 +90,9 @@ def build_deck(run_dir):
 
 
 def test_digital_steps_down_and_locks(tmp_path):
-    # Every window of the comparator train reads 128 counts, which must stay
+    # Every window of the comparator trains reads 256 counts, which must stay
     # outside the lock band so that the code walks down to the end code.
-    assert rtl_target() <= 126, "logic_digital.sp needs a slower comparator train for this TARGET"
+    assert rtl_target() <= 252, "logic_digital.sp needs slower comparator trains for this TARGET"
 
     build = subprocess.run(["make", "-f", "mk/logic.mk", "cosim"], cwd=ROOT,
                            capture_output=True, text=True)

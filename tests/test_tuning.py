@@ -5,8 +5,8 @@ from faiqua import tuning
 
 
 def test_target_is_read_from_the_rtl():
-    assert 66 <= tuning.target_count() <= 213
-    assert tuning.target_frequency() == pytest.approx(640e6 / tuning.target_count())
+    assert 132 <= tuning.target_count() <= 426
+    assert tuning.target_frequency() == pytest.approx(1280e6 / tuning.target_count())
 
 
 def test_code_for_frequency_known_steps():
@@ -42,76 +42,126 @@ def test_needed_code_is_unrounded_and_unbounded():
     assert tuning.code_for_frequency(slow, 16, target) == 0
 
 
-def rises(gaps, start=1e-6, glitches=()):
-    """cmp as the loop saves it: a rise 0.8 ns after a refclk edge, high for up to two cycles.
+HALF = 0.5 / tuning.REFCLK_HZ
 
-    Each glitch is a cycle index after the first rise at which cmp flips for 0.5 ns just
-    after the edge, as a metastable decision leaves it.
+
+def trains(gaps, start=1e-6, glitches=()):
+    """cmp and cmp_fall as the loop saves them, from one decision every half cycle.
+
+    gaps are half cycles between rising decisions, the first taken on a rising refclk edge.
+    Each rise is high for up to three decisions. A comparator's output changes 0.8 ns after
+    its own edge, and each glitch is a decision index after the first rise at which the
+    output flips for 0.5 ns just after the edge, as a metastable decision leaves it. Returns
+    the time, both trains, and the edge and index of the last rise.
     """
-    cycle = 1 / tuning.REFCLK_HZ
-    edge = tuning.FIRST_EDGE_S + cycle * round((start - tuning.FIRST_EDGE_S) / cycle)
+    edge = tuning.FIRST_EDGE_S + 2 * HALF * round((start - tuning.FIRST_EDGE_S) / (2 * HALF))
     starts = np.concatenate([[0], np.cumsum(gaps)])
     highs = set()
     for index, gap in zip(starts, list(gaps) + [2]):
-        highs.update(range(index, index + min(2, gap - 1)))
-    time, level = [0.0], [0.0]
-    for index in range(starts[-1] + 4):
-        moment = edge + index * cycle + 0.8e-9
+        highs.update(range(index, index + min(3, gap - 1)))
+    series = [([0.0], [0.0]), ([0.0], [0.0])]
+    for index in range(starts[-1] + 8):
+        time, level = series[index % 2]
+        moment = edge + index * HALF + 0.8e-9
         value = 1.8 if index in highs else 0.0
         if index in glitches:
             time += [moment - 0.05e-9, moment, moment + 0.5e-9]
             level += [level[-1], 1.8 - value, 1.8 - value]
         time += [moment + 0.55e-9, moment + 0.6e-9]
         level += [level[-1], value]
-    return np.array(time), np.array(level), edge + starts[-1] * cycle + 0.8e-9
+    # both trains on one time axis, as wrdata writes them
+    axis = np.union1d(series[0][0], series[1][0])
+    cmp, cmp_fall = (np.interp(axis, time, level) for time, level in series)
+    return axis, cmp, cmp_fall, edge + starts[-1] * HALF, int(starts[-1])
+
+
+def lock_after(last_edge, last_index):
+    """When the logic asserts locked after a window that closes on the given rise."""
+    return last_edge + (5 if last_index % 2 else 6) * HALF + 2e-9
 
 
 def test_last_window_count_known_gaps():
-    gaps = [4, 3, 4, 4, 5, 4] * 6
-    time, cmp, last = rises(gaps)
-    lock = last + 3 / tuning.REFCLK_HZ
-    assert tuning.last_window_count(time, cmp, 0.9, lock) == sum(gaps[-tuning.PERIODS:])
+    # odd gaps, so the window's rises fall on both trains
+    gaps = [8, 7, 8, 9, 8, 7] * 6 + [7]
+    time, cmp, cmp_fall, edge, index = trains(gaps)
+    lock = lock_after(edge, index)
+    assert index % 2 == 1
+    assert tuning.last_window_count(time, cmp, cmp_fall, 0.9, lock) == sum(gaps[-tuning.PERIODS:])
+
+
+def test_last_window_count_reads_half_cycles():
+    # an odd count, which the rising-edge train alone cannot give
+    gaps = [9] * 39 + [8]
+    time, cmp, cmp_fall, edge, index = trains(gaps)
+    lock = lock_after(edge, index)
+    assert tuning.last_window_count(time, cmp, cmp_fall, 0.9, lock) == 287
+    assert tuning.last_window_count(time, cmp, cmp, 0.9, lock) % 2 == 0
 
 
 def test_last_window_count_ignores_rises_at_lock():
-    gaps = [4] * 40
-    time, cmp, last = rises(gaps)
+    gaps = [8] * 40
+    time, cmp, cmp_fall, edge, index = trains(gaps)
     # lock one cycle after the last rise: that rise is not the window's
-    assert tuning.last_window_count(time, cmp, 0.9, last + 1 / tuning.REFCLK_HZ) == 4 * tuning.PERIODS
+    count = tuning.last_window_count(time, cmp, cmp_fall, 0.9, edge + 2 * HALF)
+    assert count == 8 * tuning.PERIODS
+
+
+def test_last_window_count_takes_a_falling_edge_rise_before_lock():
+    gaps = [8] * 39 + [7]
+    time, cmp, cmp_fall, edge, index = trains(gaps)
+    # a rise on cmp_fall is the window's 2.5 cycles before lock, not 2 cycles before it
+    assert tuning.last_window_count(time, cmp, cmp_fall, 0.9, edge + 5 * HALF + 2e-9) == 8 * 31 + 7
+    assert tuning.last_window_count(time, cmp, cmp_fall, 0.9, edge + 4 * HALF + 2e-9) == 8 * 32
 
 
 def test_last_window_count_ignores_glitches_between_edges():
-    # a low glitch in a high cycle and a high glitch in a low cycle, neither sampled
-    gaps = [4, 3] * 20
-    time, cmp, last = rises(gaps, glitches=(41, 43, 60))
-    lock = last + 3 / tuning.REFCLK_HZ
-    assert tuning.last_window_count(time, cmp, 0.9, lock) == sum(gaps[-tuning.PERIODS:])
+    # a low glitch in a high decision and a high glitch in a low one, neither sampled
+    gaps = [8, 7] * 20
+    time, cmp, cmp_fall, edge, index = trains(gaps, glitches=(81, 84, 121))
+    lock = lock_after(edge, index)
+    assert tuning.last_window_count(time, cmp, cmp_fall, 0.9, lock) == sum(gaps[-tuning.PERIODS:])
 
 
 def test_last_window_count_rejects_false_decisions():
-    time, cmp, last = rises([4] * 20 + [2, 2] + [4] * 20)
+    time, cmp, cmp_fall, edge, index = trains([8] * 20 + [4, 4] + [8] * 20)
     with pytest.raises(ValueError, match="apart"):
-        tuning.last_window_count(time, cmp, 0.9, last + 3 / tuning.REFCLK_HZ)
+        tuning.last_window_count(time, cmp, cmp_fall, 0.9, lock_after(edge, index))
 
 
 def test_last_window_count_needs_a_whole_window():
-    time, cmp, last = rises([4] * 10)
+    time, cmp, cmp_fall, edge, index = trains([8] * 10)
+    lock = lock_after(edge, index)
     with pytest.raises(ValueError, match="fewer than"):
-        tuning.last_window_count(time, cmp, 0.9, last + 3 / tuning.REFCLK_HZ)
+        tuning.last_window_count(time, cmp, cmp_fall, 0.9, lock)
     with pytest.raises(ValueError):
-        tuning.last_window_count(time[:-1], cmp, 0.9, last)
+        tuning.last_window_count(time[:-1], cmp, cmp_fall, 0.9, lock)
+    with pytest.raises(ValueError):
+        tuning.last_window_count(time, cmp, cmp_fall[:-1], 0.9, lock)
     with pytest.raises(ValueError, match="order"):
-        tuning.last_window_count(time[::-1], cmp, 0.9, last)
+        tuning.last_window_count(time[::-1], cmp, cmp_fall, 0.9, lock)
 
 
-@pytest.mark.parametrize("code, count, clipped", [
-    (0, 130, 1), (0, 126, 0), (31, 120, 1), (31, 124, 0), (12, 130, 0), (12, 120, 0)])
-def test_clipped_only_on_an_end_code_off_target(code, count, clipped):
-    offset = count - 125
+@pytest.mark.parametrize("code, offset, clipped", [
+    (0, 5, 1), (0, 1, 0), (31, -5, 1), (31, -1, 0), (12, 5, 0), (12, -5, 0)])
+def test_clipped_only_on_an_end_code_off_target(code, offset, clipped):
     lock = tuning.Lock(code_init=16, code=code, windows=1, lock_time_s=1e-5,
-                       count=tuning.target_count() + offset)
+                       count=tuning.target_count() + offset, needed_code=code)
     assert lock.clipped == clipped
     assert lock.figures()["clipped"] == clipped
+
+
+@pytest.mark.parametrize("code, needed, distance", [(12, 12.42, 0.42), (13, 12.42, 0.58),
+                                                    (0, -0.27, 0.27), (31, 30.69, 0.31)])
+def test_code_distance_either_side(code, needed, distance):
+    lock = tuning.Lock(code_init=16, code=code, windows=2, lock_time_s=1e-5, count=250,
+                       needed_code=needed)
+    assert lock.code_distance == pytest.approx(distance)
+    assert lock.figures()["code_distance"] == pytest.approx(distance)
+
+
+def test_code_distance_unknown_without_a_needed_code():
+    lock = tuning.Lock(code_init=16, code=12, windows=2, lock_time_s=1e-5, count=250)
+    assert np.isnan(lock.code_distance)
 
 
 def test_filter_code_load_is_twenty_banks_of_switches():

@@ -1,4 +1,4 @@
-* faiqua_digital stepping down from code 2 against a slow comparator train
+* faiqua_digital stepping down from code 2 against slow comparator trains
 .param vdd=1.8
 .temp 27
 .include $ROOT/spice/faiqua_digital.spice
@@ -16,12 +16,13 @@ vci2 ci2 0 0
 vci1 ci1 0 {vdd}
 vci0 ci0 0 0
 
-* COMPARATOR TRAIN
-* A 200 ns period reads 128 counts against the target of 120, so the code must
-* step down. Edges follow the clock edge by 2 ns, as the latch output does.
+* COMPARATOR TRAINS
+* A 200 ns period reads 256 counts against the target of 250, so the code must
+* step down. Edges follow their own clock edge by 2 ns, as the latch outputs do.
 vcmp cmp 0 pulse 0 {vdd} 2n 1n 1n 99n 200n
+vcmpf cmp_fall 0 pulse 0 {vdd} 27n 1n 1n 99n 200n
 
-xdig clk rst_n start cmp ci4 ci3 ci2 ci1 ci0 d4 d3 d2 d1 d0 locked replica_en vdd 0 faiqua_digital
+xdig clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 d4 d3 d2 d1 d0 locked replica_en vdd 0 faiqua_digital
 
 * BANK SWITCH LOAD
 * Each code line reaches 11 banks of up to 5 switch gates of 45 um.

@@ -2,9 +2,10 @@
 
 Faiqua is hard IP for SKY130 at 1.8 V: a sixth-order Chebyshev-I active-RC low-pass filter for
 one I or Q branch of a direct-conversion LTE receiver, for a 10 MHz channel. A replica of its
-high-Q section oscillates at that section's pole frequency, a clocked comparator squares it,
-and a counter search in SystemVerilog steps a 5-bit capacitor code until the replica's period
-matches the 20 MHz reference. The ripple-band edge is then 5.0 MHz.
+high-Q section oscillates at that section's pole frequency, two clocked comparators square it
+on the rising and falling edges of the 20 MHz reference, and a counter search in SystemVerilog
+steps a 5-bit capacitor code until 32 replica periods last a set number of half cycles of that
+reference. The ripple-band edge is then 5.0 MHz.
 
 ```
                  code[4:0] ──────────────┬──────────────┬──────────────┐
