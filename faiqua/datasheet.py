@@ -31,9 +31,9 @@ I or Q branch of a direct-conversion LTE receiver with a 10 MHz channel. Three f
 differential Tow-Thomas biquads (pole Qs 0.60, 1.33 and 4.63) are built from res_high_po
 resistors, two-stage Miller op-amps with continuous-time common-mode feedback, and 5-bit
 cap_mim_m3_1 banks switched on the virtual-ground side. A replica of the high-Q section with a
-small negative damping oscillates at that section's pole frequency, and a clocked comparator
-squares it. A counter search in SystemVerilog counts 20 MHz reference cycles over 32 replica
-periods and steps the shared 5-bit code by one at the end of each count window until the count
+small negative damping oscillates at that section's pole frequency, and two clocked
+comparators, one on each edge of the 20 MHz reference, square it. A counter search in
+SystemVerilog counts half cycles of the reference over 32 replica periods and steps the shared 5-bit code by one at the end of each count window until the count
 meets its target. The replica is then powered down and the ripple-band edge sits at 5.0 MHz."""
 
 # PORTS
@@ -216,8 +216,10 @@ def spread_tables(cutoffs):
 
 
 # LOCK TRANSIENT
-def lock_windows(time_s, code, locked, cmp, threshold, count_from_s, merge_s=100e-9):
+def lock_windows(time_s, code, locked, trains, threshold, count_from_s, merge_s=100e-9):
     """(end time, code, count) of every count window of a tuning run, up to the lock.
+
+    trains are cmp and cmp_fall, the comparators' outputs on the two clock edges.
 
     A window ends with a code step or with the lock, and events within merge_s of each other
     end the same window, as measure.lock_events counts them. The code of a window is the one
@@ -238,7 +240,7 @@ def lock_windows(time_s, code, locked, cmp, threshold, count_from_s, merge_s=100
     found = []
     for end in ends:
         before = int(code[max(np.searchsorted(time, end) - 1, 0)])
-        found.append((end, before, tuning.last_window_count(time, cmp, threshold, end)))
+        found.append((end, before, tuning.last_window_count(time, *trains, threshold, end)))
     return found
 
 
@@ -354,7 +356,8 @@ def plot_lock(run, folder, config, where="tt"):
     time, vectors = tuning.settled_points(data.scale, data.vectors)
     half = corner_vdd(config, where) / 2
     code = sum((vectors[f"v(code{bit})"] > half).astype(int) << bit for bit in range(5))
-    found = lock_windows(time, code, vectors["v(locked)"] > half, vectors["v(cmp)"], half,
+    found = lock_windows(time, code, vectors["v(locked)"] > half,
+                         [vectors[name] for name in tuning.CMP_VECTORS], half,
                          tuning.START_S + tuning.SETTLE_S)
     if (len(found), found[-1][2], int(code[-1])) != (windows, count, final):
         raise ValueError(f"lock at {where}: {len(found)} windows, count {found[-1][2]} and code "
