@@ -32,11 +32,18 @@ wrdata edge.txt hdiff
 """
 
 
-def response(corner, code, folder, edge_hz=EDGE_HZ):
-    """Merged wide and edge sweeps of the differential gain from the source EMF."""
-    body = decks.filter_netlist(corner, code) + ac_control(edge_hz=edge_hz)
-    bench.run(bench.deck(corner, f"filter response at code {code}", body, decks.FILTER_UPPER),
-              folder, "response")
+def response(corner, code, folder, edge_hz=EDGE_HZ, temp=None):
+    """Merged wide and edge sweeps of the differential gain from the source EMF.
+
+    temp runs the deck at another temperature than the corner's, since the last .temp
+    line in a deck is the one that ngspice uses.
+    """
+    body = decks.filter_netlist(corner, code)
+    if temp is not None:
+        body += f"\n.temp {temp:g}"
+    body += ac_control(edge_hz=edge_hz)
+    title = f"filter response at code {code}" + ("" if temp is None else f", {temp:g} C")
+    bench.run(bench.deck(corner, title, body, decks.FILTER_UPPER), folder, "response")
     return read_response(folder)
 
 

@@ -64,7 +64,10 @@ cutoff at the fixed code 16 (3.53 to 6.40 MHz over the corners) against the tune
 (4.86 to 5.16 MHz), all from the same CI run.
 `make crossings` (doc/crossings.md) and `make mismatch` (doc/mismatch.md) record the runs at
 the crossings of the specification's ranges and the mismatch samples at the extreme corners,
-outside CI.
+outside CI. `make tracking` (doc/tracking.md) records the edge against the replica's frequency
+at codes 0, 16 and 31 at tt and its passive corners, and `make drift` (doc/drift.md) the edge
+at -40, 27 and 85 °C at the code locked at one temperature, with the relock rule. Each keeps the
+tables of earlier runs and names its own run by `LABEL=...` (the short commit by default).
 
 Noise comes from .noise of the filter at its locked code with the replica and comparator
 powered down, as after lock; ngspice has no periodic noise analysis, so the clocked parts'
