@@ -248,3 +248,29 @@ def test_record_without_its_log_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(tracking, "ROOT", tmp_path)
     with pytest.raises(ValueError):
         tracking.run("drift", 1, tmp_path / "drift.md", "before", rerun=False)
+
+
+def test_record_from_a_log_without_its_commit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tracking, "ROOT", tmp_path)
+    (tmp_path / "build" / "records").mkdir(parents=True)
+    (tmp_path / "build" / "records" / "drift.log").write_text("signoff output\n\nexit 0\n")
+    with pytest.raises(ValueError, match="commit"):
+        tracking.run("drift", 1, tmp_path / "drift.md", "before", rerun=False)
+
+
+def test_partial_run_is_written_and_fails(tmp_path, monkeypatch):
+    import shutil
+
+    monkeypatch.setattr(tracking, "ROOT", tmp_path)
+    monkeypatch.setattr(tracking, "drawn_netlists", lambda: ["faiqua_opamp", "faiqua_capbank"])
+    shutil.copytree(CASES / "tracking_run", tmp_path / "build" / "records" / "tracking")
+    (tmp_path / "build" / "records" / "tracking.log").write_text(
+        "source commit 1234567, circuit of commit 7654321 (spice/ and layout/)\nexit 0\n")
+    doc = tmp_path / "tracking.md"
+    doc.write_text((CASES / "tracking_before.md").read_text())
+    assert tracking.run("tracking", 1, doc, "after", rerun=False) == 1
+    text = doc.read_text()
+    assert "on commit 1234567, circuit of commit 7654321" in text
+    assert "| tt_rc_low | 31 | 4.971 | 4.746 | 0.9547 |" in text
+    assert "- tt at code 16 did not run" in text
+    assert "First run's table." in text and "Second run's table." not in text
