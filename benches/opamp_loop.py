@@ -12,12 +12,12 @@ SWEEP = "ac dec 20 100k 3g"
 CODES = {"tt": 12, "slow_hot": 0, "slow_cold": 2, "fast_cold": 30, "slow_cold_rc_low": 30}
 
 # faiqua_capbank as seen from its two ends, off units included
-BANK_C0_F = 7.68e-12
-BANK_UNIT_F = 0.199e-12
+BANK_C0_F = 7.77e-12
+BANK_UNIT_F = 0.201e-12
 MIM_MAX_SIDE_UM = 30.0
 
 # R3 and R4 of faiqua_biquad_hq, two 5.73 um strips in parallel, drawn here as one strip
-NETWORK_OHM = kit.high_po_ohm(5.73, 103.09) / 2
+NETWORK_OHM = kit.high_po_ohm(5.73, 105.28) / 2
 NETWORK_WIDTH_UM = 5.73
 
 # wire loads of faiqua_biquad_hq on the integrator's nets

@@ -165,7 +165,7 @@ def mim(canvas, x, y, size, cut_pitch=CAPM_CUT_PITCH):
 
 
 # CAPACITOR BANK
-UNIT = 9.64
+UNIT = 9.74
 UNIT_GAP = 2.0
 UNIT_PITCH = UNIT + UNIT_GAP
 COLUMNS = 18
@@ -178,12 +178,12 @@ CHANNEL_EDGE = 0.5
 PLATE = 30.0
 PLATE_GAP = 2.0
 SWITCH_FINGERS = {4: 16, 3: 8, 2: 4, 1: 2, 0: 2}
-SWITCH_WIDTH = {4: 4.0, 3: 4.0, 2: 4.0, 1: 4.0, 0: 2.0}
+SWITCH_WIDTH = {4: 10.0, 3: 10.0, 2: 10.0, 1: 10.0, 0: 5.0}
 HOLD_WIDTH = 0.42
 HOLD_LENGTH = 20.0
 HOLD_RAIL = 0.3         # vhold rail over the hold row, metal2
 C0_SWITCH_FINGERS = 38
-C0_SWITCH_WIDTH = 4.0
+C0_SWITCH_WIDTH = 10.0
 SWITCH_LENGTH = 0.15
 
 

@@ -11,54 +11,56 @@ xc0d c0 top sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * SWITCHED UNITS
 * Units are repeated instances, not m=, so that each draws its own mismatch.
-xu4_1 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64 $ Cu near 0.184 pF, 2.6 % of C0, the largest unit whose step stays under 2.5 % at the cap corners
-xu4_2 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_3 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_4 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_5 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_6 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_7 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_8 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_9 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_10 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_11 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_12 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_13 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_14 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_15 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu4_16 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
+xu4_1 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74 $ Cu near 0.19 pF, 2.6 % of C0, the largest unit whose step stays under 2.5 % at the cap corners
+xu4_2 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_3 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_4 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_5 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_6 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_7 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_8 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_9 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_10 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_11 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_12 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_13 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_14 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_15 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu4_16 n4 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
 
-xu3_1 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu3_2 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu3_3 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu3_4 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu3_5 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu3_6 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu3_7 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu3_8 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
+xu3_1 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu3_2 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu3_3 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu3_4 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu3_5 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu3_6 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu3_7 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu3_8 n3 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
 
-xu2_1 n2 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu2_2 n2 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu2_3 n2 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu2_4 n2 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
+xu2_1 n2 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu2_2 n2 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu2_3 n2 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu2_4 n2 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
 
-xu1_1 n1 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
-xu1_2 n1 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
+xu1_1 n1 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
+xu1_2 n1 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
 
-xu0_1 n0 top sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64
+xu0_1 n0 top sky130_fd_pr__cap_mim_m3_1 w=9.74 l=9.74
 
 * SWITCHES
 * C0 has a switch of its own, always on, at the units' width per pF, so that every code sees
-* one Ron times C. That phase lead cancels the op-amp's lag in both integrators of a section,
-* and tracks it, since Ron rises at the slow corners where the op-amp's bandwidth falls.
-xmc0 c0 vdd vg vg sky130_fd_pr__nfet_01v8 w=152 l=0.15 nf=38 ad=21.28 as=22.56 pd=162.6 ps=171.4 $ 38 Cu of C0 at 4 um a unit, always on
+* one Ron times C. That phase lead offsets part of the op-amp's lag in both integrators of a
+* section. It cannot cancel all of it: at slow_cold the switch has little overdrive, its Ron
+* triples while the op-amp's bandwidth does not fall, and a 4 um switch per unit drooped the
+* passband there by 0.26 dB at 4.5 MHz.
+xmc0 c0 vdd vg vg sky130_fd_pr__nfet_01v8 w=380 l=0.15 nf=38 ad=53.2 as=56.4 pd=390.6 ps=411.4 $ 38 Cu of C0 at 10 um a unit, always on
 * Each switch sits in the isolated p-well with its body on vg, so it keeps Vgs - Vth
-* at VDD/2. Fingers of 4 um and one finger per unit keep Ron times C equal on every bit.
-xm4 n4 d4 vg vg sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=8.96 as=10.15 pd=68.48 ps=77.13 $ 4 um a unit sets Ron C near 0.2 ns at tt, the lead that cancels the op-amp's lag
-xm3 n3 d3 vg vg sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.48 as=5.64 pd=34.24 ps=42.85 $ half of bit 4
-xm2 n2 d2 vg vg sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.24 as=3.384 pd=17.12 ps=25.71 $ quarter of bit 4
-xm1 n1 d1 vg vg sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=2.256 pd=8.56 ps=17.14 $ eighth of bit 4
-xm0 n0 d0 vg vg sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.56 as=1.128 pd=4.56 ps=9.14 $ two half fingers, so its drain per unit matches the others
+* at VDD/2. Fingers of 10 um and one finger per unit keep Ron times C equal on every bit.
+xm4 n4 d4 vg vg sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=22.4 as=25.38 pd=164.5 ps=185.1 $ 41 Ohm at slow_cold; Ron C near 0.08 ns at tt, a lead that a narrower switch would overdo at slow_cold
+xm3 n3 d3 vg vg sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.2 as=14.1 pd=82.24 ps=102.8 $ half of bit 4
+xm2 n2 d2 vg vg sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.6 as=8.46 pd=41.12 ps=61.71 $ quarter of bit 4
+xm1 n1 d1 vg vg sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.8 as=5.64 pd=20.56 ps=41.14 $ eighth of bit 4
+xm0 n0 d0 vg vg sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.4 as=2.82 pd=10.56 ps=21.14 $ two half fingers, so its drain per unit matches the others
 
 * OFF-UNIT HOLD
 * An off unit's node follows the output through its own plates and must stay clear of both

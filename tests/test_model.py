@@ -110,7 +110,7 @@ def test_bank_parameters_refuse_a_negative_step():
 def test_resistor_lengths_follow_the_netlists():
     lengths = model.resistor_lengths()
     assert set(lengths) == {"xs1", "xs2", "xs3", "replica"}
-    assert lengths["xs1"] == {"r1l": 17.34, "r2l": 31.18, "r3l": 107.02, "r4l": 107.02}
+    assert lengths["xs1"] == {"r1l": 17.92, "r2l": 31.86, "r3l": 109.29, "r4l": 109.29}
     assert lengths["replica"]["r2l"] == pytest.approx(246.58)
 
 

@@ -12,7 +12,7 @@ opamp_loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(opamp_loop)
 
 
-@pytest.mark.parametrize("code, farad", [(0, 7.68e-12), (12, 10.068e-12), (30, 13.65e-12)])
+@pytest.mark.parametrize("code, farad", [(0, 7.77e-12), (12, 10.182e-12), (30, 13.8e-12)])
 def test_bank_plates_add_up(code, farad):
     count, side = opamp_loop.bank_plates(code)
     assert side <= opamp_loop.MIM_MAX_SIDE_UM
@@ -30,7 +30,7 @@ def test_network_resistors_keep_biquad_value():
     pair = kit.high_po_ohm(5.73, section_three_strip_um()) / 2
     length = kit.high_po_length(opamp_loop.NETWORK_OHM, opamp_loop.NETWORK_WIDTH_UM)
     assert kit.high_po_ohm(opamp_loop.NETWORK_WIDTH_UM, length) == pytest.approx(pair, rel=1e-3)
-    assert pair == pytest.approx(2960.0, rel=1e-3)
+    assert pair == pytest.approx(3022.1, rel=1e-3)
 
 
 def test_every_corner_has_a_code():

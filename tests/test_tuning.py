@@ -169,9 +169,9 @@ def test_filter_code_load_is_twenty_banks_of_switches():
     lines = tuning.filter_code_load(corner).splitlines()
     assert lines[0].split()[-1] == "0.9"
     bit4 = next(line for line in lines if line.startswith("xswitch4 "))
-    assert " code4 " in bit4 and "w=1280 " in bit4 and "nf=320 " in bit4
+    assert " code4 " in bit4 and "w=3200 " in bit4 and "nf=320 " in bit4
     bit0 = next(line for line in lines if line.startswith("xswitch0 "))
-    assert "w=80 " in bit0 and "nf=40 " in bit0
+    assert "w=200 " in bit0 and "nf=40 " in bit0
 
 
 # FINAL WINDOW
