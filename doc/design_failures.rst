@@ -436,3 +436,19 @@ Bank output plate cut off from C0
 When the bus channel grew, the metal3 strap that joins the unit array's bottom plates to C0's
 moved above C0's own plate sheet, and LVS reported one cap_mim_m3_1 bottom plate on a net of
 its own. C0's metal3 sheet now runs up to the strap.
+
+Passband droop at slow_cold from narrow bank switches
+-----------------------------------------------------
+
+The first bank with C0 on its own switch had every switch at 4 µm a unit, which put the bank's
+Ron times C near 0.2 ns at tt, where it cancelled the op-amps' lag: ripple 0.21 dB and the edge
+5.064 MHz at the locked code 12 in `signoff sim signoff/faiqua.toml response --corner tt`
+(extracted op-amp and bank). At slow_cold the same run could not read an edge: the passband
+drooped to -0.26 dB at 4.5 MHz. The switches sit at mid-supply with their bodies on vg, so at
+ss, 1.7 V and -40 °C they have about 0.25 V of overdrive, and their Ron roughly triples, while
+the op-amps' bandwidth is higher at cold than at tt.
+
+Fix: every switch is back at 10 µm a unit, and C0's switch at the same width per pF. In
+schematic .ac runs at fixed codes 3 and 12, the ratio of the edge to the replica's frequency
+then fell by 2.8 % from tt to slow_cold, against 5 % at 6 µm a unit; the lead offsets only
+part of the lag at tt, and the resistors are trimmed to centre the edge over the corners.
