@@ -30,6 +30,7 @@ def main():
             f"from{start}_count": lock.count,
             f"from{start}_replica_count": counts[lock.code],
             f"from{start}_nearest_code": min(counts, key=lambda code: abs(counts[code] - target)),
+            f"from{start}_code_distance": abs(lock.code - model.code_at_target(counts, target)),
             f"from{start}_right": int(right),
             f"from{start}_fc_mhz": measure.cutoff_hz(freq, h) / 1e6,
         })

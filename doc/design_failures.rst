@@ -414,3 +414,20 @@ In the first block deck of the model, two of the op-amp copies took their bias f
 outputs that also fed a bias diode, so each copy ran on about half its current: the output
 impedance read 6.4 kOhm at 30 kHz, against 4.0 kOhm with the op-amp alone. Each copy now has an
 output of its own, and only the unused outputs feed diodes.
+
+Lock from one code below in three windows
+-----------------------------------------
+
+With both refclk edges counted and TARGET at 250, the lock bench at tt (``signoff sim``,
+extracted op-amp and bank, schematic comparators and bias) started at code 11 and took three
+windows against the specification's two. The replica needs code 12.42 there, so code 12 reads
+248, two half cycles short. That is outside the ±1 band and has the same sign as code 11's
+count, so the search stepped on to code 13, saw the sign change and stepped back to 12. The
+±1 band is now a fifth of a code wide, and a search that starts below or above the best code
+locks in its second window only when the best code's count lies within about one of TARGET.
+
+Fix: open. The typical code's count must be brought within one count of TARGET, by the trim
+of C0 in the bank or by TARGET itself. In a scratch copy with TARGET at 248, the same bench
+locked from code 11 on code 12 in two windows. That also moves the needed code at every
+other corner down by 0.3 to 0.4 of a code, which would put slow_hot's (0.21 in the CI run of
+commit a5ecce7) below code 0.

@@ -47,14 +47,15 @@ def scaled(params, scale):
 
 
 def replica_needs(corner, params, folder):
-    """The accepted codes, walking from the quick estimate's code with model.needed_code."""
+    """The accepted codes, walking from the quick estimate's code with model.needed_code, and
+    the unrounded code that the replica needs."""
     probe = model.replica_frequency(corner, params, tuning.PROBE_CODE,
                                     folder / f"probe{tuning.PROBE_CODE}")
     guess = tuning.code_for_frequency(probe, tuning.PROBE_CODE, tuning.target_frequency())
     accepted, counts = model.needed_code(corner, params, guess, folder)
     print("  counts " + ", ".join(f"{code}: {counts[code]:.2f}" for code in sorted(counts)),
           flush=True)
-    return tuple(accepted)
+    return tuple(accepted), model.code_at_target(counts, tuning.target_count())
 
 
 def lock_from(corner, params, start, accepted, folder):
@@ -76,14 +77,14 @@ def run_cases(corner, params):
         case_params = scaled(params, scale)
         print(f"case {name}: r3 and r4 of the replica times {scale:g}", flush=True)
         try:
-            accepted = replica_needs(corner, case_params, folder)
+            accepted, unrounded = replica_needs(corner, case_params, folder)
         except (bench.SimulationError, ValueError) as error:
             failures += 1
             print(f"FAIL case {name}: needed code not found, so no run was made ({error})",
                   flush=True)
             continue
         needed = " or ".join(str(code) for code in accepted)
-        print(f"  needed code {needed}", flush=True)
+        print(f"  needed code {needed} ({unrounded:.2f} unrounded)", flush=True)
 
         for start in start_codes(accepted):
             run_folder = folder / f"from{start}"
@@ -91,8 +92,8 @@ def run_cases(corner, params):
             began = time.monotonic()
             lock, failure = lock_from(corner, case_params, start, accepted, run_folder)
             seconds = time.monotonic() - began
-            result = (f"code {lock.code} windows {lock.windows} count {lock.count}"
-                      if lock else "no code")
+            result = (f"code {lock.code} windows {lock.windows} count {lock.count} "
+                      f"distance {abs(lock.code - unrounded):.2f}" if lock else "no code")
             line = f"case {name} needed {needed} from {start}: {result}, {seconds:.1f} s"
             if failure:
                 failures += 1

@@ -551,6 +551,23 @@ def best_codes(counts, target):
     return [code for code, error in zip(codes, errors) if error < least + LOCK_BAND]
 
 
+def code_at_target(counts, target):
+    """The unrounded code at which the count meets target, from {code: unrounded count}.
+
+    Straight between the two adjacent codes read whose counts bracket target, or beyond the
+    two nearest an end of the counts when none do.
+    """
+    codes = sorted(counts)
+    if len(codes) < 2:
+        raise ModelError(f"two counts are needed, got {counts}")
+    values = [counts[code] for code in codes]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ModelError(f"replica counts do not rise with the code: {counts}")
+    index = int(np.clip(np.searchsorted(values, target), 1, len(codes) - 1))
+    low, high = codes[index - 1], codes[index]
+    return low + (high - low) * (target - counts[low]) / (counts[high] - counts[low])
+
+
 def needed_code(corner, params, near, folder):
     """The code that the model's replica needs: walk from near to the nearest count to TARGET.
 

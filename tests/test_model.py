@@ -200,3 +200,19 @@ def test_needed_code_walks_to_the_nearest_count(monkeypatch, tmp_path):
     assert max(asked) <= 21
     counts.update({code: 260 + 2 * code for code in range(32)})
     assert model.needed_code(None, None, 3, tmp_path)[0] == [0]
+
+
+def test_code_at_target_between_and_beyond_the_counts():
+    counts = {11: 240.0, 12: 245.0, 13: 250.0, 14: 255.0}
+    assert model.code_at_target(counts, 247.0) == pytest.approx(12.4)
+    assert model.code_at_target(counts, 252.5) == pytest.approx(13.5)
+    # beyond the counts read, along the nearest two
+    assert model.code_at_target({0: 252.0, 1: 257.0}, 250.0) == pytest.approx(-0.4)
+    assert model.code_at_target({30: 236.0, 31: 240.0}, 250.0) == pytest.approx(33.5)
+
+
+def test_code_at_target_refuses_garbled_counts():
+    with pytest.raises(model.ModelError):
+        model.code_at_target({12: 245.0}, 250.0)
+    with pytest.raises(model.ModelError):
+        model.code_at_target({12: 250.0, 13: 245.0}, 250.0)
