@@ -35,8 +35,8 @@ resistors, two-stage Miller op-amps with continuous-time common-mode feedback, a
 cap_mim_m3_1 banks switched on the virtual-ground side. A replica of the high-Q section with a
 small negative damping oscillates at that section's pole frequency, and two clocked
 comparators, one on each edge of the 20 MHz reference, square it. A counter search in
-SystemVerilog counts half cycles of the reference over 32 replica periods and steps the shared 5-bit code by one at the end of each count window until the count
-meets its target. The replica is then powered down and the ripple-band edge sits at 5.0 MHz."""
+SystemVerilog counts half cycles of the reference over 32 replica periods and steps the shared
+5-bit code by one at the end of each count window until the count meets its target. The replica is then powered down and the ripple-band edge sits at 5.0 MHz."""
 
 # PORTS
 # (port, pins of faiqua_top, direction, domain, range, function)

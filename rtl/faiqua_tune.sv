@@ -77,7 +77,7 @@ module faiqua_tune #(
   // SEARCH STATE
   state_t                 state;
   logic [TIMER_BITS-1:0]  timer;        // settling wait, then cycles since the last cmp edge
-  logic [8:0]             count;        // half cycles from the window's first cmp edge to the last fall_sync[0]
+  logic [8:0]             count;        // half cycles from the window's first cmp edge
   logic [EDGE_BITS-1:0]   edges;        // cmp edges since the first one
   logic                   first_window;
   logic signed [9:0]      prev_error;

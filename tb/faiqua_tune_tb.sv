@@ -9,7 +9,7 @@ module faiqua_tune_tb;
   localparam int TIMEOUT = 512;
   localparam int COUNT_MAX = 511;       // half cycles
   localparam int CODE_MAX = 31;
-  localparam int SYNC_CYCLES = 2;       // from a sampled rising-edge decision to the logic acting on it
+  localparam int SYNC_CYCLES = 2;       // from a sampled rising-edge decision to the logic's action
   localparam int BEST = 12;
   localparam int SEARCH_LIMIT = 20000;  // cycles, beyond a full-range search
   localparam real STEP = 0.026;
@@ -399,7 +399,8 @@ module faiqua_tune_tb;
     // the best code from either side
     foreach (fractions[i])
       for (int k = 0; k < 4; k++) begin
-        replica.configure(scale_for(target + fractions[i] * counts_per_code(), BEST, STEP), k / 4.0, STEP, 1'b1);
+        replica.configure(scale_for(target + fractions[i] * counts_per_code(), BEST, STEP),
+                          k / 4.0, STEP, 1'b1);
         search(5'(BEST - 2));
         check(locked && code == BEST,
               $sformatf("needed %.2f from %0d, phase %0d/4: locked %0b code %0d windows %0d",
