@@ -3,7 +3,7 @@
 * halves meet at a node of their own, not at vcm, so the replica never pulls DC current from
 * the vcm divider.
 .subckt faiqua_replica outp outn d4 d3 d2 d1 d0 vcm vhold iba ibb en vdd vss
-+ r1l=52.19 r2l=246.58 r3l=105.68 r4l=105.68
++ r1l=51.89 r2l=245.17 r3l=105.07 r4l=105.07
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp

@@ -110,8 +110,8 @@ def test_bank_parameters_refuse_a_negative_step():
 def test_resistor_lengths_follow_the_netlists():
     lengths = model.resistor_lengths()
     assert set(lengths) == {"xs1", "xs2", "xs3", "replica"}
-    assert lengths["xs1"] == {"r1l": 17.92, "r2l": 31.86, "r3l": 109.29, "r4l": 109.29}
-    assert lengths["replica"]["r2l"] == pytest.approx(246.58)
+    assert lengths["xs1"] == {"r1l": 17.84, "r2l": 31.76, "r3l": 108.96, "r4l": 108.96}
+    assert lengths["replica"]["r2l"] == pytest.approx(245.17)
 
 
 def test_cards_carry_every_section():
