@@ -464,8 +464,8 @@ count, so the search stepped on to code 13, saw the sign change and stepped back
 ±1 band is now a fifth of a code wide, and a search that starts below or above the best code
 locks in its second window only when the best code's count lies within about one of TARGET.
 
-Fix: open. The typical code's count must be brought within one count of TARGET, by the trim
-of C0 in the bank or by TARGET itself. In a scratch copy with TARGET at 248, the same bench
-locked from code 11 on code 12 in two windows. That also moves the needed code at every
-other corner down by 0.3 to 0.4 of a code, which would put slow_hot's (0.21 in the CI run of
-commit a5ecce7) below code 0.
+Fix: the replica's resistors are trimmed so that the typical needed code sits on code 12, and
+TARGET stays at 250. On commit 2a1abe5 the lock bench at tt (extracted op-amp and bank) read
+count 251 on code 12, needed code 11.99, and locked from code 11 in two windows. The trim
+moves every corner's needed code with it, which leaves slow_hot's at -0.3, just below code 0
+(see the tuning range in the README).

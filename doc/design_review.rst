@@ -302,8 +302,15 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        about 1.3 V, with a corner of 50 kHz or less, so that no swing forward-biases a junction
        and the unit loads the output by its parasitic alone. A hard AC ground is ruled out by
        finding 34. The filter's resistors are trimmed again afterwards
-     - Open. Rows ripple and cutoff at every corner, ``make crossings`` and ``make mismatch``,
-       and loopgain at codes 0 and 31 (planned)
+     - Fixed. Each off unit is leaked to vhold (0.72 vdd) by a pfet 20 µm long, 1.7 to
+       3.1 MOhm over the corners (a 24 kHz corner with 16 Cu, 390 kHz with one), and metal5
+       shields on vdd separate the bit buses. ``signoff sim ... response`` on commit 2a1abe5
+       (extracted op-amp and bank) gave ripple 0.17 to 0.52 dB at the five corners, 0.52 dB at
+       slow_hot on code 0. A scratch transient of the IM3 tones at slow_hot on code 0 (schematic
+       bank) swung the off units' nodes from 0.64 to 1.68 V, so the n+ to p-well junction
+       reached 0.21 V of forward bias and the leaker's p+ to n-well junction none. Loop gain at
+       codes 0 and 31: loopgain at slow_hot locks on code 0 (58.7° DM, 57.7° CM) and at
+       slow_cold_rc_low on code 31 (50.5° DM, 47.7° CM) in the same commit's runs
    * - 28
      - The op-amps' finite gain-bandwidth raises Q
      - The ripple is 0.97 dB at tt against the prototype's 0.1 dB, with a 1.85 dB peak at
@@ -315,8 +322,13 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        lag at tt, and a half bank keeps the same time constant, so the compensation scales with
        the setting. R2 and R3 = R4 are then predistorted again at tt. The aim is a ripple of
        1.0 dB or less and a tuned cutoff within ±2.5 % at every corner and crossing
-     - Open. Rows ripple and cutoff, and .ac of the filter with the replica's frequency at fixed
-       codes 0, 16 and 31 at tt and the res and cap corners (planned)
+     - Partly fixed. C0 has an always-on switch at the unit switches' 10 µm a unit, so the
+       bank has one Ron·C at every code. A narrower switch (4 µm a unit) cancelled the lag at tt
+       but drooped the passband at slow_cold, where the switches have little overdrive
+       (doc/design_failures.rst), so the lead offsets only part of the lag and the resistors
+       are trimmed to centre the edge. ``make tracking`` (doc/tracking.md) has the edge against
+       the replica before and after, and the response runs on commit 2a1abe5 gave edges of
+       4.92 to 5.05 MHz at the five corners. Both figures of the results table come from CI
    * - 29
      - The tuning range is exceeded at a crossing
      - The needed code is -0.27 at ff, hot, res and cap high, and 30.86 at ss, -40 °C, res and
@@ -326,8 +338,11 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        step 2.5 % inside ±25 %, a ratio of 1.82 against the 1.81 needed. The kit has no resistor
        with a cancelling tc1 that ngspice models. Every tuned bench prints the margin left at
        each end of the code range, and the datasheet states it per corner
-     - Open. Rows bank_step and bank_span, and the needed code of every tuned bench at every
-       corner and in ``make crossings``
+     - Partly fixed. Units of 9.74 µm give C(31)/C(0) of 1.794 to 1.812 over the corners,
+       with the largest step 2.42 to 2.45 % (``signoff run signoff/faiqua_capbank.toml``). The
+       needed codes on commit 2a1abe5 ran from -0.3 at slow_hot to 30.2 at slow_cold_rc_low, so
+       5 bits leave no code of margin at slow_hot. Every tuned bench prints needed_code and
+       clipped, and the README states the margin from the CI run
    * - 30
      - The cutoff drifts after lock
      - At code 12 and tt the edge is 5.218, 5.079 and 4.900 MHz at -40, 27 and 85 °C, so a lock
@@ -338,7 +353,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        the slow and fast corners. The datasheet gives the drift per kelvin at a fixed code and
        the temperature change after which a new search (a start pulse) is needed to stay within
        4 %
-     - Open. The drift record, a make target outside CI (planned)
+     - Recorded. ``make drift`` (doc/drift.md) locks at one temperature and reads the
+       edge at the others, before and after this round; the README gives the drift per kelvin
+       and the relock rule
    * - 31
      - The lock ends on either neighbour of the needed code
      - One code is about three counts and the rule accepts ±1. The tt mismatch samples split
@@ -349,16 +366,20 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        code, with TARGET doubled and the counter one bit wider. Each window stays 32 replica
        periods (finding 36). Every tuned bench prints the distance from the needed code, held
        to half a code plus one count
-     - Open. Row lock, the logic testbench's phase sweep, and the printed distance in every
-       tuned bench
+     - Fixed. Two comparators decide on the two clock edges and the logic counts half
+       cycles against TARGET 250. The replica is trimmed so that code 12 reads within a count
+       of TARGET at tt, which the lock row needs, since the ±1 band is now a fifth of a code
+       (doc/design_failures.rst). On commit 2a1abe5 lock at tt went from code 11 to 12 in two
+       windows, with needed code 11.99
    * - 32
      - Devices outside the kit's ranges
      - The C0 plates are 30.25 µm, over the kit's 30 µm MIM limit, and the vcm divider's
        res_high_po is 2 µm wide, which is not a kit width
      - moderate
      - MIM plates of 30 µm or less, and the divider at one of the kit's widths
-     - Open. The bank's own sign-off on its drawn layout and the bank rows. The divider is in
-       faiqua_bias, which is not drawn
+     - Fixed. C0 is four plates of 30 µm, signed off in the bank's own configuration. The
+       vcm and vhold string is four res_high_po strips at the kit's 1.41 µm, in faiqua_bias,
+       which is not drawn yet
    * - 33
      - The README does not open with its results, and the library imports the benches
      - The results table was in doc/results.md alone. faiqua/datasheet.py imported benches.im3

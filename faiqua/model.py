@@ -32,6 +32,7 @@ BANK_HZ = 5e6
 BANK_POINTS = ("low", "middle", "high")    # BANK_HZ / 2, BANK_HZ, 1.5 BANK_HZ
 LOCK_BAND = 2                   # counts: a read is up to one off by phase, either way
 HELD_FLOOR_S = 1e-7             # keeps the held R and C slower than 1 ns with every unit on
+LEAD_ROLLOFF_HZ = 1e9           # a lead's corner, Ron C of the bank's switches, far above the band
 
 # RESISTORS
 # R3 and R4 are two equal strips in parallel in every section and in the replica
@@ -333,8 +334,18 @@ def bank_deck(corner):
 def lag_rolloff_hz(low, middle, high, hz=BANK_HZ):
     """Roll-off of a conductance -k w^2 / (1 + (f / fr)^2) read at hz / 2, hz and 1.5 hz.
 
-    The two outer points set fr; the middle one must agree with it within 2 %.
+    A lag (negative readings) sets fr from the two outer points, and the middle one must agree
+    with it within 2 %. A lead (rising to positive readings) is the bank's switches in series
+    with its plates, whose corner lies far above the band, so it grows as w^2 plus a constant,
+    and the middle point must then lie 3/8 of the way from the low to the high one.
     """
+    if high > middle > 0:
+        share = (middle - low) / (high - low)
+        if abs(share / 0.375 - 1) > 0.02:
+            raise ModelError(f"coupling lead {low:.3g}, {middle:.3g}, {high:.3g} S at "
+                             f"{hz / 2e6:g}, {hz / 1e6:g} and {1.5 * hz / 1e6:g} MHz does not "
+                             "grow as w^2")
+        return LEAD_ROLLOFF_HZ
     ratio = high / low
     if not 1 < ratio < 9:
         raise ModelError(f"coupling loss {low:.3g}, {high:.3g} S at {hz / 2e6:g} and "
@@ -371,8 +382,11 @@ def bank_parameters(measured, hz=BANK_HZ):
     # with every unit on, the plates' own loss reads a few nS either way, too little for a held
     # branch that the transient solver can follow
     bank["gp"] = max(bank["gp"], HELD_FLOOR_S)
-    positive = ["c0", "cp"] + [f"{letter}{bit}" for letter in "uwg" for bit in range(5)]
-    if min(bank[key] for key in positive) <= 0:
+    # a unit that is on adds its switch's loss to what top sees, so a bit's held conductance
+    # step can be negative, but the held branch must stay a conductance at every code
+    positive = ["c0", "cp"] + [f"{letter}{bit}" for letter in "uw" for bit in range(5)]
+    least_held = bank["gp"] + sum(min(bank[f"g{bit}"], 0) for bit in range(5))
+    if min(bank[key] for key in positive) <= 0 or least_held <= 0:
         raise ModelError(f"bank capacitances or held conductances not all positive: {bank}")
     return bank
 

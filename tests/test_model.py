@@ -65,6 +65,16 @@ def test_lag_rolloff_known_answer():
     assert model.lag_rolloff_hz(*lag(30e6)) == pytest.approx(30e6, rel=1e-9)
 
 
+def test_lead_has_no_rolloff_in_the_band():
+    # the bank's switch lead: w^2 plus a constant, as read at tt
+    points = [6.614e-08, 4.2179e-07, 1.01472e-06]
+    assert model.lag_rolloff_hz(*points) == model.LEAD_ROLLOFF_HZ
+    # at fast_cold the constant outweighs the lead at 2.5 MHz
+    assert model.lag_rolloff_hz(-2.15212e-08, 1.18527e-07, 3.52475e-07) == model.LEAD_ROLLOFF_HZ
+    with pytest.raises(model.ModelError):
+        model.lag_rolloff_hz(points[0], 2 * points[1], points[2])
+
+
 def test_lag_rolloff_refuses_what_is_no_lag():
     low, middle, high = lag(9e6)
     with pytest.raises(model.ModelError):
@@ -216,3 +226,15 @@ def test_code_at_target_refuses_garbled_counts():
         model.code_at_target({12: 245.0}, 250.0)
     with pytest.raises(model.ModelError):
         model.code_at_target({12: 250.0, 13: 245.0}, 250.0)
+
+
+def test_bank_parameters_take_a_negative_held_step_while_the_branch_stays_a_conductance():
+    measured = synthetic_bank()
+    # bit 4 on adds more switch loss than its off units held; every switch on loses 1 uS
+    measured["heldloss"][31] = 1e-6
+    measured["heldloss"][16] = measured["heldloss"][0] + 1e-7
+    bank = model.bank_parameters(measured)
+    assert bank["g4"] == pytest.approx(-1e-7)
+    measured["heldloss"][16] = measured["heldloss"][0] + 1e-3
+    with pytest.raises(model.ModelError):
+        model.bank_parameters(measured)

@@ -50,6 +50,14 @@ integrating capacitors, each a 5-bit cap_mim_m3_1 bank switched on the virtual-g
 The six op-amps are two-stage Miller amplifiers with continuous-time common-mode feedback and
 cross-coupled Rf-Cf compensation between the stages, with Cf equal to Cz.
 
+The bank's fixed part C0 sits on an always-on switch of the same width per pF as the unit
+switches, so the whole bank has one Ron·C at every code. Its phase lead offsets part of the
+op-amps' lag, which would otherwise raise each section's Q by more at the low codes, where the
+pole frequencies are highest. An off unit's node is leaked to vhold (0.72 of vdd, from the bias
+block's vcm string) through a pfet 20 µm long, so in the band it follows the output through its
+own plates, loads the op-amp by its parasitic alone and keeps its junctions reverse-biased.
+Metal5 shields on vdd between the bit buses keep one bit's state out of the next bit's step.
+
 ## Results
 
 `doc/results.md` holds the results table of `signoff run signoff/faiqua.toml` from `.ci/run`
