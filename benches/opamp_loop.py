@@ -17,7 +17,7 @@ BANK_UNIT_F = 0.201e-12
 MIM_MAX_SIDE_UM = 30.0
 
 # R3 and R4 of faiqua_biquad_hq, two 5.73 um strips in parallel, drawn here as one strip
-NETWORK_OHM = kit.high_po_ohm(5.73, 104.96) / 2
+NETWORK_OHM = kit.high_po_ohm(5.73, 104.06) / 2
 NETWORK_WIDTH_UM = 5.73
 
 # wire loads of faiqua_biquad_hq on the integrator's nets

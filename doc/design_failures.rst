@@ -469,3 +469,14 @@ TARGET stays at 250. On commit 2a1abe5 the lock bench at tt (extracted op-amp an
 count 251 on code 12, needed code 11.99, and locked from code 11 in two windows. The trim
 moves every corner's needed code with it, which leaves slow_hot's at -0.3, just below code 0
 (see the tuning range in the README).
+
+False comparator edge in the drift record at ff and 27 °C
+---------------------------------------------------------
+
+Open. The drift record after the bank mend (doc/drift.md, run after, commit 2a1abe5, extracted
+op-amp and bank) could not read the lock at ff, 1.9 V and 27 °C: within the last window the
+comparators' interleaved decisions rose 8 half cycles apart, then 3, 3 and 9, so one decision
+in the middle of a replica period was wrong. Every other lock of that record, and every tuned
+bench at the sign-off corners, read clean windows. The cmp_hold bench holds only the comparator
+on the rising edge to its decisions, so the falling-edge comparator has no bench of its own
+yet; which of the two decided wrongly is not known.

@@ -37,9 +37,11 @@
 // at its other plate, so it loads the op-amp output instead, as the series R and C that give
 // that load's admittance at 5 MHz, returned to vcm, an AC ground like the hold. The off
 // units' switches also couple the held plates to the summing node, so the current that the
-// output drives into it lags by -k w^2 / (1 + j w / wr), which raises Q. Two high-pass states
-// give that term, the second with its edge far above the band, and it acts one way only, so
-// that the summing node's own admittance stays passive.
+// output drives into it lags by -k w^2 / (1 + j w / wr), which raises Q. The switches in
+// series with the plates turn that into a lead (k negative, wr far above the band), and since
+// a unit that is on adds its switch's loss, a bit's held conductance may step either way. Two
+// high-pass states give the k term, the second with its edge far above the band, and it acts
+// one way only, so that the summing node's own admittance stays passive.
 // A bit turns on over 0.1 V around 55 % of the supply: the logic bridges' undefined level of
 // half the supply then reads nearly as 0, and a step with no slope would stall the transient
 // solver when the logic switches.
@@ -91,11 +93,11 @@
   parameter real k4 = 0; \
   parameter real fr = 10e6 from (0:inf); \
   parameter real gp = 1e-6 from (0:inf); \
-  parameter real g0 = 0 from [0:inf); \
-  parameter real g1 = 0 from [0:inf); \
-  parameter real g2 = 0 from [0:inf); \
-  parameter real g3 = 0 from [0:inf); \
-  parameter real g4 = 0 from [0:inf); \
+  parameter real g0 = 0; \
+  parameter real g1 = 0; \
+  parameter real g2 = 0; \
+  parameter real g3 = 0; \
+  parameter real g4 = 0; \
   parameter real gain = 300 from (0:inf); \
   parameter real n1 = 0; \
   parameter real n2 = 0; \

@@ -5,7 +5,7 @@
 * parameter is the length of one strip.
 
 .subckt faiqua_biquad inp inn outp outn d4 d3 d2 d1 d0 vcm vhold iba ibb vdd vss
-+ r1l=17.84 r2l=31.76 r3l=108.96 r4l=108.96
++ r1l=17.60 r2l=31.48 r3l=108.02 r4l=108.02
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
@@ -52,7 +52,7 @@ cwo2n outn vss 60f
 * High-Q section: the same loop with one bank on each side of each integrator. R3 and R4 are
 * drawn as the replica's pairs, since one strip of the replica's would take under 300 um2.
 .subckt faiqua_biquad_hq inp inn outp outn d4 d3 d2 d1 d0 vcm vhold iba ibb vdd vss
-+ r1l=51.85 r2l=244.92 r3l=104.96 r4l=104.96
++ r1l=51.40 r2l=242.83 r3l=104.06 r4l=104.06
 
 * LOSSY INTEGRATOR
 xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp

@@ -120,7 +120,7 @@ def test_bank_parameters_refuse_a_negative_step():
 def test_resistor_lengths_follow_the_netlists():
     lengths = model.resistor_lengths()
     assert set(lengths) == {"xs1", "xs2", "xs3", "replica"}
-    assert lengths["xs1"] == {"r1l": 17.84, "r2l": 31.76, "r3l": 108.96, "r4l": 108.96}
+    assert lengths["xs1"] == {"r1l": 17.60, "r2l": 31.48, "r3l": 108.02, "r4l": 108.02}
     assert lengths["replica"]["r2l"] == pytest.approx(245.17)
 
 

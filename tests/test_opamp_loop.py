@@ -30,7 +30,7 @@ def test_network_resistors_keep_biquad_value():
     pair = kit.high_po_ohm(5.73, section_three_strip_um()) / 2
     length = kit.high_po_length(opamp_loop.NETWORK_OHM, opamp_loop.NETWORK_WIDTH_UM)
     assert kit.high_po_ohm(opamp_loop.NETWORK_WIDTH_UM, length) == pytest.approx(pair, rel=1e-3)
-    assert pair == pytest.approx(3013.0, rel=1e-3)
+    assert pair == pytest.approx(2987.5, rel=1e-3)
 
 
 def test_every_corner_has_a_code():

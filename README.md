@@ -111,8 +111,8 @@ Open rows and parts still to build are listed, with their reasons, in `signoff/p
 `make model` compiles the Verilog-A model (model/faiqua_model.va) with OpenVAF. Each section is
 its two integrators around an op-amp whose gain and output impedance are fitted to the
 extracted op-amp's, each bank is C0 plus its code's units with the measured steps, held
-load and lag, and the replica adds its pair's saturating negative damping. faiqua/model.py
-takes every parameter from block simulations at the corner of the run, and doc/model.md
+load and the lead of its switches, and the replica adds its pair's saturating negative
+damping. faiqua/model.py takes every parameter from block simulations at the corner of the run, and doc/model.md
 gives the equations, the block runs and what the model leaves out.
 
 The bench model runs those block simulations, the transistor tuning loop and .ac, the model's

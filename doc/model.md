@@ -24,7 +24,10 @@ The output then meets a tanh limit at the differential swing that the op-amp rea
 Each bank is C0 plus the units of its code between the op-amp output and the summing node.
 The units that are off load the op-amp output through their hold, and their switches couple
 the held plates to the summing node, which adds -k w^2 / (1 + j w / wr) to the integrator's
-feedback admittance and raises Q. Both come per bit from the bank's own admittances.
+feedback admittance. Both come per bit from the bank's own admittances. With C0 and every unit
+on a switch, that term is a lead: the coupled loss grows as w^2 plus a constant over 2.5 to
+7.5 MHz, k comes out negative and wr is set far above the band (1 GHz). A unit that is on adds
+its switch's loss to what the output sees, so a bit's held conductance can step either way.
 
 ## Parameters
 
