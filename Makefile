@@ -69,8 +69,12 @@ full-range: deps cosim extracted
 datasheet-deps:
 	@$(PYTHON) -c "import matplotlib" 2> /dev/null || $(PIP) matplotlib
 
+# DRIFT names the run folder of make drift whose table the datasheet gives; empty leaves it out
+DRIFT ?= build/records/drift
+
 datasheet: datasheet-deps
-	$(PYTHON) -m faiqua.datasheet $(RUN) --name "$(RUN_NAME)" --doc doc/datasheet.md
+	$(PYTHON) -m faiqua.datasheet $(RUN) --name "$(RUN_NAME)" --doc doc/datasheet.md \
+	  $(if $(DRIFT),--drift $(DRIFT))
 
 clean:
 	rm -rf build

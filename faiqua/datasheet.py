@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from faiqua import im3 as two_tone
-from faiqua import loopgain, measure, response, tuning
+from faiqua import loopgain, measure, response, tracking, tuning
 from faiqua.records import NETLIST_NOTE, bench_logs, netlists, read_bench_figures, read_values
 from faiqua.results import read_specs
 from faiqua.spice import read_wrdata
@@ -487,7 +487,29 @@ def plot_im3(run, folder, where="tt"):
 LAYOUT_PICTURES = ("faiqua_opamp_layout.png", "faiqua_capbank_layout.png")
 
 
-def write(run, name, doc, config):
+def drift_section(drift):
+    """The drift record's table, from the run folder of make drift; no drift run raises."""
+    points = tracking.bench_points(drift, "drift")
+    if not points:
+        raise ValueError(f"{drift} holds no run of the drift bench")
+    for corner, figures in points:
+        tracking.drift_summary(figures)
+    corners = [corner for corner, _ in points]
+    return [
+        "### Drift after lock",
+        "",
+        "The code does not move after lock, so the edge follows the resistors' temperature "
+        "coefficient until a start pulse runs a new search. Each corner below locked at the "
+        "temperature in its row and read the edge at the code it kept (make drift, "
+        f"{drift}). The relock columns give the temperature change after which the edge "
+        "leaves 5.0 MHz ± 4 %.",
+        "",
+        tracking.drift_table(points, corners),
+        "",
+    ]
+
+
+def write(run, name, doc, config, drift=None):
     """The datasheet and its curves, written only once every part of it has been made."""
     doc = Path(doc)
     for picture in LAYOUT_PICTURES:
@@ -495,6 +517,9 @@ def write(run, name, doc, config):
             raise ValueError(f"{doc.parent / picture} is missing")
     with tempfile.TemporaryDirectory() as staging:
         text = render(Path(run), name, config, Path(staging))
+        if drift:
+            text = text.replace("### Drawn cells", "\n".join(drift_section(Path(drift)))
+                                + "\n### Drawn cells", 1)
         for picture in sorted(Path(staging).glob("datasheet_*.png")):
             shutil.move(picture, doc.parent / picture.name)
     doc.write_text(text)
@@ -633,12 +658,13 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/faiqua.toml")
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--doc", required=True)
+    parser.add_argument("--drift", help="run folder of make drift, for the drift table")
     args = parser.parse_args(argv)
     import matplotlib
 
     matplotlib.use("Agg")
     try:
-        write(args.run, args.name, args.doc, args.config)
+        write(args.run, args.name, args.doc, args.config, args.drift)
     except ValueError as error:
         raise SystemExit(f"datasheet: {error}")
     print(f"datasheet: written to {args.doc}")

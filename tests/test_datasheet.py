@@ -213,3 +213,23 @@ def test_corner_supply_from_the_included_limits():
     assert datasheet.corner_vdd(ROOT / "signoff" / "faiqua.toml", "fast_cold") == 1.9
     with pytest.raises(ValueError, match="no corner"):
         datasheet.corner_vdd(ROOT / "signoff" / "faiqua.toml", "nokit")
+
+
+# DRIFT
+
+def test_drift_section_gives_the_record_table():
+    lines = datasheet.drift_section(CASES / "drift_run_complete")
+    table = "\n".join(lines)
+    assert "| tt | 27 | 12 | 11.99 | 5.148 | 5.020 | 4.845 |" in table
+    # a falling edge: -480 ppm/K from the fitted line, not +480
+    assert "| -480 |" in table
+
+
+def test_drift_section_refuses_a_run_without_an_edge():
+    with pytest.raises(ValueError):
+        datasheet.drift_section(CASES / "drift_run")
+
+
+def test_drift_section_refuses_a_folder_without_drift_runs(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet.drift_section(tmp_path)
