@@ -100,6 +100,15 @@ at codes 0, 16 and 31 at tt and its passive corners, and `make drift` (doc/drift
 at -40, 27 and 85 °C at the code locked at one temperature, with the relock rule. Each keeps the
 tables of earlier runs and names its own run by `LABEL=...` (the short commit by default).
 
+The code stays where the search left it, so the edge follows the resistors' temperature
+coefficient after lock. In `make drift` on commit cea7874 (doc/drift.md, extracted op-amp and
+bank), the edge at a fixed code fell by 358 to 378 ppm/K at the slow corner, 479 ppm/K at tt
+and 691 to 718 ppm/K at the fast corner. The nearest relock came after 32 K of cooling from a
+lock at 85 °C at the slow corner, so a start pulse should run a new search whenever the die
+temperature has moved by 30 K since the last lock. The lock at ff, 1.9 V and 27 °C could not be
+read in that record, because one comparator decision in its last window was false; that fault
+is open in `signoff/pending`.
+
 Noise comes from .noise of the filter at its locked code with the replica and comparator
 powered down, as after lock; ngspice has no periodic noise analysis, so the clocked parts'
 noise is not in it.
