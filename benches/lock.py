@@ -5,10 +5,9 @@ from faiqua import bench, tuning
 
 def main():
     corner = bench.corner_from_env()
-    code, frequency = tuning.estimate_code(corner)
+    code, _ = tuning.estimate_code(corner)
     code_init = code - 1 if code > 0 else code + 1
     lock = tuning.tune(corner, code_init)
-    lock.needed_code = tuning.needed_code(frequency, tuning.PROBE_CODE, tuning.target_frequency())
     bench.emit(code_init=code_init, **lock.figures(), codes_moved=abs(lock.code - code_init),
                lock_time_us=lock.lock_time_s * 1e6)
 

@@ -29,7 +29,7 @@ def top_netlist(corner, code_init):
 
 def main():
     corner = bench.corner_from_env()
-    estimate, frequency = tuning.estimate_code(corner)
+    estimate, _ = tuning.estimate_code(corner)
 
     # make full-range starts every corner from mid-range instead
     full_range = os.environ.get(FULL_RANGE)
@@ -39,14 +39,15 @@ def main():
     t_stop = tuning.loop_stop_time(windows=windows)
     inner = ["v(xtop.xfilter.s1p)", "v(xtop.xfilter.s1n)", "v(xtop.xfilter.s2p)", "v(xtop.xfilter.s2n)"]
     trains = tuple(name.replace("v(", "v(xtop.") for name in tuning.CMP_VECTORS)
-    lock_vectors = [name for name in tuning.LOCK_VECTORS if name not in tuning.CMP_VECTORS]
-    lock_vectors += trains
+    replica = tuple(name.replace("v(", "v(xtop.") for name in tuning.REPLICA_VECTORS)
+    lock_vectors = [name for name in tuning.LOCK_VECTORS
+                    if name not in tuning.CMP_VECTORS + tuning.REPLICA_VECTORS]
+    lock_vectors += trains + replica
     save = lock_vectors + ["v(outp)", "v(outn)", "i(vsupply)"] + inner
     body = top_netlist(corner, code_init) + tuning.lock_control(corner, t_stop, AFTER_LOCK_S, save)
     folder = corner.folder / "top"
     bench.run(bench.deck(corner, f"whole circuit from code {code_init}", body), folder, "loop")
-    lock = tuning.read_lock(folder, corner, code_init, t_stop, save, cmp=trains)
-    lock.needed_code = tuning.needed_code(frequency, tuning.PROBE_CODE, tuning.target_frequency())
+    lock = tuning.read_lock(folder, corner, code_init, t_stop, save, cmp=trains, replica=replica)
 
     data = read_wrdata(folder / "loop.txt", save)
     # the run stops AFTER_LOCK_S after lock, at the last point of the data

@@ -180,8 +180,9 @@ class Lock:
 
 
 CMP_VECTORS = ("v(cmp)", "v(cmp_fall)")
+REPLICA_VECTORS = ("v(rp)", "v(rn)")
 LOCK_VECTORS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(locked)",
-                *CMP_VECTORS]
+                *CMP_VECTORS, *REPLICA_VECTORS]
 
 
 def last_window_count(time_s, cmp, cmp_fall, threshold, lock_time_s, first_edge_s=FIRST_EDGE_S):
@@ -255,8 +256,35 @@ def final_window_end(time_s, code, final, lock_time_s):
     return float(time[leaving[-1]])
 
 
-def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp=CMP_VECTORS):
-    """Code, windows, count and lock time from a loop run; a run that never locked raises."""
+def final_code_frequency(time_s, code, final, window_end_s, v_replica, count_from_s):
+    """The replica's frequency while the loop ran at its final code, from the analog output.
+
+    It is read from the replica's own zero crossings, not from the comparators, over the
+    whole periods between the later of count_from_s and the step onto the final code, and
+    window_end_s. Fewer than PERIODS / 2 periods there raises.
+    """
+    time = np.asarray(time_s, dtype=float)
+    code = np.asarray(code)
+    if code.shape != time.shape:
+        raise ValueError("code needs one sample per time point")
+    before = (time < window_end_s) & (code != final)
+    start = float(time[np.nonzero(before)[0][-1] + 1]) if before.any() else float(time[0])
+    start = max(start, count_from_s)
+    crossings = measure.rising_crossings(time, v_replica, start)
+    crossings = crossings[crossings <= window_end_s]
+    if crossings.size < PERIODS // 2 + 1:
+        raise ValueError(f"{crossings.size} replica crossings at code {final}, "
+                         f"fewer than {PERIODS // 2 + 1}")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp=CMP_VECTORS,
+              replica=REPLICA_VECTORS):
+    """Code, windows, count and lock time from a loop run; a run that never locked raises.
+
+    needed_code comes from the replica's frequency at the final code in the same run, so it
+    is local to the locked code and independent of the comparators' decisions.
+    """
     data = read_wrdata(folder / "loop.txt", saved)
     time, vectors = settled_points(data.scale, data.vectors)
     half = corner.vdd / 2
@@ -265,13 +293,18 @@ def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp=CMP_VEC
     try:
         lock_time, final, windows = measure.lock_events(
             time, code, locked, count_from_s=START_S + SETTLE_S)
+        window_end = final_window_end(time, code, final, lock_time)
         count = last_window_count(time, vectors[cmp[0]].real, vectors[cmp[1]].real, half,
-                                  final_window_end(time, code, final, lock_time))
+                                  window_end)
+        frequency = final_code_frequency(time, code, final, window_end,
+                                         (vectors[replica[0]] - vectors[replica[1]]).real,
+                                         START_S + SETTLE_S)
     except ValueError as error:
         raise bench.SimulationError(f"{error} within {t_stop * 1e6:.1f} us") from error
     if lock_time >= t_stop * 0.999:
         raise bench.SimulationError("the loop locked only at the end of the run")
-    return Lock(code_init=code_init, code=final, windows=windows, lock_time_s=lock_time, count=count)
+    return Lock(code_init=code_init, code=final, windows=windows, lock_time_s=lock_time, count=count,
+                needed_code=needed_code(frequency, final, target_frequency()))
 
 
 def window_time_s(frequency_hz):
@@ -294,14 +327,9 @@ def tune(corner, code_init, windows=4, folder=None):
 
 
 def tune_from_estimate(corner):
-    """The tuned benches' loop: the quick replica estimate, then the transistor loop from it.
-
-    The lock carries the estimate's unrounded code, so lock.figures() prints it.
-    """
+    """The tuned benches' loop: the quick replica estimate, then the transistor loop from it."""
     estimate, frequency = estimate_code(corner)
-    lock = tune(corner, estimate)
-    lock.needed_code = needed_code(frequency, PROBE_CODE, target_frequency())
-    return estimate, frequency, lock
+    return estimate, frequency, tune(corner, estimate)
 
 
 def needed_code(frequency_hz, probe_code, target_hz):

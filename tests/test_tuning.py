@@ -197,3 +197,38 @@ def test_final_window_refuses_a_code_never_counted():
     code = np.array([5, 5, 5, 6])
     with pytest.raises(ValueError):
         tuning.final_window_end(time, code, 6, 2.9e-6)
+
+
+def _replica_trace(step_s, before_hz, after_hz, end_s=12e-6, points=200000):
+    """A replica output at before_hz up to a code step at step_s and after_hz from there on."""
+    time = np.linspace(0, end_s, points)
+    phase = np.where(time < step_s, before_hz * time,
+                     before_hz * step_s + after_hz * (time - step_s))
+    code = np.where(time < step_s, 11, 12)
+    return time, code, np.sin(2 * np.pi * phase)
+
+
+def test_final_code_frequency_reads_only_the_final_code():
+    time, code, v = _replica_trace(4e-6, 4.0e6, 5.0e6)
+    frequency = tuning.final_code_frequency(time, code, 12, 11.5e-6, v, 1e-6)
+    assert frequency == pytest.approx(5.0e6, rel=2e-3)
+
+
+def test_final_code_frequency_starts_after_the_settling_time():
+    # one code all along: the count starts at count_from_s, and the window end bounds it
+    time = np.linspace(0, 12e-6, 200000)
+    code = np.full(time.size, 12)
+    v = np.sin(2 * np.pi * np.where(time < 5e-6, 2.0e6 * time, 2.0e6 * 5e-6 + 6.0e6 * (time - 5e-6)))
+    assert tuning.final_code_frequency(time, code, 12, 12e-6, v, 5e-6) == pytest.approx(6.0e6, rel=2e-3)
+
+
+def test_final_code_frequency_needs_half_a_window():
+    time, code, v = _replica_trace(9e-6, 4.0e6, 5.0e6)
+    with pytest.raises(ValueError, match="replica crossings"):
+        tuning.final_code_frequency(time, code, 12, 11e-6, v, 1e-6)
+
+
+def test_final_code_frequency_refuses_a_flat_replica():
+    time = np.linspace(0, 12e-6, 1000)
+    with pytest.raises(ValueError, match="replica crossings"):
+        tuning.final_code_frequency(time, np.full(time.size, 12), 12, 12e-6, np.zeros(time.size), 1e-6)
