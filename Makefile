@@ -71,10 +71,12 @@ datasheet-deps:
 
 # DRIFT names the run folder of make drift whose table the datasheet gives; empty leaves it out
 DRIFT ?= build/records/drift
+# DRIFT_NAME says which make drift run that folder holds
+DRIFT_NAME ?=
 
 datasheet: datasheet-deps
 	$(PYTHON) -m faiqua.datasheet $(RUN) --name "$(RUN_NAME)" --doc doc/datasheet.md \
-	  $(if $(DRIFT),--drift $(DRIFT))
+	  $(if $(DRIFT),--drift $(DRIFT)) $(if $(DRIFT_NAME),--drift-name "$(DRIFT_NAME)")
 
 clean:
 	rm -rf build

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while building the circuit, its benches and measurements, with its cause and
-the fix now in place. Every figure here is of the schematic; the run that gave it is named.
+the fix now in place. Each figure names the run that gave it. The notes before "A schematic
+fault against a drawn cell" give figures of the schematic; from that note on, a figure of an
+extracted layout says so.
 
 Op-amp dead at cold corners
 ---------------------------
@@ -467,8 +469,10 @@ locks in its second window only when the best code's count lies within about one
 Fix: the replica's resistors are trimmed so that the typical needed code sits on code 12, and
 TARGET stays at 250. On commit 2a1abe5 the lock bench at tt (extracted op-amp and bank) read
 count 251 on code 12, needed code 11.99, and locked from code 11 in two windows. The trim
-moves every corner's needed code with it, which leaves slow_hot's at -0.3, just below code 0
-(see the tuning range in the README).
+moves every corner's needed code with it. In the CI run of commit a772dc9 the lock bench at tt
+again locked from code 11 on code 12 in two windows, with needed code 11.95, and slow_hot's
+needed code was -0.03, just below code 0 (see the tuning range in the README); both needed
+codes are read as the next note describes.
 
 False comparator edge in the drift record at ff and 27 °C
 ---------------------------------------------------------
@@ -480,3 +484,69 @@ in the middle of a replica period was wrong. Every other lock of that record, an
 bench at the sign-off corners, read clean windows. The cmp_hold bench holds only the comparator
 on the rising edge to its decisions, so the falling-edge comparator has no bench of its own
 yet; which of the two decided wrongly is not known.
+
+The drift record on commit a772dc9 (doc/drift.md, run after, same circuit) failed the same way
+at the same corner, with the same edges 8 half cycles apart but for 3, 3 and 9 in the last
+window. It is still open.
+
+Needed code extrapolated from the probe code
+--------------------------------------------
+
+The tuned benches printed a needed code taken from the replica's frequency at the estimate's
+probe code 16, carried to the target through the bank's nominal law. That law is not the
+extracted bank's, so the figure erred most where it mattered, at the ends of the range: the
+crossings record on commit f731de2 printed distances of 0.70 to 0.83 code between the locked
+and the needed code, where the search cannot have ended more than half a code plus a count
+away.
+
+Fix: the needed code now comes from the replica's own zero crossings while the loop runs at
+its final code, in the same run, and the nominal law only carries it the fraction of a code
+to the target. In the drift record on the same circuit (doc/drift.md, run after on commit
+a772dc9, against the same record on commit f731de2 before the change), the needed codes moved
+from 11.99 to 11.95 at tt, from -0.10 to -0.03 at slow_85c, and from 30.09 to 30.52 at
+fast_m40c, where the old figure was carried over 15 codes.
+
+Edge at the needed code outside ±1.5 %
+--------------------------------------
+
+Missed after three attempts. The aim was an edge within ±1.5 % of 5.0 MHz at the needed code,
+that is, with the replica exactly on its target, at every corner and crossing. In the CI run
+of commit a772dc9 (response bench, extracted op-amp and bank), the edge at the locked code
+scaled by the bank's C(code)/C(needed code) from the bank bench of the same run lies at
+-1.51 % at slow_cold_rc_low, +0.03 % at slow_cold, +0.39 % at fast_cold, +1.43 % at tt,
++1.33 to +1.73 % over the tt mismatch samples and +2.40 % at slow_hot, the best figure
+reached. At the crossings (doc/crossings.md, commit a772dc9), scaled the same way but by the
+bank's nominal step of 2.6 % of C(0) a code, it lies at -1.5 to +1.7 %. The specification's 4 % on the tuned edge holds at every corner: 4.913 to
+5.116 MHz at the locked codes.
+
+1. Commit a28cb5b: C0's always-on switch and the unit switches at 4 µm a unit, to cancel the
+   op-amps' lag at tt. tt gave 5.064 MHz with 0.21 dB of ripple, but the passband drooped at
+   slow_cold (see "Passband droop at slow_cold from narrow bank switches").
+2. Commits 1823247 and 2a1abe5: switches at 10 µm a unit, the filter's resistors rescaled and
+   the replica trimmed; the five corners' edges at the locked codes came to 4.92 to 5.05 MHz.
+3. Commit cea7874: every filter resistor 6.7 % below the synthesis instead of 5.9 %, and the
+   replica's 1.0 % above section 3's, to centre the edge against the replica over the
+   corners; the figures above come from this circuit.
+
+Cause: the ratio of the edge to the replica's frequency falls by 3.7 to 3.9 % from code 0 to
+code 31 at tt and at the passive corners (doc/tracking.md, run after), since the op-amps' lag
+costs more edge where the poles are higher and the switches' lead offsets only part of it.
+The corners use the whole code range, slow_hot at code 0 and slow_cold_rc_low and fast_cold
+at code 31, so the spread of 3.9 % is wider than the 3 % window, and a trim can only centre
+it, to about ±2 %. A later cure needs a lead that tracks the op-amps over the corners, or
+op-amps with more bandwidth.
+
+Clipped flag raised on the nearer end code
+------------------------------------------
+
+The tuned benches print clipped, meant to say that the search stopped on code 0 or 31 because
+the range ended there. It was raised whenever the last count at an end code lay more than one
+off TARGET, in either direction. A first run of the mismatch record on commit a772dc9 (its
+table replaced by the rerun in doc/mismatch.md) flagged six of the eight fast_cold samples:
+each stopped on code 31 with a count of 252 and a needed code near 30.5, so code 31 was simply
+the nearer code, inside the range.
+
+Fix: the count grows as the replica slows, so code 0 is clipped only with a count above TARGET
+by more than one, and code 31 only with a count below it by more than one. tests/test_tuning.py
+holds a case of each end off TARGET towards the inside. The crossings record kept its one flag,
+at ff, 85 °C with high passives, where the needed code is -0.30.

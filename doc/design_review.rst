@@ -302,15 +302,19 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        about 1.3 V, with a corner of 50 kHz or less, so that no swing forward-biases a junction
        and the unit loads the output by its parasitic alone. A hard AC ground is ruled out by
        finding 34. The filter's resistors are trimmed again afterwards
-     - Fixed. Each off unit is leaked to vhold (0.72 vdd) by a pfet 20 µm long, 1.7 to
-       3.1 MOhm over the corners (a 24 kHz corner with 16 Cu, 390 kHz with one), and metal5
-       shields on vdd separate the bit buses. ``signoff sim ... response`` on commit 2a1abe5
-       (extracted op-amp and bank) gave ripple 0.17 to 0.52 dB at the five corners, 0.52 dB at
-       slow_hot on code 0. A scratch transient of the IM3 tones at slow_hot on code 0 (schematic
-       bank) swung the off units' nodes from 0.64 to 1.68 V, so the n+ to p-well junction
-       reached 0.21 V of forward bias and the leaker's p+ to n-well junction none. Loop gain at
-       codes 0 and 31: loopgain at slow_hot locks on code 0 (58.7° DM, 57.7° CM) and at
-       slow_cold_rc_low on code 31 (50.5° DM, 47.7° CM) in the same commit's runs
+     - Fixed. Each off unit is leaked to vhold (0.72 vdd) by a pfet 20 µm long, 1.7 to 3.1 MOhm
+       over the corners, and metal5 shields on vdd separate the bit buses. In the CI run of commit
+       a772dc9 (response bench, extracted op-amp and bank) the ripple was 0.17 to 0.49 dB at the
+       five corners, 0.49 dB at slow_hot on code 0, and 0.38 to 0.44 dB over the tt mismatch
+       samples; the crossings record on the same commit gave 0.17 to 0.46 dB. The leak's corner is
+       24 kHz with 16 Cu and 48 kHz with 8, but 97, 194 and 390 kHz for bits 2, 1 and 0, above the
+       50 kHz asked for: 20 µm is the kit's longest pfet, and no series stack was drawn. Above its
+       corner a group loads the output by about the leak's conductance, some 0.5 µS, whatever its
+       size. A scratch transient of the IM3 tones at slow_hot on code 0 (schematic bank) swung the
+       off units' nodes from 0.64 to 1.68 V, so the n+ to p-well junction reached 0.21 V of
+       forward bias and the leaker's p+ to n-well junction none. Loop gain in the same CI run:
+       slow_hot on code 0, 58.8° DM and 57.7° CM; fast_cold on code 31, 50.4° and 58.9°;
+       slow_cold_rc_low on code 31, 50.5° and 47.8°
    * - 28
      - The op-amps' finite gain-bandwidth raises Q
      - The ripple is 0.97 dB at tt against the prototype's 0.1 dB, with a 1.85 dB peak at
@@ -321,14 +325,18 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        the whole bank one time constant at every code. Its width is set to cancel the op-amp's
        lag at tt, and a half bank keeps the same time constant, so the compensation scales with
        the setting. R2 and R3 = R4 are then predistorted again at tt. The aim is a ripple of
-       1.0 dB or less and a tuned cutoff within ±2.5 % at every corner and crossing
-     - Partly fixed. C0 has an always-on switch at the unit switches' 10 µm a unit, so the
-       bank has one Ron·C at every code. A narrower switch (4 µm a unit) cancelled the lag at tt
-       but drooped the passband at slow_cold, where the switches have little overdrive
-       (doc/design_failures.rst), so the lead offsets only part of the lag and the resistors
-       are trimmed to centre the edge. ``make tracking`` (doc/tracking.md) has the edge against
-       the replica before and after, and the response runs on commit 2a1abe5 gave edges of
-       4.92 to 5.05 MHz at the five corners. Both figures of the results table come from CI
+       1.0 dB or less, and an edge at the needed code within ±1.5 % of 5.0 MHz, at every
+       corner and crossing
+     - Partly fixed. C0 has an always-on switch at the unit switches' 10 µm a unit, so the bank
+       has one Ron·C at every code. A narrower switch (4 µm a unit) cancelled the lag at tt but
+       drooped the passband at slow_cold, where the switches have little overdrive
+       (doc/design_failures.rst), so the lead offsets only part of the lag and the resistors are
+       trimmed to centre the edge. The ripple aim is met: 0.17 to 0.49 dB at the corners and 0.17
+       to 0.46 dB at the crossings (row 27). The edge aim is missed after three attempts: at the
+       needed code it lies at -1.5 to +2.4 % over the corners of the CI run of commit a772dc9,
+       +2.4 % at slow_hot (doc/design_failures.rst, "Edge at the needed code outside ±1.5 %").
+       ``make tracking`` (doc/tracking.md) has the edge against the replica before and after: its
+       fall from code 0 to 31 went from 6.0 to 6.1 % down to 3.7 to 3.9 %
    * - 29
      - The tuning range is exceeded at a crossing
      - The needed code is -0.27 at ff, hot, res and cap high, and 30.86 at ss, -40 °C, res and
@@ -338,11 +346,15 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        step 2.5 % inside ±25 %, a ratio of 1.82 against the 1.81 needed. The kit has no resistor
        with a cancelling tc1 that ngspice models. Every tuned bench prints the margin left at
        each end of the code range, and the datasheet states it per corner
-     - Partly fixed. Units of 9.74 µm give C(31)/C(0) of 1.794 to 1.812 over the corners,
-       with the largest step 2.42 to 2.45 % (``signoff run signoff/faiqua_capbank.toml``). The
-       needed codes on commit 2a1abe5 ran from -0.3 at slow_hot to 30.2 at slow_cold_rc_low, so
-       5 bits leave no code of margin at slow_hot. Every tuned bench prints needed_code and
-       clipped, and the README states the margin from the CI run
+     - Partly fixed; the margin asked for is out of reach. C(31)/C(0) is 1.785 to 1.812 over the
+       corners (bank bench, CI run of commit a772dc9), with the largest step 2.42 to 2.45 %
+       (``signoff run signoff/faiqua_capbank.toml``). In that run the needed codes ran from -0.03
+       at slow_hot to 30.82 at slow_cold_rc_low, and at the crossings (doc/crossings.md, same
+       commit) from -0.30 at ff, 85 °C with high passives, whose edge at code 0 was 5.043 MHz, to
+       30.82. A code of margin at each end would need a ratio of 1.88 to 1.89 and a step of 2.6 to 2.7 %, so
+       5 binary bits cannot give it. The response, top and loop benches print needed_code,
+       code_distance and clipped; the README and the datasheet's tuning-range table state the
+       reach left
    * - 30
      - The cutoff drifts after lock
      - At code 12 and tt the edge is 5.218, 5.079 and 4.900 MHz at -40, 27 and 85 °C, so a lock
@@ -353,9 +365,13 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        the slow and fast corners. The datasheet gives the drift per kelvin at a fixed code and
        the temperature change after which a new search (a start pulse) is needed to stay within
        4 %
-     - Recorded. ``make drift`` (doc/drift.md) locks at one temperature and reads the
-       edge at the others, before and after this round; the README gives the drift per kelvin
-       and the relock rule
+     - Recorded. ``make drift`` (doc/drift.md) locks at one temperature and reads the edge at the
+       others, before and after this round. On commit a772dc9 (circuit of cea7874) the edge at a
+       fixed code moved by -358 to -378 ppm/K at the slow corner, -479 ppm/K at tt and -691 to
+       -718 ppm/K at the fast corner, and the nearest relock came after 32 K. The README and the
+       datasheet give the drift per kelvin and the rule of a new search after 30 K. The lock at
+       ff, 1.9 V and 27 °C was not read, for a false comparator decision that stays open in
+       ``signoff/pending``
    * - 31
      - The lock ends on either neighbour of the needed code
      - One code is about three counts and the rule accepts ±1. The tt mismatch samples split
@@ -366,11 +382,14 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        code, with TARGET doubled and the counter one bit wider. Each window stays 32 replica
        periods (finding 36). Every tuned bench prints the distance from the needed code, held
        to half a code plus one count
-     - Fixed. Two comparators decide on the two clock edges and the logic counts half
-       cycles against TARGET 250. The replica is trimmed so that code 12 reads within a count
-       of TARGET at tt, which the lock row needs, since the ±1 band is now a fifth of a code
-       (doc/design_failures.rst). On commit 2a1abe5 lock at tt went from code 11 to 12 in two
-       windows, with needed code 11.99
+     - Fixed. Two comparators decide on the two clock edges and the logic counts half cycles
+       against TARGET 250. The replica is trimmed so that code 12 reads within a count of TARGET
+       at tt, which the lock row needs, since the ±1 band is now a fifth of a code
+       (doc/design_failures.rst). In the CI run of commit a772dc9 the tt runs and all eight tt
+       mismatch samples ended on code 12 with needed codes of 11.93 to 11.97, the corners within
+       0.56 code of theirs (slow_cold, code 3 against 2.44), and lock at tt went from code 11 to
+       12 in two windows. The crossings record on the same commit ended within 0.55 code, with a
+       count of 253 at fast_cold_rc_high
    * - 32
      - Devices outside the kit's ranges
      - The C0 plates are 30.25 µm, over the kit's 30 µm MIM limit, and the vcm divider's
@@ -389,12 +408,10 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        README, right after the block diagram, and names the run. The two-tone test and the
        loop-gain runs' plan are in faiqua/im3.py and faiqua/loopgain.py, which the benches and
        the datasheet share
-     - ``tests/test_results.py``: a known answer, the worst in either order, a missing row and
-       a garbled run. ``tests/test_im3.py`` and ``tests/test_loopgain.py`` for the moved code.
-       ``signoff sim`` at tt after the move, labelled schematic as in CI, gave the figures of
-       the CI run of commit a5ecce7: im3 -74.10 dBc at code 13, and loopgain 58.36° and
-       64.57°. The README's figures are those of that run until ``make results`` is run on the
-       next
+     - ``tests/test_results.py``: a known answer, the worst in either order, a missing row and a
+       garbled run. ``tests/test_im3.py`` and ``tests/test_loopgain.py`` for the moved code. The
+       README's table and doc/results.md come from the CI run of commit a772dc9, and so does the
+       datasheet
    * - 34
      - A hard AC ground on off units overloads the op-amps
      - Sections 1 and 2 at code 0 would carry 2 × 31 Cu = 11.5 pF on each output in the narrow
@@ -403,8 +420,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - serious
      - Folded into 27: off units and the open half bank are held through the leaker to
        about 1.3 V with a corner of 50 kHz or less
-     - Open. Loopgain at codes 0 and 31, in both settings once the wide setting is built
-       (planned)
+     - Narrow setting done: loop gain at code 0 (slow_hot) and code 31 (fast_cold and
+       slow_cold_rc_low) in the CI run of commit a772dc9, 47.8° or more (row 27). The wide setting
+       is not built, so its loop gain at codes 0 and 31 is planned with it
    * - 35
      - One code cannot hold the wide edge while the bank's phase lead moves with the code
      - The unit switches lead the phase only where a unit is on, 0 at code 0 and 0.0018 rad at
@@ -414,7 +432,10 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - serious
      - Folded into 28: the always-on switch in series with C0 gives one time constant at
        every code
-     - Open. The fixed-code sweep of 28, and the wide setting's rows once it is built (planned)
+     - Narrow setting done: the always-on switch of row 28 gives the bank one Ron·C at every code,
+       and the fixed-code sweep (doc/tracking.md, run after) shows the edge's fall against the
+       replica from code 0 to 31 cut from 6.0 to 6.1 % to 3.7 to 3.9 %. The wide setting's rows
+       are planned with it
    * - 36
      - Extra windows to choose the nearer code break the lock row
      - Choosing between the last two codes over more than one window each would take four
@@ -422,7 +443,8 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - serious
      - Folded into 31: more resolution in place of more windows, by counting both edges
        of refclk
-     - Open. Row lock with the wider counter, two windows or fewer from one code away
+     - Fixed. Both edges of refclk are counted (row 31), and in the CI run of commit a772dc9 a
+       search started one code away locked in two windows (row lock)
    * - 37
      - A search in the wide setting cannot count the replica
      - The comparator samples at 20 MHz, while the wide replica would run at 7.2 to 13 MHz with

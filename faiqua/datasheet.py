@@ -215,6 +215,50 @@ def spread_tables(cutoffs):
     return "\n".join(lines)
 
 
+# TUNING RANGE
+CODE_TOP = 31
+
+
+def range_left(needed_code, top=CODE_TOP):
+    """Codes of reach left below and above needed_code; a negative value lies past that end."""
+    value = float(needed_code)
+    if not math.isfinite(value):
+        raise ValueError(f"needed code must be a number: {needed_code!r}")
+    return value, top - value
+
+
+def needed_codes(run):
+    """(where, tuned code, needed code) of every response run, in corner then sample order."""
+    found = []
+    for where, figures in bench_figures(run, "response").items():
+        code, needed = need(figures, where, "response", "code", "needed_code")
+        range_left(needed)
+        found.append((where, int(code), needed))
+    return sorted(found, key=lambda item: place_order(item[0]))
+
+
+def least_range_left(items):
+    """(codes, where, end) of the smallest reach left over the runs; end is 0 or CODE_TOP."""
+    if not items:
+        raise ValueError("no needed code to judge the range by")
+    candidates = []
+    for where, _, needed in items:
+        below, above = range_left(needed)
+        candidates += [(below, where, 0), (above, where, CODE_TOP)]
+    return min(candidates, key=lambda item: item[0])
+
+
+def range_table(items):
+    least, where, end = least_range_left(items)
+    lines = ["| Run | Tuned code | Needed code | Codes left below | Codes left above |",
+             "|---|---|---|---|---|"]
+    for place_name, code, needed in items:
+        below, above = range_left(needed)
+        lines.append(f"| {place_name} | {code} | {needed:.2f} | {below:+.2f} | {above:+.2f} |")
+    lines += ["", f"The least reach left is {least:+.2f} codes, at {where} towards code {end}."]
+    return "\n".join(lines)
+
+
 # LOCK TRANSIENT
 def lock_windows(time_s, code, locked, trains, threshold, count_from_s, merge_s=100e-9):
     """(end time, code, count) of every count window of a tuning run, up to the lock.
@@ -487,29 +531,94 @@ def plot_im3(run, folder, where="tt"):
 LAYOUT_PICTURES = ("faiqua_opamp_layout.png", "faiqua_capbank_layout.png")
 
 
-def drift_section(drift):
-    """The drift record's table, from the run folder of make drift; no drift run raises."""
+def last_log_line(drift, corner):
+    """The last line of a drift run's log, which says why a run printed no edge."""
+    path = Path(drift, "spec", "drift", corner, "command.log")
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError:
+        return "no log"
+    return lines[-1] if lines else "an empty log"
+
+
+RELOCK_STEP_K = 5   # the relock rule is the nearest relock rounded down to this step
+
+
+def drift_rule(summaries):
+    """Drift range and relock rule from {corner: drift_summary}.
+
+    Returns (least ppm/K, greatest ppm/K, nearest relock) where the nearest relock is
+    (kelvin, corner, "warming" or "cooling") over the relocks that lie within the
+    temperatures read, or None when every one lies beyond them.
+    """
+    if not summaries:
+        raise ValueError("no drift summary to judge")
+    drifts = [summary["drift_ppm_per_k"] for summary in summaries.values()]
+    if not all(math.isfinite(value) for value in drifts):
+        raise ValueError(f"drifts must be numbers: {drifts}")
+    relocks = [(kelvin, corner, direction)
+               for corner, summary in summaries.items()
+               for direction in ("warming", "cooling")
+               for kelvin, beyond in [summary[f"relock_{direction}"]]
+               if not beyond and math.isfinite(kelvin)]
+    nearest = min(relocks) if relocks else None
+    return min(drifts), max(drifts), nearest
+
+
+def drift_rule_text(summaries):
+    low, high, nearest = drift_rule(summaries)
+    text = (f"Over the corners read, the edge at a fixed code moves by {low:.0f} to "
+            f"{high:.0f} ppm/K. ")
+    if nearest is None:
+        return text + "No corner left the band within the temperatures read."
+    kelvin, corner, direction = nearest
+    rule = math.floor(kelvin / RELOCK_STEP_K) * RELOCK_STEP_K
+    return text + (f"The nearest relock within the temperatures read comes after {kelvin:.0f} K "
+                   f"of {direction} at {corner}, so a start pulse should run a new search "
+                   f"whenever the die temperature has moved by {rule} K since the last lock.")
+
+
+def drift_section(drift, name=None):
+    """The drift record's table, from the run folder of make drift.
+
+    A corner that printed no complete set of edges is named below the table with the last
+    line of its log; a folder with no drift run, or with no complete corner, raises.
+    """
     points = tracking.bench_points(drift, "drift")
     if not points:
         raise ValueError(f"{drift} holds no run of the drift bench")
+    unread = []
+    summaries = {}
     for corner, figures in points:
-        tracking.drift_summary(figures)
+        try:
+            summaries[corner] = tracking.drift_summary(figures)
+        except ValueError as error:
+            unread.append((corner, str(error)))
+    if len(unread) == len(points):
+        raise ValueError(f"{drift}: no drift run printed its edges ({unread[0][1]})")
     corners = [corner for corner, _ in points]
-    return [
+    lines = [
         "### Drift after lock",
         "",
         "The code does not move after lock, so the edge follows the resistors' temperature "
         "coefficient until a start pulse runs a new search. Each corner below locked at the "
-        "temperature in its row and read the edge at the code it kept (make drift, "
-        f"{drift}). The relock columns give the temperature change after which the edge "
-        "leaves 5.0 MHz ± 4 %.",
+        "temperature in its row and read the edge at the code it kept "
+        f"({name or f'make drift in {drift}'}). The relock columns give the temperature change after which the "
+        "edge leaves 5.0 MHz ± 4 %; a value marked extrapolated lies beyond -40 or 85 °C. "
+        + drift_rule_text(summaries),
         "",
         tracking.drift_table(points, corners),
         "",
     ]
+    if unread:
+        lines += ["Not read in this record:", ""]
+        lines += [f"- {corner}: {message}; its log ends with: {last_log_line(drift, corner)}"
+                  for corner, message in unread]
+        lines.append("")
+    return lines
 
 
-def write(run, name, doc, config, drift=None):
+def write(run, name, doc, config, drift=None, drift_name=None):
     """The datasheet and its curves, written only once every part of it has been made."""
     doc = Path(doc)
     for picture in LAYOUT_PICTURES:
@@ -518,7 +627,7 @@ def write(run, name, doc, config, drift=None):
     with tempfile.TemporaryDirectory() as staging:
         text = render(Path(run), name, config, Path(staging))
         if drift:
-            text = text.replace("### Drawn cells", "\n".join(drift_section(Path(drift)))
+            text = text.replace("### Drawn cells", "\n".join(drift_section(Path(drift), drift_name))
                                 + "\n### Drawn cells", 1)
         for picture in sorted(Path(staging).glob("datasheet_*.png")):
             shutil.move(picture, doc.parent / picture.name)
@@ -585,6 +694,16 @@ def render(run, name, config, folder):
         "",
         "![Cutoff at the fixed code and at the tuned code of every response run]"
         "(datasheet_spread.png)",
+        "",
+        "### Tuning range",
+        "",
+        "The needed code is the unrounded code at which the replica would run at the loop's "
+        "target, read from the replica's frequency at the locked code in the same run. The "
+        f"bank's 5-bit range is 0 to {CODE_TOP}: a needed code below 0 or above {CODE_TOP} is "
+        "clipped, and the edge then moves with the excess. "
+        f"{netlist('response')}",
+        "",
+        range_table(needed_codes(run)),
         "",
         "## Curves",
         "",
@@ -659,12 +778,13 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--doc", required=True)
     parser.add_argument("--drift", help="run folder of make drift, for the drift table")
+    parser.add_argument("--drift-name", help="the drift run, as the datasheet names it")
     args = parser.parse_args(argv)
     import matplotlib
 
     matplotlib.use("Agg")
     try:
-        write(args.run, args.name, args.doc, args.config, args.drift)
+        write(args.run, args.name, args.doc, args.config, args.drift, args.drift_name)
     except ValueError as error:
         raise SystemExit(f"datasheet: {error}")
     print(f"datasheet: written to {args.doc}")

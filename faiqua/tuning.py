@@ -169,8 +169,14 @@ class Lock:
 
     @property
     def clipped(self):
-        """1 when the search stopped on an end code with the count still off TARGET."""
-        return int(self.code in (0, 31) and abs(self.count - target_count()) > 1)
+        """1 when the search stopped on an end code with a count that asks for a code past it.
+
+        The count grows as the replica slows, so code 0 is clipped when the count lies above
+        TARGET by more than one, and code 31 when it lies below by more than one; a count off
+        TARGET the other way asks for a code inside the range.
+        """
+        error = self.count - target_count()
+        return int((self.code == 0 and error > 1) or (self.code == 31 and error < -1))
 
     def figures(self):
         """The lock figures that every tuned bench prints."""

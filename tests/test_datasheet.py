@@ -70,16 +70,59 @@ def test_spread_table_groups_corners_and_samples():
                         "4.974 to 5.080 MHz (-0.5 to +1.6 %) |")
 
 
-def test_response_cutoffs_fail_without_the_fixed_code(tmp_path):
-    folder = tmp_path / "spec" / "response" / "tt"
+def response_log(run, text):
+    """A run folder holding one response run at tt that printed text."""
+    folder = run / "spec" / "response" / "tt"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("code = 13\nfc_mhz = 4.97544\ncpu_s = 100\n")
+    (folder / "command.log").write_text(text)
+    return run
+
+
+def test_response_cutoffs_fail_without_the_fixed_code(tmp_path):
+    response_log(tmp_path, "code = 13\nfc_mhz = 4.97544\ncpu_s = 100\n")
     with pytest.raises(ValueError, match="fixed_fc_mhz"):
         datasheet.response_cutoffs(tmp_path)
     with pytest.raises(ValueError, match="fixed_fc_mhz"):
         datasheet.response_cutoffs(CASES / "datasheet_run_garbled")
     with pytest.raises(ValueError, match="no run folder"):
         datasheet.response_cutoffs(tmp_path / "missing")
+
+
+# TUNING RANGE
+def test_range_left_of_a_needed_code():
+    assert datasheet.range_left(0.5) == (0.5, 30.5)
+    assert datasheet.range_left(-0.25) == (-0.25, 31.25)
+    assert datasheet.range_left(30.75) == (30.75, 0.25)
+
+
+def test_needed_codes_in_corner_then_sample_order():
+    assert datasheet.needed_codes(CASES / "datasheet_run") == [
+        ("tt", 13, 12.4203), ("slow_hot", 0, -0.102), ("tt sample 1", 13, 12.61),
+        ("tt sample 2", 12, 12.38)]
+
+
+@pytest.mark.parametrize("items", [
+    [("a", 0, 0.4), ("b", 31, 30.8)], [("b", 31, 30.8), ("a", 0, 0.4)]])
+def test_least_range_left_in_either_order(items):
+    least, where, end = datasheet.least_range_left(items)
+    assert (round(least, 6), where, end) == (0.2, "b", 31)
+
+
+def test_range_table_states_the_least_reach():
+    lines = datasheet.range_table(datasheet.needed_codes(CASES / "datasheet_run")).splitlines()
+    assert lines[3] == "| slow_hot | 0 | -0.10 | -0.10 | +31.10 |"
+    assert lines[-1] == "The least reach left is -0.10 codes, at slow_hot towards code 0."
+
+
+def test_needed_codes_fail_on_garbled_or_missing_values(tmp_path):
+    with pytest.raises(ValueError, match="needed_code"):
+        datasheet.needed_codes(CASES / "datasheet_run_garbled")
+    with pytest.raises(ValueError, match="needed_code"):
+        datasheet.needed_codes(response_log(tmp_path, "code = 13\nneeded_code = nan\n"))
+    with pytest.raises(ValueError, match="needed code"):
+        datasheet.range_left(float("nan"))
+    with pytest.raises(ValueError, match="no needed code"):
+        datasheet.least_range_left([])
 
 
 # LOCK WINDOWS
@@ -225,9 +268,49 @@ def test_drift_section_gives_the_record_table():
     assert "| -480 |" in table
 
 
-def test_drift_section_refuses_a_run_without_an_edge():
+def summary(drift, warming, cooling):
+    return {"drift_ppm_per_k": drift, "relock_warming": warming, "relock_cooling": cooling}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_rule_takes_the_nearest_relock_within_the_range(order):
+    summaries = dict(list({
+        "slow_85c": summary(-378.0, (121.0, True), (32.4, False)),
+        "fast_85c": summary(-718.0, (29.0, True), (55.0, False)),
+        "tt": summary(-479.0, (88.0, False), (70.0, True)),
+    }.items())[::order])
+    low, high, nearest = datasheet.drift_rule(summaries)
+    assert (low, high) == (-718.0, -378.0)
+    # the 29 K of fast_85c lies beyond 85 C and does not count
+    assert nearest == (32.4, "slow_85c", "cooling")
+    text = datasheet.drift_rule_text(summaries)
+    assert "after 32 K of cooling at slow_85c" in text
+    assert "moved by 30 K since the last lock" in text
+
+
+def test_drift_rule_without_a_relock_in_range_or_with_garbled_drift():
+    only_beyond = {"tt": summary(-479.0, (88.0, True), (70.0, True))}
+    assert datasheet.drift_rule(only_beyond)[2] is None
+    assert "No corner left the band" in datasheet.drift_rule_text(only_beyond)
     with pytest.raises(ValueError):
-        datasheet.drift_section(CASES / "drift_run")
+        datasheet.drift_rule({"tt": summary(float("nan"), (1.0, False), (1.0, False))})
+    with pytest.raises(ValueError):
+        datasheet.drift_rule({})
+
+
+def test_drift_section_names_a_run_without_an_edge():
+    text = "\n".join(datasheet.drift_section(CASES / "drift_run"))
+    assert "| tt | 27 | 12 | 11.99 | 5.148 | 5.020 | 4.845 |" in text
+    assert ("- slow_27c: figures edge_85_mhz are missing; its log ends with: "
+            "edge_27_mhz = 5.069") in text
+
+
+def test_drift_section_refuses_a_run_with_no_complete_corner(tmp_path):
+    folder = tmp_path / "spec" / "drift" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("lock_temp_c = 27\ncode = 12\nedge_27_mhz = 5.0\n")
+    with pytest.raises(ValueError, match="no drift run printed its edges"):
+        datasheet.drift_section(tmp_path)
 
 
 def test_drift_section_refuses_a_folder_without_drift_runs(tmp_path):

@@ -142,7 +142,9 @@ def test_last_window_count_needs_a_whole_window():
 
 
 @pytest.mark.parametrize("code, offset, clipped", [
-    (0, 5, 1), (0, 1, 0), (31, -5, 1), (31, -1, 0), (12, 5, 0), (12, -5, 0)])
+    (0, 5, 1), (0, 1, 0), (31, -5, 1), (31, -1, 0), (12, 5, 0), (12, -5, 0),
+    # off TARGET towards the inside of the range: the nearer end code, not a clipped search
+    (0, -5, 0), (31, 2, 0)])
 def test_clipped_only_on_an_end_code_off_target(code, offset, clipped):
     lock = tuning.Lock(code_init=16, code=code, windows=1, lock_time_s=1e-5,
                        count=tuning.target_count() + offset, needed_code=code)

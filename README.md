@@ -25,19 +25,19 @@ reference. The ripple-band edge is then 5.0 MHz.
 
 <!-- results: written by make results (faiqua/results.py) up to the end marker -->
 
-Worst figure over the corners of each main row, from signoff run signoff/faiqua.toml in .ci/run
-of commit a5ecce7 on a clean clone, 8 cores. doc/results.md holds every row at every corner.
+Worst figure over the corners of each main row, from .ci/run of commit a772dc9 on a clean clone,
+8 cores. doc/results.md holds every row at every corner.
 
 | Row | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| Tuned ripple-band edge | 4.8 to 5.2 MHz | 5.158 MHz | slow_hot | schematic | pass |
-| Passband ripple to 4.5 MHz | ≤ 1.5 dB | 1.383 dB | slow_hot | schematic | pass |
-| Rejection at 15 MHz | ≥ 55 dB | 70.56 dB | fast_cold | schematic | pass |
-| Differential phase margin of each op-amp | ≥ 45 deg | 52.89 deg | fast_cold | schematic | pass |
-| Input noise, 0.1 to 4.5 MHz | ≤ 50 nV/rtHz | 38.17 nV/rtHz | slow_hot | schematic | pass |
-| IM3, two tones of 250 mV peak | ≤ -50 dBc | -74.1 dBc | tt | schematic | pass |
-| Supply current after lock | ≤ 16 mA | 8.838 mA | tt | schematic | pass |
-| Model's cutoff error against the transistors | ≤ 2 % | 1.882 % | slow_cold_rc_low | schematic | pass |
+| Tuned ripple-band edge | 4.8 to 5.2 MHz | 5.116 MHz | slow_hot | schematic | pass |
+| Passband ripple to 4.5 MHz | ≤ 1.5 dB | 0.4931 dB | slow_hot | schematic | pass |
+| Rejection at 15 MHz | ≥ 55 dB | 68.91 dB | slow_hot | schematic | pass |
+| Differential phase margin of each op-amp | ≥ 45 deg | 50.45 deg | fast_cold | schematic | pass |
+| Input noise, 0.1 to 4.5 MHz | ≤ 50 nV/rtHz | 37.58 nV/rtHz | slow_hot | schematic | pass |
+| IM3, two tones of 250 mV peak | ≤ -50 dBc | -71.61 dBc | tt | schematic | pass |
+| Supply current after lock | ≤ 16 mA | 8.778 mA | tt | schematic | pass |
+| Model's cutoff error against the transistors | ≤ 2 % | 0.9972 % | fast_cold | schematic | pass |
 
 signoff labels a row schematic when any cell of its bench is, and faiqua_bias and
 faiqua_comparator are not drawn. faiqua_opamp and faiqua_capbank are simulated as their
@@ -55,7 +55,9 @@ switches, so the whole bank has one Ron·C at every code. Its phase lead offsets
 op-amps' lag, which would otherwise raise each section's Q by more at the low codes, where the
 pole frequencies are highest. An off unit's node is leaked to vhold (0.72 of vdd, from the bias
 block's vcm string) through a pfet 20 µm long, so in the band it follows the output through its
-own plates, loads the op-amp by its parasitic alone and keeps its junctions reverse-biased.
+own plates and loads the op-amp by its parasitic and the leak's 0.5 µS or so. The junctions
+stay off: with the IM3 tones at slow_hot on code 0, a scratch transient (schematic bank) put
+0.21 V of forward bias at most on an off unit's n+ to p-well junction.
 Metal5 shields on vdd between the bit buses keep one bit's state out of the next bit's step.
 
 ## Results
@@ -77,22 +79,32 @@ Both drawn cells are also signed off alone on Magic's netlist, with SIGNOFF PASS
 | Cell | Row | Limit | Extracted layout | Area |
 |---|---|---|---|---|
 | faiqua_opamp | Phase margin, worse of the differential and CM loops | ≥ 45° | 52.0° at slow_cold_rc_low, 57.4 to 62.1° at the other corners | 10,397 µm² |
-| faiqua_capbank | Largest step within ±25 % of mid-code | ≤ 2.5 % | 2.39 to 2.46 % | 21,666 µm² |
+| faiqua_capbank | Largest step within ±25 % of mid-code | ≤ 2.5 % | 2.42 to 2.45 % | 31,730 µm² |
 
 Both rows come from `signoff run` of the two cells' configurations, on Magic's netlist, in the
 CI run that `doc/results.md` names.
 
-The tuning range is nearly all used. With both cells extracted, top in the CI run that
-`doc/results.md` names gave needed codes (the unrounded code at which the replica would run at
-5.0 MHz) of 0.21 at slow_hot, 2.77 at slow_cold, 12.42 at tt and 30.69 at fast_cold, and every
-search ended on the nearest code with its last count within one of the target of 125: code 0
-with 124 at slow_hot and code 31 with 125 at fast_cold. Earlier runs printed a clipped search
-at slow_hot and in one fast_cold mismatch sample; they read the count of the other code's
-window after the logic stepped back, which doc/design_failures.rst describes, and the mismatch
-record still carries those flags from its run before the fix.
-`doc/datasheet.md` gives the design, its ports, the results table and the curves, with the
-cutoff at the fixed code 16 (3.53 to 6.40 MHz over the corners) against the tuned cutoff
-(4.86 to 5.16 MHz), all from the same CI run.
+The tuning range is all used, and 5 bits cannot leave a code of margin at each end. The
+needed code is the unrounded code at which the replica would run at the loop's target, read
+from the replica's own zero crossings at the locked code in the same run. With both cells
+extracted, the response bench in the CI run that `doc/results.md` names gave needed codes of
+-0.03 at slow_hot, 2.44 at slow_cold, 11.95 at tt, 30.52 at fast_cold and 30.82 at
+slow_cold_rc_low, so slow_hot lies 0.03 code below code 0 and is clipped there (its edge is
+5.116 MHz, within the specification's limit), and slow_cold_rc_low keeps 0.18 code of reach.
+At the crossings of the specification's ranges (`make crossings`, doc/crossings.md, run on
+commit a772dc9) the needed code reached -0.30 at ff, 85 °C, 1.9 V with high resistors and
+capacitors, where the edge at code 0 was still 5.043 MHz, and 30.82 at slow_cold_rc_low.
+The bank's C(31)/C(0) is 1.785 to 1.812 over the corners (the bank bench of the same run), and the
+largest step within ±25 % of mid-code 2.42 to 2.45 % against the specification's 2.5 %: with
+31 equal units, a code more at each end would need a ratio of 1.88 to 1.89 and a step of 2.6
+to 2.7 %.
+A clipped code costs edge: at slow_hot, about 0.1 % for 0.03 code. With the replica exactly on
+its target, the edge would lie at -1.5 to +2.4 % of 5.0 MHz over the corners of that run
+(+2.4 % at slow_hot), wider than the ±1.5 % aimed at this round; doc/design_failures.rst
+gives the three attempts and the cause, the edge's fall against the replica across the codes.
+`doc/datasheet.md` gives the design, its ports, the results table, the tuning range left at
+every corner and the curves, with the cutoff at the fixed code 16 against the tuned cutoff
+(4.91 to 5.12 MHz), all from the same CI run.
 `make crossings` (doc/crossings.md) and `make mismatch` (doc/mismatch.md) record the runs at
 the crossings of the specification's ranges and the mismatch samples at the extreme corners,
 outside CI. `make tracking` (doc/tracking.md) records the edge against the replica's frequency
@@ -101,13 +113,14 @@ at -40, 27 and 85 °C at the code locked at one temperature, with the relock rul
 tables of earlier runs and names its own run by `LABEL=...` (the short commit by default).
 
 The code stays where the search left it, so the edge follows the resistors' temperature
-coefficient after lock. In `make drift` on commit cea7874 (doc/drift.md, extracted op-amp and
-bank), the edge at a fixed code fell by 358 to 378 ppm/K at the slow corner, 479 ppm/K at tt
-and 691 to 718 ppm/K at the fast corner. The nearest relock came after 32 K of cooling from a
-lock at 85 °C at the slow corner, so a start pulse should run a new search whenever the die
-temperature has moved by 30 K since the last lock. The lock at ff, 1.9 V and 27 °C could not be
-read in that record, because one comparator decision in its last window was false; that fault
-is open in `signoff/pending`.
+coefficient after lock. In `make drift` on commit a772dc9 (doc/drift.md, run after, circuit
+of commit cea7874, extracted op-amp and bank), the edge at a fixed code fell by 358 to
+378 ppm/K at the slow corner, 479 ppm/K at tt and 691 to 718 ppm/K at the fast corner. The
+nearest relock came after 32 K of cooling from a lock at 85 °C at the slow corner, so a start
+pulse should run a new search whenever the die temperature has moved by 30 K since the last
+lock. The lock at ff, 1.9 V and 27 °C could not be read in that record, nor in an earlier run
+of the same record on commit f731de2, because one comparator decision in its last window was
+false; that fault is open in `signoff/pending`.
 
 Noise comes from .noise of the filter at its locked code with the replica and comparator
 powered down, as after lock; ngspice has no periodic noise analysis, so the clocked parts'
@@ -127,10 +140,11 @@ gives the equations, the block runs and what the model leaves out.
 The bench model runs those block simulations, the transistor tuning loop and .ac, the model's
 .ac at the same code and the model's own loop with faiqua_tune in d_cosim, at every corner;
 its row model_agreement holds the two cutoffs within 2 %. In the CI run that
-`doc/results.md` names, the model's cutoff was within 0.28 % of the extracted circuit's at tt,
-0.62 to 0.97 % at slow_hot, slow_cold and fast_cold, and 1.88 % at slow_cold_rc_low, where the
-code is 31; the error grows towards either end of the code range. Two records run the model
-where transistors would take too long, failures included:
+`doc/results.md` names, the model's cutoff was within 0.27 to 0.47 % of the extracted
+circuit's at tt, slow_hot and slow_cold, 0.88 % at slow_cold_rc_low and 1.00 % at fast_cold,
+both on code 31. Two records run the model where transistors would take too long, failures
+included. Both were last run on commit a5ecce7, before the bank and the switches were mended,
+and were not run again on the mended design:
 
 - `make model-lock` (doc/model_lock.md): the model's loop from code 0 and from code 31 at every
   corner, each checked against the code that the model's own replica needs. On commit a5ecce7
@@ -138,7 +152,8 @@ where transistors would take too long, failures included:
 - `make model-linearity` (doc/model_linearity.md): IM3 of the 1.5 and 2 MHz tones from 50 to
   500 mV peak differential each, and the 1 dB compression point at 1 MHz, at every corner. On
   commit a5ecce7 the model gave -75.8 to -82.5 dBc at 250 mV, against -74.1 dBc of the
-  extracted circuit at tt in CI, so it is a few dB optimistic; the filter model's only
+  extracted circuit at tt in that commit's CI, so it is a few dB optimistic; the filter
+  model's only
   distortion is the op-amp's swing limit.
 
 The logic bench also runs faiqua_tune in ngspice through d_cosim against the model's replica,
@@ -193,7 +208,10 @@ windows, slow_hot on 0 in 17, slow_cold on 3 in 14 and fast_cold on 30 in 15, wi
 of 4.957 to 5.158 MHz; fast_cold alone took 77 CPU minutes.
 `make datasheet RUN=folder RUN_NAME="which run"` writes `doc/datasheet.md` and its curves
 (`doc/datasheet_*.png`) from a finished run of `signoff run signoff/faiqua.toml`, and stops on
-any file or figure that the run lacks. It installs matplotlib first (`make datasheet-deps`),
+any file or figure that the run lacks. It adds the drift table, the drift per kelvin and the
+relock rule from the run folder of `make drift` (`DRIFT=build/records/drift`, named by
+`DRIFT_NAME="which run"`), and lists any corner of that record that printed no edges. It
+installs matplotlib first (`make datasheet-deps`),
 which nothing else needs.
 
 `.ci/run` installs the missing Debian packages, checks the tools of the machine image, runs
@@ -208,31 +226,33 @@ every corner and holds each figure to the specification's limits in
 means that everything that failed is on the pending list.
 
 Every command bench prints its CPU time as `cpu_s`. In the CI run that `doc/results.md` names
-(commit a5ecce7, both drawn cells extracted, 8 cores, nothing else running), the whole of
-`.ci/run` took 34.2 minutes of wall time, and the command benches of `signoff run
-signoff/faiqua.toml` printed 127 CPU minutes in all. The long benches, by their worst corner,
-in CPU minutes and wall minutes of that run:
+(commit a772dc9, both drawn cells extracted, 8 cores, no other simulation running), the whole of
+`.ci/run` took 42.1 minutes of wall time, and the command benches of `signoff run
+signoff/faiqua.toml` printed 151 CPU minutes in all. top at fast_cold (the whole circuit
+from power-up to a lock in two windows from code 30) set the length of that signoff run, whose
+spec check took 24.3 minutes. The long benches, by their worst corner, in CPU minutes and
+wall minutes of that run:
 
 | Bench | Worst corner | CPU min | Wall min | Time-out min |
 |---|---|---|---|---|
-| top | fast_cold | 14.6 | 14.7 | 120 |
-| loopgain | fast_cold | 8.6 | 8.7 | 60 |
-| response | fast_cold | 7.3 | 7.4 | 60 |
-| model | fast_cold | 7.1 | 7.1 | 60 |
-| im3 | tt | 3.3 | 3.4 | 30 |
-| startup | fast_cold | 2.3 | 2.4 | 30 |
-| lock | tt | 2.2 | 2.2 | 60 |
-| noise | tt | 2.0 | 2.0 | 30 |
+| top | fast_cold | 24.2 | 24.3 | 120 |
+| loopgain | fast_cold | 9.1 | 9.2 | 60 |
+| response | fast_cold | 8.0 | 8.1 | 60 |
+| model | fast_cold | 7.6 | 7.6 | 60 |
+| im3 | tt | 2.9 | 2.9 | 30 |
+| startup | fast_cold | 2.7 | 2.8 | 30 |
+| lock | tt | 2.4 | 2.4 | 60 |
+| noise | tt | 1.8 | 1.8 | 30 |
 | logic | its own | not printed | 0.8 | 5 |
-| flow | its own | not printed | 3.9 | 30 |
+| flow | its own | not printed | 3.6 | 30 |
 
-top at tt took 11.3 CPU minutes in that signoff run and 9.7 in the main job of `make`, which
-runs it alone. Each time-out is more than twice its bench's wall time in that run. On 2 cores
-(`.ci/run` of commit 8160cd8, before the model, on a clean clone, pinned to two cores with
-`taskset -c 0,1`, CI=true, empty HOME), CI passed in 65.1 minutes of wall time, of which
-`signoff run signoff/faiqua.toml` took 52 minutes, for 87 CPU minutes of command benches in
-its 8-core run. The model bench and the fixed-code sweep have since added about 40 CPU
-minutes; scaled the same way, a 2-core run would take about 90 minutes, which was not run.
+top at tt took 12.9 CPU minutes in that signoff run and 14.7 in the main job of `make`, which
+runs it alone. Each time-out is more than twice its bench's wall time in that run. The run
+before it, of commit f731de2 on the same circuit, took 34.4 minutes, with top at fast_cold
+at 21.3 wall minutes; the cause of the difference was not looked into. The commit since
+saves the replica's two outputs at every time point of the loop runs. On 2 cores, the last
+run was the review's `.ci/run` of commit 1a03b6b, before this round's mends, on a clean clone pinned to two cores: 79.1 minutes of the 120 allowed. No
+2-core run was made of the mended design.
 
 ## Repository
 
