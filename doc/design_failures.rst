@@ -548,5 +548,5 @@ the nearer code, inside the range.
 
 Fix: the count grows as the replica slows, so code 0 is clipped only with a count above TARGET
 by more than one, and code 31 only with a count below it by more than one. tests/test_tuning.py
-holds a case of each end off TARGET towards the inside. The crossings record kept its one flag,
-at ff, 85 °C with high passives, where the needed code is -0.30.
+holds a case of each end off TARGET towards the inside. The crossings record's one flag, at ff,
+85 °C with high passives, where the needed code is -0.30, is the same under either rule.

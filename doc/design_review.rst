@@ -302,19 +302,21 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        about 1.3 V, with a corner of 50 kHz or less, so that no swing forward-biases a junction
        and the unit loads the output by its parasitic alone. A hard AC ground is ruled out by
        finding 34. The filter's resistors are trimmed again afterwards
-     - Fixed. Each off unit is leaked to vhold (0.72 vdd) by a pfet 20 µm long, 1.7 to 3.1 MOhm
+     - Mostly fixed; the leak's corner and the forward bias miss the plan (``signoff/pending``,
+       off_unit_hold). Each off unit is leaked to vhold (0.72 vdd) by a pfet 20 µm long, 1.7 to 3.1 MOhm
        over the corners, and metal5 shields on vdd separate the bit buses. In the CI run of commit
        a772dc9 (response bench, extracted op-amp and bank) the ripple was 0.17 to 0.49 dB at the
        five corners, 0.49 dB at slow_hot on code 0, and 0.38 to 0.44 dB over the tt mismatch
-       samples; the crossings record on the same commit gave 0.17 to 0.46 dB. The leak's corner is
-       24 kHz with 16 Cu and 48 kHz with 8, but 97, 194 and 390 kHz for bits 2, 1 and 0, above the
-       50 kHz asked for: 20 µm is the kit's longest pfet, and no series stack was drawn. Above its
-       corner a group loads the output by about the leak's conductance, some 0.5 µS, whatever its
-       size. A scratch transient of the IM3 tones at slow_hot on code 0 (schematic bank) swung the
-       off units' nodes from 0.64 to 1.68 V, so the n+ to p-well junction reached 0.21 V of
-       forward bias and the leaker's p+ to n-well junction none. Loop gain in the same CI run:
-       slow_hot on code 0, 58.8° DM and 57.7° CM; fast_cold on code 31, 50.4° and 58.9°;
-       slow_cold_rc_low on code 31, 50.5° and 47.8°
+       samples; the crossings record on the same commit gave 0.17 to 0.46 dB, and the mismatch
+       record on commit 17dca33 (doc/mismatch.md) 0.49 to 0.56 dB over the slow_hot samples,
+       against 1.435 dB before. The leak's corner is 24 kHz with 16 Cu and 48 kHz with 8, but 97,
+       194 and 390 kHz for bits 2, 1 and 0, above the 50 kHz asked for: 20 µm is the kit's longest
+       pfet, and no series stack was drawn. Above its corner a group loads the output by about the
+       leak's conductance, some 0.5 µS, whatever its size. A scratch transient of the IM3 tones at
+       slow_hot on code 0 (schematic bank) swung the off units' nodes from 0.64 to 1.68 V, so the
+       n+ to p-well junction reached 0.21 V of forward bias and the leaker's p+ to n-well junction
+       none. Loop gain in the same CI run: slow_hot on code 0, 58.8° DM and 57.7° CM; fast_cold on
+       code 31, 50.4° and 58.9°; slow_cold_rc_low on code 31, 50.5° and 47.8°
    * - 28
      - The op-amps' finite gain-bandwidth raises Q
      - The ripple is 0.97 dB at tt against the prototype's 0.1 dB, with a 1.85 dB peak at
