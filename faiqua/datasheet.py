@@ -216,7 +216,7 @@ def spread_tables(cutoffs):
 
 
 # TUNING RANGE
-CODE_TOP = 31
+CODE_TOP = tuning.CODE_MAX
 
 
 def range_left(needed_code, top=CODE_TOP):
@@ -603,8 +603,9 @@ def drift_section(drift, name=None):
         "The code does not move after lock, so the edge follows the resistors' temperature "
         "coefficient until a start pulse runs a new search. Each corner below locked at the "
         "temperature in its row and read the edge at the code it kept "
-        f"({name or f'make drift in {drift}'}). The relock columns give the temperature change after which the "
-        "edge leaves 5.0 MHz ± 4 %; a value marked extrapolated lies beyond -40 or 85 °C. "
+        f"({name or f'make drift in {drift}'}). The relock columns give the temperature "
+        "change after which the edge leaves 5.0 MHz ± 4 %; a value marked extrapolated lies "
+        "beyond -40 or 85 °C. "
         + drift_rule_text(summaries),
         "",
         tracking.drift_table(points, corners),

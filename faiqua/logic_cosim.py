@@ -13,7 +13,7 @@ PARAMETERS = bench.ROOT / "model" / "faiqua_parameters_tt.json"
 COSIM_LIBRARY = bench.ROOT / "build" / "cosim" / "faiqua_tune_cosim.so"
 VDD = 1.8
 TEMP = 27
-CODE_MAX = 31
+CODE_MAX = tuning.CODE_MAX
 
 # REPLICA CASES
 # The replica's r3 and r4 are scaled together, which scales its period, so that the needed

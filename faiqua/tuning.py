@@ -13,6 +13,7 @@ COUNTS_PER_CYCLE = 2        # the logic counts both edges of refclk
 PERIODS = 32
 WAIT_CYCLES = 128
 UNIT_RATIO = 0.026          # Cu/C0 of faiqua_capbank
+CODE_MAX = 31               # the bank's 5-bit code runs from 0 to CODE_MAX
 SETTLE_S = WAIT_CYCLES / REFCLK_HZ
 POWER_RAMP_S = 200e-9
 CLOCK_DELAY_S = 250e-9
@@ -176,7 +177,7 @@ class Lock:
         TARGET the other way asks for a code inside the range.
         """
         error = self.count - target_count()
-        return int((self.code == 0 and error > 1) or (self.code == 31 and error < -1))
+        return int((self.code == 0 and error > 1) or (self.code == CODE_MAX and error < -1))
 
     def figures(self):
         """The lock figures that every tuned bench prints."""
