@@ -17,7 +17,7 @@ stable.
 
 We added a start-up path to faiqua_opamp. A weak pfet_01v8 senses the output common mode and,
 while it is low, feeds an nfet mirror that pulls both first-stage outputs down, which turns the
-output pfets on. With the outputs at mid-supply the pfet's |Vth| of about 1 V leaves it under a
+output pfets on. With the outputs at mid-supply the pfet's ``|Vth|`` of about 1 V leaves it under a
 nanoamp. The tuning loop and top runs now ramp vdd and ibias from zero, so that every corner
 starts from power-up and not from an operating point picked by the solver.
 
@@ -541,8 +541,8 @@ Clipped flag raised on the nearer end code
 
 The tuned benches print clipped, meant to say that the search stopped on code 0 or 31 because
 the range ended there. It was raised whenever the last count at an end code lay more than one
-off TARGET, in either direction. A first run of the mismatch record on commit a772dc9 (its
-table replaced by the rerun in doc/mismatch.md) flagged six of the eight fast_cold samples:
+off TARGET, in either direction. A first run of the mismatch record on commit a772dc9
+(extracted op-amp and bank; its table replaced by the rerun in doc/mismatch.md) flagged six of the eight fast_cold samples:
 each stopped on code 31 with a count of 252 and a needed code near 30.5, so code 31 was simply
 the nearer code, inside the range.
 

@@ -349,14 +349,14 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        with a cancelling tc1 that ngspice models. Every tuned bench prints the margin left at
        each end of the code range, and the datasheet states it per corner
      - Partly fixed; the margin asked for is out of reach. C(31)/C(0) is 1.785 to 1.812 over the
-       corners (bank bench, CI run of commit a772dc9), with the largest step 2.42 to 2.45 %
-       (``signoff run signoff/faiqua_capbank.toml``). In that run the needed codes ran from -0.03
-       at slow_hot to 30.82 at slow_cold_rc_low, and at the crossings (doc/crossings.md, same
-       commit) from -0.30 at ff, 85 °C with high passives, whose edge at code 0 was 5.043 MHz, to
-       30.82. A code of margin at each end would need a ratio of 1.88 to 1.89 and a step of 2.6 to 2.7 %, so
-       5 binary bits cannot give it. The response, top and loop benches print needed_code,
-       code_distance and clipped; the README and the datasheet's tuning-range table state the
-       reach left
+       corners (bank bench on the extracted bank, CI run of commit a772dc9), with the largest step
+       2.42 to 2.45 % (``signoff run signoff/faiqua_capbank.toml``). In that run the needed codes
+       ran from -0.03 at slow_hot to 30.82 at slow_cold_rc_low, and at the crossings
+       (doc/crossings.md, same commit) from -0.30 at ff, 85 °C with high passives, whose edge at
+       code 0 was 5.043 MHz, to 30.82. A code of margin at each end would need a ratio of 1.88 to
+       1.89 and a step of 2.6 to 2.7 %, so 5 binary bits cannot give it. The response, top and
+       loop benches print needed_code, code_distance and clipped; the README and the datasheet's
+       tuning-range table state the reach left
    * - 30
      - The cutoff drifts after lock
      - At code 12 and tt the edge is 5.218, 5.079 and 4.900 MHz at -40, 27 and 85 °C, so a lock
@@ -368,12 +368,12 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        the temperature change after which a new search (a start pulse) is needed to stay within
        4 %
      - Recorded. ``make drift`` (doc/drift.md) locks at one temperature and reads the edge at the
-       others, before and after this round. On commit a772dc9 (circuit of cea7874) the edge at a
-       fixed code moved by -358 to -378 ppm/K at the slow corner, -479 ppm/K at tt and -691 to
-       -718 ppm/K at the fast corner, and the nearest relock came after 32 K. The README and the
-       datasheet give the drift per kelvin and the rule of a new search after 30 K. The lock at
-       ff, 1.9 V and 27 °C was not read, for a false comparator decision that stays open in
-       ``signoff/pending``
+       others, before and after this round. On commit a772dc9 (circuit of cea7874, extracted
+       op-amp and bank) the edge at a fixed code moved by -358 to -378 ppm/K at the slow corner,
+       -479 ppm/K at tt and -691 to -718 ppm/K at the fast corner, and the nearest relock came
+       after 32 K. The README and the datasheet give the drift per kelvin and the rule of a new
+       search after 30 K. The lock at ff, 1.9 V and 27 °C was not read, for a false comparator
+       decision that stays open in ``signoff/pending``
    * - 31
      - The lock ends on either neighbour of the needed code
      - One code is about three counts and the rule accepts ±1. The tt mismatch samples split
@@ -387,11 +387,11 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - Fixed. Two comparators decide on the two clock edges and the logic counts half cycles
        against TARGET 250. The replica is trimmed so that code 12 reads within a count of TARGET
        at tt, which the lock row needs, since the ±1 band is now a fifth of a code
-       (doc/design_failures.rst). In the CI run of commit a772dc9 the tt runs and all eight tt
-       mismatch samples ended on code 12 with needed codes of 11.93 to 11.97, the corners within
-       0.56 code of theirs (slow_cold, code 3 against 2.44), and lock at tt went from code 11 to
-       12 in two windows. The crossings record on the same commit ended within 0.55 code, with a
-       count of 253 at fast_cold_rc_high
+       (doc/design_failures.rst). In the CI run of commit a772dc9 (extracted op-amp and bank) the
+       tt runs and all eight tt mismatch samples ended on code 12 with needed codes of 11.93 to
+       11.97, the corners within 0.56 code of theirs (slow_cold, code 3 against 2.44), and lock at
+       tt went from code 11 to 12 in two windows. The crossings record on the same commit ended
+       within 0.55 code, with a count of 253 at fast_cold_rc_high
    * - 32
      - Devices outside the kit's ranges
      - The C0 plates are 30.25 µm, over the kit's 30 µm MIM limit, and the vcm divider's
@@ -423,8 +423,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - Folded into 27: off units and the open half bank are held through the leaker to
        about 1.3 V with a corner of 50 kHz or less
      - Narrow setting done: loop gain at code 0 (slow_hot) and code 31 (fast_cold and
-       slow_cold_rc_low) in the CI run of commit a772dc9, 47.8° or more (row 27). The wide setting
-       is not built, so its loop gain at codes 0 and 31 is planned with it
+       slow_cold_rc_low) in the CI run of commit a772dc9 (extracted op-amp and bank), 47.8° or
+       more (row 27). The wide setting is not built, so its loop gain at codes 0 and 31 is planned
+       with it
    * - 35
      - One code cannot hold the wide edge while the bank's phase lead moves with the code
      - The unit switches lead the phase only where a unit is on, 0 at code 0 and 0.0018 rad at
@@ -435,9 +436,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - Folded into 28: the always-on switch in series with C0 gives one time constant at
        every code
      - Narrow setting done: the always-on switch of row 28 gives the bank one Ron·C at every code,
-       and the fixed-code sweep (doc/tracking.md, run after) shows the edge's fall against the
-       replica from code 0 to 31 cut from 6.0 to 6.1 % to 3.7 to 3.9 %. The wide setting's rows
-       are planned with it
+       and the fixed-code sweep (doc/tracking.md, run after, extracted op-amp and bank) shows the
+       edge's fall against the replica from code 0 to 31 cut from 6.0 to 6.1 % to 3.7 to 3.9 %.
+       The wide setting's rows are planned with it
    * - 36
      - Extra windows to choose the nearer code break the lock row
      - Choosing between the last two codes over more than one window each would take four
@@ -445,8 +446,8 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - serious
      - Folded into 31: more resolution in place of more windows, by counting both edges
        of refclk
-     - Fixed. Both edges of refclk are counted (row 31), and in the CI run of commit a772dc9 a
-       search started one code away locked in two windows (row lock)
+     - Fixed. Both edges of refclk are counted (row 31), and in the CI run of commit a772dc9
+       (extracted op-amp and bank) a search started one code away locked in two windows (row lock)
    * - 37
      - A search in the wide setting cannot count the replica
      - The comparator samples at 20 MHz, while the wide replica would run at 7.2 to 13 MHz with
