@@ -15,7 +15,7 @@ vd2 d2 0 {b2*vdd}
 vd3 d3 0 {b3*vdd}
 vd4 d4 0 {b4*vdd}
 
-xbank top vg d4 d3 d2 d1 d0 vhold vdd 0 faiqua_capbank
+xbank top vg d4 d3 d2 d1 d0 vdd vhold vdd 0 faiqua_capbank
 
 .control
 set num_threads=1

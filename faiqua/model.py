@@ -312,7 +312,7 @@ def bank_deck(corner):
         f"vvhold vhold 0 {0.72 * vdd:g}",
     ]
     lines += [f"vd{bit} d{bit} 0 {{b{bit}*{vdd}}}" for bit in range(5)]
-    lines.append("xbank top vg d4 d3 d2 d1 d0 vhold vdd 0 faiqua_capbank")
+    lines.append("xbank top vg d4 d3 d2 d1 d0 vdd vhold vdd 0 faiqua_capbank")
     steps = []
     for code in BANK_CODES:
         steps += [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(5)]

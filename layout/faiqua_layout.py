@@ -165,7 +165,7 @@ def mim(canvas, x, y, size, cut_pitch=CAPM_CUT_PITCH):
 
 
 # CAPACITOR BANK
-UNIT = 9.74
+UNIT = 6.83
 UNIT_GAP = 2.0
 UNIT_PITCH = UNIT + UNIT_GAP
 COLUMNS = 18
@@ -173,17 +173,20 @@ ORDER = [4, 3, 4, 2, 4, 3, 4, 1, 0, 4, 3, 4, 2, 4, 3, 4]
 BUS_WIDTH = 1.6
 BUS_PITCH = 6.4         # room for a shield between buses
 STUB_OFFSET = 2.5
+STUB_WIDTH = 0.4        # metal4 stub, widened only under its via4
 SHEET_MARGIN = 1.0
 CHANNEL_EDGE = 0.5
 PLATE = 30.0
 PLATE_GAP = 2.0
 SWITCH_FINGERS = {4: 16, 3: 8, 2: 4, 1: 2, 0: 2}
-SWITCH_WIDTH = {4: 10.0, 3: 10.0, 2: 10.0, 1: 10.0, 0: 5.0}
+SWITCH_WIDTH = {4: 5.0, 3: 5.0, 2: 5.0, 1: 5.0, 0: 2.5}
+SWITCH_HEIGHT = 5.0     # widest switch; every switch hangs from one top edge
+DRAIN_RISE = 1.5        # switch top above the drain line
 HOLD_WIDTH = 0.42
 HOLD_LENGTH = 20.0
 HOLD_RAIL = 0.3         # vhold rail over the hold row, metal2
 C0_SWITCH_FINGERS = 38
-C0_SWITCH_WIDTH = 10.0
+C0_SWITCH_WIDTH = 5.0
 SWITCH_LENGTH = 0.15
 
 
@@ -239,12 +242,15 @@ def capbank(layout):
                 canvas.cuts("via3", *cuts, 0.2, 0.8)
                 continue
             # stub to the bit's bus
+            # Keep stubs narrow: each crossing of another bit's bus couples the two bits' nodes,
+            # and bus 0, which all fifteen lower-row stubs cross, gave bit 0 the largest step.
             if row == 2:
                 sx = x + UNIT / 2 - STUB_OFFSET
-                canvas.box("met4", sx - BUS_WIDTH / 2, bus_y[bit] - 0.6, sx + BUS_WIDTH / 2, y + 1.0)
+                canvas.box("met4", sx - STUB_WIDTH / 2, bus_y[bit], sx + STUB_WIDTH / 2, y + 1.0)
             else:
                 sx = x + UNIT / 2 + STUB_OFFSET
-                canvas.box("met4", sx - BUS_WIDTH / 2, y + UNIT - 1.0, sx + BUS_WIDTH / 2, bus_y[bit] + 0.6)
+                canvas.box("met4", sx - STUB_WIDTH / 2, y + UNIT - 1.0, sx + STUB_WIDTH / 2, bus_y[bit])
+            canvas.box("met4", sx - 0.6, bus_y[bit] - 0.6, sx + 0.6, bus_y[bit] + 0.6)
             canvas.box("via4", sx - 0.4, bus_y[bit] - 0.4, sx + 0.4, bus_y[bit] + 0.4)
             low = bus_span[bit][0]
             bus_span[bit][0] = sx - BUS_WIDTH / 2 if low is None else min(low, sx - BUS_WIDTH / 2)
@@ -252,16 +258,17 @@ def capbank(layout):
     # switch block
     switch_x = array_right + SHEET_MARGIN + 6.0
     drain_y = bus_y[0] - 1.6
-    switch_y = drain_y - 8.5
+    switch_top = drain_y + DRAIN_RISE
+    switch_y = switch_top - SWITCH_HEIGHT
     tap_y = switch_y - TAP_GAP - TAP_HEIGHT
-    hold_y = switch_y + 10.0 + GATE_EXTENSION + GATE_BAR + 1.0 + 0.5 + GATE_EXTENSION + GATE_BAR
+    hold_y = switch_top + GATE_EXTENSION + GATE_BAR + 1.0 + 0.5 + GATE_EXTENSION + GATE_BAR
     rail_y = hold_y + HOLD_WIDTH + 0.4
     ntap_y = rail_y + HOLD_RAIL + 0.6
+    groups = [(bit, SWITCH_FINGERS[bit], SWITCH_WIDTH[bit], "d%d" % bit) for bit in (4, 3, 2, 1, 0)]
+    groups.append(("c0", C0_SWITCH_FINGERS, C0_SWITCH_WIDTH, "en"))
     x = switch_x
-    for bit in (4, 3, 2, 1, 0):
-        fingers = SWITCH_FINGERS[bit]
-        width = SWITCH_WIDTH[bit]
-        ny = switch_y + 10.0 - width
+    for bit, fingers, width, gate in groups:
+        ny = switch_top - width
         strips, gate_n, length_n = mos(canvas, "n", x, ny, width, SWITCH_LENGTH, fingers, "top")
         for j, (m0, m1) in enumerate(strips):
             if j % 2 == 0:
@@ -277,32 +284,24 @@ def capbank(layout):
         span = max(length_n, length_p)
         canvas.box("met2", x, drain_y - 0.2, x + span, drain_y + 0.2)
         canvas.box("met2", x, hold_drain - 0.2, x + span, hold_drain + 0.2)
-        # drain riser to the bus
         rx = x + span - 0.4
-        canvas.box("met3", rx - 0.3, drain_y - 0.3, rx + 0.3, bus_y[4] + 0.6)
         for ry in (drain_y, hold_drain):
             canvas.box("via2", rx - 0.1, ry - 0.1, rx + 0.1, ry + 0.1)
-        via_stack(canvas, rx, bus_y[bit], "met3", "met5", 1.2, 1.2)
-        bus_span[bit][1] = rx + BUS_WIDTH / 2
+        if bit == "c0":
+            # C0 riser, out to the plates in metal4
+            canvas.box("met3", rx - 0.3, drain_y - 0.3, rx + 0.3, hold_drain + 0.3)
+            via_stack(canvas, rx, drain_y, "met2", "met4")
+            c0_x = rx
+        else:
+            # drain riser to the bus
+            canvas.box("met3", rx - 0.3, drain_y - 0.3, rx + 0.3, bus_y[4] + 0.6)
+            via_stack(canvas, rx, bus_y[bit], "met3", "met5", 1.2, 1.2)
+            bus_span[bit][1] = rx + BUS_WIDTH / 2
         # gate joint
         canvas.box("met1", x, gate_n[0], x + 0.4, gate_p[1])
-        canvas.label("met1", "d%d" % bit, x + 0.2, (gate_n[1] + gate_p[0]) / 2)
+        canvas.label("met1", gate, x + 0.2, (gate_n[1] + gate_p[0]) / 2)
         x += span + 2.0
-
-    # C0 switch, gate on vdd
-    ny = switch_y + 10.0 - C0_SWITCH_WIDTH
-    strips, gate_n, length_n = mos(canvas, "n", x, ny, C0_SWITCH_WIDTH, SWITCH_LENGTH, C0_SWITCH_FINGERS,
-                                   "top")
-    for j, (m0, m1) in enumerate(strips):
-        if j % 2 == 0:
-            canvas.box("met1", m0, tap_y + 0.06, m1, ny + C0_SWITCH_WIDTH)
-        else:
-            canvas.cuts("via1", m0, drain_y - 0.2, m1, drain_y + 0.2, 0.15, 0.17)
-    canvas.box("met2", x, drain_y - 0.2, x + length_n, drain_y + 0.2)
-    canvas.box("met1", x, gate_n[0], x + 0.4, ntap_y + 0.1)
-    c0_x = x + length_n - 0.4
-    via_stack(canvas, c0_x, drain_y, "met2", "met4")
-    switch_right = x + length_n
+    switch_right = x - 2.0
     canvas.box("met2", switch_x, rail_y, switch_right, rail_y + HOLD_RAIL)
     canvas.label("met2", "vhold", switch_x + 0.5, rail_y + HOLD_RAIL / 2)
 
@@ -311,12 +310,13 @@ def capbank(layout):
 
     # bus shields on vdd
     # An off unit's node follows the output, so two neighbouring buses would couple one bit's
-    # state into the other's step. A vdd line between them turns that into load to ground.
+    # state into the other's step. A vdd line between them turns that into load to ground,
+    # and it runs on over the switch block as far as the shorter of the two buses.
     shield_x = array_right + SHEET_MARGIN + 1.5
     shield_low = min(low for low, _ in bus_span.values())
     for k in range(4):
         sy = bus_y[k] + BUS_PITCH / 2
-        canvas.box("met5", shield_low, sy - BUS_WIDTH / 2, shield_x + 0.8, sy + BUS_WIDTH / 2)
+        canvas.box("met5", shield_low, sy - BUS_WIDTH / 2, bus_span[k + 1][1], sy + BUS_WIDTH / 2)
         canvas.box("via4", shield_x - 0.4, sy - 0.4, shield_x + 0.4, sy + 0.4)
     tie_y = ntap_y + TAP_HEIGHT / 2
     canvas.box("met4", shield_x - 0.8, min(bus_y[0] + BUS_PITCH / 2 - 0.8, tie_y - 0.8), shield_x + 0.8,
@@ -331,7 +331,7 @@ def capbank(layout):
     canvas.label("met1", "vdd", switch_x + 0.5, ntap_y + TAP_HEIGHT / 2)
 
     # isolated p-well
-    hole = db.DBox(switch_x - 1.0, tap_y - 1.0, switch_right + 1.0, switch_y + 10.0 + GATE_EXTENSION + GATE_BAR + 1.0)
+    hole = db.DBox(switch_x - 1.0, tap_y - 1.0, switch_right + 1.0, switch_top + GATE_EXTENSION + GATE_BAR + 1.0)
     deep = db.DBox(hole.left - DNWELL_INSIDE, hole.bottom - DNWELL_INSIDE, hole.right + DNWELL_INSIDE,
                    ntap_y + TAP_HEIGHT + DNWELL_INSIDE)
     canvas.box("dnwell", deep.left, deep.bottom, deep.right, deep.top)
@@ -344,16 +344,15 @@ def capbank(layout):
     tap(canvas, "p", switch_x, sub_y, switch_x + 4.0, sub_y + TAP_HEIGHT)
     canvas.label("met1", "vss", switch_x + 2.0, sub_y + TAP_HEIGHT / 2)
 
-    # C0 plates
+    # C0 plates, one above the other
     plate_x = deep.right + DNWELL_OUTSIDE + 6.0
     plate_span = 2 * PLATE + PLATE_GAP
     strap_top = array_top + SHEET_MARGIN
-    canvas.box("met3", plate_x - SHEET_MARGIN, -SHEET_MARGIN, plate_x + plate_span + SHEET_MARGIN,
+    canvas.box("met3", plate_x - SHEET_MARGIN, -SHEET_MARGIN, plate_x + PLATE + SHEET_MARGIN,
                max(plate_span + SHEET_MARGIN, strap_top))
-    for i in range(2):
-        for j in range(2):
-            mim(canvas, plate_x + i * (PLATE + PLATE_GAP), j * (PLATE + PLATE_GAP), PLATE)
-    canvas.box("met4", plate_x, 0, plate_x + plate_span, plate_span)
+    for j in range(2):
+        mim(canvas, plate_x, j * (PLATE + PLATE_GAP), PLATE)
+    canvas.box("met4", plate_x, 0, plate_x + PLATE, plate_span)
 
     # top strap over the switches
     canvas.box("met3", array_right, strap_top - 3.0, plate_x, strap_top)

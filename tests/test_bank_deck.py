@@ -11,7 +11,7 @@ FIGURES = ["step_pct", "span_pct", "c0_pf", "c16_pf", "c31_pf"]
 def ideal_bank(weights=(16, 8, 4, 2, 1), c0="7p", cu="0.182p", extra=""):
     """A bank of ideal capacitors whose value follows the deck's code parameters."""
     code = " + ".join(f"{weight} * b{4 - index}" for index, weight in enumerate(weights))
-    return (".subckt faiqua_capbank top vg d4 d3 d2 d1 d0 vhold vdd vss\n"
+    return (".subckt faiqua_capbank top vg d4 d3 d2 d1 d0 en vhold vdd vss\n"
             f"cbank top vg {{{c0} + {cu} * ({code})}}\n"
             f"{extra}"
             ".ends\n")
@@ -72,7 +72,7 @@ def test_bank_deck_sees_a_short_msb(tmp_path):
 
 def test_bank_deck_fails_on_a_dead_code(tmp_path):
     # code 31 reads a negative capacitance, as an open or wrongly wired bank would
-    bank = (".subckt faiqua_capbank top vg d4 d3 d2 d1 d0 vhold vdd vss\n"
+    bank = (".subckt faiqua_capbank top vg d4 d3 d2 d1 d0 en vhold vdd vss\n"
             "cbank top vg {(b4 * b3 * b2 * b1 * b0 > 0.5) ? -7p : 7p}\n"
             ".ends\n")
     status, log = run_bank_deck(tmp_path, bank)
