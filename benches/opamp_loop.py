@@ -11,7 +11,7 @@ SWEEP = "ac dec 20 100k 3g"
 # bank code that the loop locks to at each corner
 CODES = {"tt": 12, "slow_hot": 0, "slow_cold": 2, "fast_cold": 30, "slow_cold_rc_low": 30}
 
-# faiqua_capbank as seen from its two ends, off units included
+# one whole bank, two faiqua_capbank halves, as seen from its two ends, off units included
 BANK_C0_F = 7.77e-12
 BANK_UNIT_F = 0.201e-12
 MIM_MAX_SIDE_UM = 30.0

@@ -1,4 +1,5 @@
-"""Whole circuit from reset until locked, supply and output common mode after lock, then .ac."""
+"""Whole circuit from reset until locked, supply and output common mode after lock, the same after
+a change to the wide setting at the kept code, then .ac in both settings."""
 
 import os
 import sys
@@ -9,6 +10,9 @@ from faiqua.spice import read_wrdata
 
 AFTER_LOCK_S = 2e-6
 SETTLE_AFTER_LOCK_S = 1e-6
+AFTER_CHANGE_S = 2e-6
+CHANGE_RUN_S = AFTER_CHANGE_S + 50e-9  # wide reaches the filter a buffer delay after the source
+CM_WINDOW_S = 0.1e-6        # the output common mode is read over this much before AFTER_CHANGE_S
 FULL_RANGE = "FAIQUA_TOP_CODE_INIT"
 
 
@@ -19,7 +23,10 @@ def top_netlist(corner, code_init):
         f"vsrccm srccm 0 {corner.vcm}",
         f"rsrcp srccm inp {decks.SOURCE_LEG_OHM}",
         f"rsrcn srccm inn {decks.SOURCE_LEG_OHM}",
-        "xtop inp inn outp outn refclk ibias start rst_n ci4 ci3 ci2 ci1 ci0 "
+        "* narrow setting until the run raises wide after lock",
+        "vwide widesrc 0 dc 0",
+        "xwidebuf widesrc 0 0 vdd vdd wide sky130_fd_sc_hd__buf_2",
+        "xtop inp inn outp outn refclk ibias start rst_n wide ci4 ci3 ci2 ci1 ci0 "
         "code4 code3 code2 code1 code0 locked vdd 0 faiqua_top",
         f"rload outp outn {decks.LOAD_DIFF_OHM:g}",
         f"cloadp outp 0 {decks.LOAD_SIDE_F:g}",
@@ -43,34 +50,56 @@ def main():
     lock_vectors = [name for name in tuning.LOCK_VECTORS
                     if name not in tuning.CMP_VECTORS + tuning.REPLICA_VECTORS]
     lock_vectors += trains + replica
-    save = lock_vectors + ["v(outp)", "v(outn)", "i(vsupply)"] + inner
-    body = top_netlist(corner, code_init) + tuning.lock_control(corner, t_stop, AFTER_LOCK_S, save)
+    save = lock_vectors + ["v(outp)", "v(outn)", "v(wide)", "i(vsupply)"] + inner
+    change = ("vwide", corner.vdd, CHANGE_RUN_S)
+    body = top_netlist(corner, code_init) + tuning.lock_control(corner, t_stop, AFTER_LOCK_S, save,
+                                                                change)
     folder = corner.folder / "top"
     bench.run(bench.deck(corner, f"whole circuit from code {code_init}", body), folder, "loop")
     lock = tuning.read_lock(folder, corner, code_init, t_stop, save, cmp=trains, replica=replica)
 
     data = read_wrdata(folder / "loop.txt", save)
-    # the run stops AFTER_LOCK_S after lock, at the last point of the data
-    t1 = lock.lock_time_s + SETTLE_AFTER_LOCK_S
-    t2 = float(data.scale[-1])
-    if t2 - t1 < 0.5 * (AFTER_LOCK_S - SETTLE_AFTER_LOCK_S):
-        raise bench.SimulationError(f"the run ended {(t2 - lock.lock_time_s) * 1e6:.2f} us after lock")
-    idd = measure.time_average(data.scale, -data.vectors["i(vsupply)"].real, t1, t2)
+    time = data.scale
+    supply = -data.vectors["i(vsupply)"].real
     common = (data.vectors["v(outp)"] + data.vectors["v(outn)"]).real / 2
-    vocm = measure.time_average(data.scale, common, t1, t2)
+    changes = measure.rising_crossings(time, data.vectors["v(wide)"].real - corner.vcm)
+    if changes.size != 1:
+        raise bench.SimulationError(f"wide rose {changes.size} times, not once after lock")
+    t_change = float(changes[0])
+
+    # narrow setting after lock
+    t1 = lock.lock_time_s + SETTLE_AFTER_LOCK_S
+    if t_change - t1 < 0.5 * (AFTER_LOCK_S - SETTLE_AFTER_LOCK_S):
+        raise bench.SimulationError(f"wide rose {(t_change - lock.lock_time_s) * 1e6:.2f} us after lock")
+    idd = measure.time_average(time, supply, t1, t_change)
+    vocm = measure.time_average(time, common, t1, t_change)
 
     # every section's op-amps alive after the power-up ramp
     inner_error = 0.0
     for positive, negative in (inner[0:2], inner[2:4]):
         level = (data.vectors[positive] + data.vectors[negative]).real / 2
-        inner_error = max(inner_error, abs(measure.time_average(data.scale, level, t1, t2) - corner.vcm))
+        inner_error = max(inner_error, abs(measure.time_average(time, level, t1, t_change) - corner.vcm))
+
+    # wide setting at the kept code
+    t2 = t_change + AFTER_CHANGE_S
+    if time[-1] < t2:
+        raise bench.SimulationError(f"the run ended {(time[-1] - t_change) * 1e6:.2f} us after wide rose")
+    kept = tuning.code_at(data, corner, time[-1])
+    if kept != lock.code:
+        raise bench.SimulationError(f"the code moved from {lock.code} to {kept} after wide rose")
+    wide_idd = measure.time_average(time, supply, t_change + SETTLE_AFTER_LOCK_S, t2)
+    wide_vocm = measure.time_average(time, common, t2 - CM_WINDOW_S, t2)
 
     freq, h = response.response(corner, lock.code, corner.folder / "top_ac")
     figures = response.figures(freq, h)
+    wide_freq, wide_h = response.response(corner, lock.code, corner.folder / "top_ac_wide", wide=True)
+    wide_figures = response.figures(wide_freq, wide_h, wide=True)
     bench.emit(code_init=code_init, **lock.figures(),
                lock_time_us=lock.lock_time_s * 1e6, fc_mhz=figures["fc_mhz"],
                idd_ma=idd * 1e3, vocm_err_mv=abs(vocm - corner.vcm) * 1e3,
-               inner_cm_err_mv=inner_error * 1e3)
+               inner_cm_err_mv=inner_error * 1e3,
+               wide_fc_mhz=wide_figures["fc_mhz"], wide_idd_ma=wide_idd * 1e3,
+               wide_vocm_err_mv=abs(wide_vocm - corner.vcm) * 1e3)
 
 
 # FULL-RANGE TABLE

@@ -550,3 +550,59 @@ Fix: the count grows as the replica slows, so code 0 is clipped only with a coun
 by more than one, and code 31 only with a count below it by more than one. tests/test_tuning.py
 holds a case of each end off TARGET towards the inside. The crossings record's one flag, at ff,
 85 °C with high passives, where the needed code is -0.30, is the same under either rule.
+
+Half bank's step raised by coupling between bit buses
+-----------------------------------------------------
+
+The first drawing of the half bank (two C0 plates, units of 6.83 µm, one 5 µm switch finger a
+unit) gave a largest step of 2.49 to 2.53 % over the four corners of its own configuration
+(bank bench, extracted half bank), against 2.5 %. The step was the one from code 4 to code 5,
+where bit 0 comes in: bit 0 came out about 5 % heavier than an average unit. Its node coupled
+to bit 1's by 5.0 fF where the buses ran side by side over the switch block with no shield,
+and every stub of the lower unit row crossed bit 0's bus.
+
+Fix: the vdd shields run between the buses over the whole switch block, and the metal4 stubs
+are 0.4 µm wide except under their own via4. The step is now 2.39 to 2.45 % (slow_cold), and
+the step from code 3 to code 4, set by Cu/C0 itself (0.0262, as in the whole bank), is next at
+2.43 %.
+
+Wide setting's Q raised by the op-amps' lag
+-------------------------------------------
+
+With each integrator side split into two equal half banks and nothing else changed, the wide
+setting's passband rose across the band to a peak near 9.5 MHz. Scratch .ac runs of the filter
+at the codes that the corners lock to (tt code 12, slow_hot 0, slow_cold 3, fast_cold and
+slow_cold_rc_low 31; extracted op-amp and half bank) gave a wide ripple to 9 MHz of 1.62 dB
+at tt and 2.21 dB at slow_hot, against the 1.5 dB of the wide row, while the narrow ripple
+stayed at 0.16 to 0.48 dB. The op-amps' lag against each section's f0 doubles in the wide
+setting, while the parasitics at the virtual grounds and outputs stay whole against half the
+integrating capacitance, so the switches' lead, which scales with the setting, offsets less of
+it than in the narrow setting, and the R2 predistortion made at tt for the narrow setting
+covers only half of it.
+
+1. Equal halves alone: 1.62 dB at tt and 2.21 dB at slow_hot, as above.
+2. R2 of every section 3 to 5 % lower in both settings (the same scratch runs): the wide ripple
+   came to 0.98 to 1.49 dB at 5 % (slow_hot the worst), but the narrow passband drooped to
+   0.54 to 0.78 dB of ripple and its edge at the fixed codes fell by about 2.5 %, to 4.79 MHz
+   at slow_cold_rc_low.
+3. Fix: a resistor Rq of 13.3 R2 across R2 in each lossy integrator, switched in by wide at
+   the virtual-ground end, so R2 falls to 0.93 R2 in the wide setting only. The same scratch
+   runs gave a wide ripple of 0.30 to 1.38 dB (slow_hot the worst) and a wide edge of 9.66 to
+   10.10 MHz, with the narrow figures unchanged.
+
+Change of setting read past the end of its run
+----------------------------------------------
+
+The first top run with a change of setting (schematic bank, tt) stopped the transient exactly
+2 µs after the wide source stepped, while the bench read the output common mode up to 2 µs
+after wide crossed mid-supply at the filter, a buffer delay later. The bench refused its own
+run. The transient now runs 50 ns past the read window.
+
+A ripple-band edge at one code outside the band it is read in
+-------------------------------------------------------------
+
+The settings bench first compared the two settings' ripple-band edges at code 12. At slow_hot
+and slow_cold, where code 12 puts the narrow edge near 3.8 MHz, the edge search read the
+passband minimum over 0.1 to 4.5 MHz in the stopband and failed. The bench now compares the
+-3 dB frequencies, which need no passband band, and tests/test_response.py holds known
+answers in both orders and a garbled sweep.

@@ -38,8 +38,9 @@ def source_and_load(corner, emf):
     ])
 
 
-def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1"):
-    """Bias block and filter at a code, with the 1 kOhm source and the next stage's load."""
+def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1", wide=False):
+    """Bias block and filter at a code and setting, with the 1 kOhm source and the next
+    stage's load."""
     return "\n".join([
         f"vsupply vdd 0 {corner.vdd}",
         "iref 0 ibias 10u",
@@ -47,8 +48,9 @@ def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1"):
         "* replica held off, as after lock",
         "xbias ibias 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
         code_lines(corner, code),
-        "xfilter inp inn outp outn code4 code3 code2 code1 code0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 "
-        "faiqua_filter",
+        f"vwide wide 0 {corner.vdd if wide else 0}",
+        "xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 "
+        "vdd 0 faiqua_filter",
         source_and_load(corner, emf),
     ])
 

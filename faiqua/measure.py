@@ -105,6 +105,22 @@ def cutoff_hz(freq_hz, h, search_from_hz=15e6, band=(0.1e6, 4.5e6)):
                      f"between {band_high:g} and {search_from_hz:g} Hz")
 
 
+def drop_hz(freq_hz, h, drop_db=3.0):
+    """First frequency at which the gain has fallen drop_db below the gain at the lowest
+    frequency, interpolated linearly in dB against log frequency."""
+    freq = _frequency_axis(freq_hz)
+    gain = gain_db_rel_dc(freq, h)
+    below = np.nonzero(gain <= -drop_db)[0]
+    if below.size == 0:
+        raise ValueError(f"the gain falls only {-gain.min():.2f} dB up to {freq[-1]:g} Hz")
+    index = below[0]
+    if index == 0:
+        raise ValueError("the gain is already down at the lowest frequency")
+    fraction = (-drop_db - gain[index - 1]) / (gain[index] - gain[index - 1])
+    return math.exp(math.log(freq[index - 1])
+                    + fraction * (math.log(freq[index]) - math.log(freq[index - 1])))
+
+
 def ripple_db(freq_hz, h, f_max_hz=4.5e6):
     """Peak-to-peak gain from the lowest frequency given up to f_max_hz."""
     freq = _frequency_axis(freq_hz)

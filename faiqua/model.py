@@ -46,7 +46,7 @@ PAIR_DEVICE = "sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.
 TAIL_RATIO = 2
 
 SECTIONS = ("xs1", "xs2", "xs3")
-BANKS_PER_SIDE = {"xs1": 2, "xs2": 2, "xs3": 1}
+BANKS_PER_SIDE = {"xs1": 4, "xs2": 4, "xs3": 2}
 
 
 class ModelError(bench.SimulationError):
@@ -141,7 +141,7 @@ class Parameters:
         for index, name in enumerate(SECTIONS, start=1):
             values = {**self.sections[name], "banks": BANKS_PER_SIDE[name], **common}
             lines.append(card(f"faiqua_section_{index}", "faiqua_section", values))
-        values = {**self.sections["replica"], "banks": 1, **common, "gm": self.gm,
+        values = {**self.sections["replica"], "banks": 2, **common, "gm": self.gm,
                   "itail": self.itail}
         lines.append(card("faiqua_replica_model", "faiqua_replica", values))
         lines.append(card("faiqua_comparator_model", "faiqua_comparator", {"vdd": vdd}))

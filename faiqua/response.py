@@ -9,12 +9,17 @@ from faiqua.spice import read_wrdata
 
 EDGE_HZ = (3.5e6, 7e6)
 
+# WIDE SETTING
+# Every frequency of the narrow figures doubles: the edge search, the ripple band and the
+# rejection point.
+WIDE_SCALE = 2
+
 # CUTOFF BEFORE TUNING
 FIXED_CODE = 16
 FIXED_EDGE_HZ = (2.5e6, 9e6)    # the corners put the untuned edge from about 3.6 to 6.3 MHz
 
 
-def ac_control(points_per_decade_wide=50, points_per_decade_edge=1000, edge_hz=EDGE_HZ):
+def ac_control(points_per_decade_wide=50, points_per_decade_edge=1000, edge_hz=EDGE_HZ, stop_hz=30e6):
     # fine sweep around the edge, since the edge is read by interpolation
     return f"""
 .control
@@ -22,7 +27,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn)
-ac dec {points_per_decade_wide} 10k 30meg
+ac dec {points_per_decade_wide} 10k {stop_hz:g}
 let hdiff = v(outp) - v(outn)
 wrdata wide.txt hdiff
 ac dec {points_per_decade_edge} {edge_hz[0]:g} {edge_hz[1]:g}
@@ -32,24 +37,29 @@ wrdata edge.txt hdiff
 """
 
 
-def response(corner, code, folder, edge_hz=EDGE_HZ, temp=None):
+def response(corner, code, folder, edge_hz=EDGE_HZ, temp=None, wide=False):
     """Merged wide and edge sweeps of the differential gain from the source EMF.
 
     temp runs the deck at another temperature than the corner's, since the last .temp
-    line in a deck is the one that ngspice uses.
+    line in a deck is the one that ngspice uses. wide runs the filter in its wide setting,
+    over a sweep and edge scaled to it.
     """
-    body = decks.filter_netlist(corner, code)
+    body = decks.filter_netlist(corner, code, wide=wide)
     if temp is not None:
         body += f"\n.temp {temp:g}"
-    body += ac_control(edge_hz=edge_hz)
-    title = f"filter response at code {code}" + ("" if temp is None else f", {temp:g} C")
+    if wide:
+        body += ac_control(edge_hz=tuple(WIDE_SCALE * f for f in edge_hz), stop_hz=40e6)
+    else:
+        body += ac_control(edge_hz=edge_hz)
+    title = (f"filter response at code {code}" + (", wide setting" if wide else "")
+             + ("" if temp is None else f", {temp:g} C"))
     bench.run(bench.deck(corner, title, body, decks.FILTER_UPPER), folder, "response")
     return read_response(folder)
 
 
-def read_response(folder):
+def read_response(folder, files=("wide.txt", "edge.txt")):
     """The wide and edge sweeps of a response run, merged on one frequency axis."""
-    parts = [read_wrdata(Path(folder) / name, ["hdiff"]) for name in ("wide.txt", "edge.txt")]
+    parts = [read_wrdata(Path(folder) / name, ["hdiff"]) for name in files]
     freq = np.concatenate([part.scale for part in parts])
     h = np.concatenate([part.vectors["hdiff"] for part in parts])
     order = np.argsort(freq, kind="stable")
@@ -58,11 +68,13 @@ def read_response(folder):
     return freq[keep], h[keep]
 
 
-def figures(freq, h):
+def figures(freq, h, wide=False):
+    scale = WIDE_SCALE if wide else 1
     return {
-        "fc_mhz": measure.cutoff_hz(freq, h) / 1e6,
-        "ripple_db": measure.ripple_db(freq, h),
-        "rejection_db": measure.rejection_db(freq, h),
+        "fc_mhz": measure.cutoff_hz(freq, h, search_from_hz=15e6 * scale,
+                                    band=(0.1e6, 4.5e6 * scale)) / 1e6,
+        "ripple_db": measure.ripple_db(freq, h, 4.5e6 * scale),
+        "rejection_db": measure.rejection_db(freq, h, 15e6 * scale),
         "dc_gain_db": float(20 * np.log10(abs(h[0]))),
     }
 

@@ -10,16 +10,17 @@ from faiqua.records import NETLIST_NOTE, NETLIST_WORDS, netlists, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# rows of the README's table, in order, with their short names
+# rows of the README's table, in order: the narrow setting's row, the wide setting's (None where
+# the wide setting has none yet) and their short name
 SUMMARY_ROWS = (
-    ("cutoff", "Tuned ripple-band edge"),
-    ("ripple", "Passband ripple to 4.5 MHz"),
-    ("rejection", "Rejection at 15 MHz"),
-    ("phase_margin", "Differential phase margin of each op-amp"),
-    ("noise", "Input noise, 0.1 to 4.5 MHz"),
-    ("im3", "IM3, two tones of 250 mV peak"),
-    ("supply_current", "Supply current after lock"),
-    ("model_agreement", "Model's cutoff error against the transistors"),
+    ("cutoff", "wide_cutoff", "Tuned ripple-band edge"),
+    ("ripple", "wide_ripple", "Passband ripple to 4.5 or 9 MHz"),
+    ("rejection", "wide_rejection", "Rejection at 15 or 30 MHz"),
+    ("phase_margin", "wide_phase_margin", "Differential phase margin of each op-amp"),
+    ("noise", "wide_noise", "Input noise, 0.1 to 4.5 or 9 MHz"),
+    ("im3", "wide_im3", "IM3, two tones of 250 mV peak"),
+    ("supply_current", "wide_supply_current", "Supply current after lock"),
+    ("model_agreement", None, "Model's cutoff error against the transistors"),
 )
 README_BEGIN = "<!-- results: written by make results (faiqua/results.py) up to the end marker -->"
 README_END = "<!-- results: end -->"
@@ -118,27 +119,36 @@ def worst(spec, values):
 
 def summary(values, specs, status, name):
     by_name = {spec["name"]: spec for spec in specs}
-    lines = [
-        textwrap.fill(f"Worst figure over the corners of each main row, from {name}. "
-                      "doc/results.md holds every row at every corner.", width=96),
-        "",
-        "| Row | Limit | Worst | Corner | Netlist | Status |",
-        "|---|---|---|---|---|---|",
-    ]
-    for row, label in SUMMARY_ROWS:
+
+    def columns(row):
+        if row is None:
+            return ["none yet", "", ""], [], "not built"
         if row not in by_name:
             raise ValueError(f"row {row} is not in the configuration")
         spec = by_name[row]
         _, where, value, _, netlist = worst(spec, values)
         figure = f"{value:.4g} {spec.get('unit', '')}".strip()
-        netlist = NETLIST_WORDS.get(netlist, netlist)
-        lines.append(f"| {label} | {limit_text(spec)} | {figure} | {where} | {netlist} | "
-                     f"{status.get(row, 'not in report')} |")
+        return [limit_text(spec), figure, where], [netlist], status.get(row, "not in report")
+
+    lines = [
+        textwrap.fill(f"Worst figure over the corners of each main row in each setting, from {name}. "
+                      "doc/results.md holds every row at every corner.", width=96),
+        "",
+        "| Row | Narrow limit | Worst | Corner | Wide limit | Worst | Corner | Netlist | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for narrow_row, wide_row, label in SUMMARY_ROWS:
+        narrow, narrow_netlists, narrow_status = columns(narrow_row)
+        wide, wide_netlists, wide_status = columns(wide_row)
+        netlist = ", ".join(dict.fromkeys(NETLIST_WORDS.get(item, item)
+                                          for item in narrow_netlists + wide_netlists))
+        lines.append(f"| {label} | " + " | ".join(narrow + wide) + f" | {netlist} | "
+                     f"{narrow_status}; {wide_status} |")
     lines += [
         "",
         "signoff labels a row schematic when any cell of its bench is, and faiqua_bias and",
         "faiqua_comparator are not drawn. faiqua_opamp and faiqua_capbank are simulated as their",
-        "extracted layouts in every bench.",
+        "extracted layouts in every bench. The Verilog-A model has no wide setting yet.",
     ]
     return "\n".join(lines)
 

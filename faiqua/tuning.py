@@ -32,13 +32,15 @@ PROBE_CODE = 16             # the estimate's replica run
 MAX_STEP_S = 2e-9
 
 # FILTER SWITCH GATES
-# (width, fingers, ad, as, pd, ps) of one bank's switch per bit, MSB first, as in faiqua_capbank
+# (width, fingers, ad, as, pd, ps) of one half bank's switch per bit, MSB first, as in
+# faiqua_capbank. The code lines drive the filter's twenty first halves; the second halves
+# hang on the wide setting's gates.
 SWITCH = (
-    (160, 16, 22.4, 25.38, 164.5, 185.1),
-    (80, 8, 11.2, 14.1, 82.24, 102.8),
-    (40, 4, 5.6, 8.46, 41.12, 61.71),
-    (20, 2, 2.8, 5.64, 20.56, 41.14),
-    (10, 2, 1.4, 2.82, 10.56, 21.14),
+    (80, 16, 11.2, 12.6, 84.48, 95.04),
+    (40, 8, 5.6, 7.0, 42.24, 52.8),
+    (20, 4, 2.8, 4.2, 21.12, 31.68),
+    (10, 2, 1.4, 2.8, 10.56, 21.12),
+    (5, 2, 0.7, 1.4, 5.56, 11.12),
 )
 FILTER_BANKS = 20
 
@@ -132,9 +134,22 @@ def filter_code_load(corner):
     return "\n".join(lines)
 
 
-def lock_control(corner, t_stop, after_lock_s, save):
-    """Run until locked, then on for after_lock_s; t_stop bounds the run."""
+def lock_control(corner, t_stop, after_lock_s, save, change=None):
+    """Run until locked, then on for after_lock_s; t_stop bounds the run.
+
+    change, a (source, value, seconds) triple, then sets that DC source to value and runs on
+    for the given time, as a pin that changes after lock.
+    """
     half = corner.vdd / 2
+    after = ""
+    if change:
+        source, value, seconds = change
+        after = f"""alter {source} dc={value:g}
+let t_change_end = t_end + {seconds:g}
+delete all
+stop when time > $&t_change_end
+resume
+"""
     return f"""
 .control
 set num_threads=1
@@ -149,7 +164,7 @@ let t_end = t_lock + {after_lock_s:g}
 delete all
 stop when time > $&t_end
 resume
-wrdata loop.txt {' '.join(save)}
+{after}wrdata loop.txt {' '.join(save)}
 .endc
 """
 
@@ -283,6 +298,13 @@ def final_code_frequency(time_s, code, final, window_end_s, v_replica, count_fro
         raise ValueError(f"{crossings.size} replica crossings at code {final}, "
                          f"fewer than {PERIODS // 2 + 1}")
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def code_at(data, corner, time_s):
+    """The code on the code lines of a loop run at time_s."""
+    half = corner.vdd / 2
+    return sum(int(np.interp(time_s, data.scale, data.vectors[f"v(code{bit})"].real) > half) << bit
+               for bit in range(5))
 
 
 def read_lock(folder, corner, code_init, t_stop, saved=LOCK_VECTORS, cmp=CMP_VECTORS,

@@ -72,7 +72,7 @@
   parameter real r2 = 10e3 from (0:inf); \
   parameter real r3 = 10e3 from (0:inf); \
   parameter real r4 = 10e3 from (0:inf); \
-  parameter integer banks = 1 from [1:2]; \
+  parameter integer banks = 1 from [1:4]; \
   parameter real c0 = 7e-12 from (0:inf); \
   parameter real u0 = 0.19e-12 from [0:inf); \
   parameter real u1 = 0.38e-12 from [0:inf); \
@@ -118,7 +118,7 @@
 
 // TOW-THOMAS SECTION
 // Lossy integrator (R1 in, R2 and C across), output integrator (R4 in, C across) and R3
-// crossed back to the first summing node. C is C0 plus the units of the code, per bank.
+// crossed back to the first summing node. C is C0 plus the units of the code, per half bank.
 module faiqua_section(inp, inn, outp, outn, vcm, d4, d3, d2, d1, d0);
   inout inp, inn, outp, outn, vcm, d4, d3, d2, d1, d0;
   electrical inp, inn, outp, outn, vcm, d4, d3, d2, d1, d0;

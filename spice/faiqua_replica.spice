@@ -11,8 +11,10 @@ xr1p r1c a1n vss sky130_fd_pr__res_high_po w=5.73 l={r1l} $ as section 3, for th
 xr1n r1c a1p vss sky130_fd_pr__res_high_po w=5.73 l={r1l}
 xr2p b1p a1n vss sky130_fd_pr__res_high_po w=5.73 l={r2l} $ as section 3, the pair below sets the net damping
 xr2n b1n a1p vss sky130_fd_pr__res_high_po w=5.73 l={r2l}
-xc1p b1p a1n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
-xc1n b1n a1p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc1pa b1p a1n d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank $ both halves always in, since the replica runs in the narrow setting
+xc1pb b1p a1n d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank
+xc1na b1n a1p d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank
+xc1nb b1n a1p d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank
 
 * NEGATIVE DAMPING AND AMPLITUDE
 * A cross-connected lvt pair pulls current out of the opposite summing node, a negative
@@ -36,8 +38,10 @@ xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two str
 xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4nb b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
-xc2p outp a2n d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
-xc2n outn a2p d4 d3 d2 d1 d0 vhold vdd vss faiqua_capbank
+xc2pa outp a2n d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank
+xc2pb outp a2n d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank
+xc2na outn a2p d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank
+xc2nb outn a2p d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank
 
 * LOOP
 xr3pa outp a1p vss sky130_fd_pr__res_high_po w=5.73 l={r3l} $ R3 sets f0, two strips as in section 3

@@ -1,5 +1,5 @@
 * Faiqua top level: filter, tuning replica, comparator, bias, clock buffer and tuning logic
-.subckt faiqua_top inp inn outp outn refclk ibias start rst_n ci4 ci3 ci2 ci1 ci0
+.subckt faiqua_top inp inn outp outn refclk ibias start rst_n wide ci4 ci3 ci2 ci1 ci0
 + code4 code3 code2 code1 code0 locked vdd vss
 
 * CLOCK BUFFER
@@ -12,7 +12,7 @@ xclk2 clka vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2
 xbias ibias replica_en vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss faiqua_bias
 
 * FILTER
-xfilter inp inn outp outn code4 code3 code2 code1 code0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
+xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
 + faiqua_filter
 
 * TUNING
@@ -28,7 +28,7 @@ xlogic clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 
 + replica_en vdd vss faiqua_digital
 
 * ESTIMATED WIRE LOAD
-* code lines run past all twelve integrators
+* code lines run past all twelve integrators and the replica's four
 cwc4 code4 vss 150f
 cwc3 code3 vss 150f
 cwc2 code2 vss 150f

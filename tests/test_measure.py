@@ -128,6 +128,37 @@ def test_cutoff_raises_when_edge_is_inside_band(fine_axis):
 
 # RIPPLE
 
+def single_pole(axis, f0_hz):
+    return 1 / (1 + 1j * np.asarray(axis) / f0_hz)
+
+
+def test_drop_of_single_pole(fine_axis):
+    half_power = 10 * math.log10(2)
+    for f0 in (5e6, 2.5e6):
+        assert measure.drop_hz(fine_axis, single_pole(fine_axis, f0), half_power) == pytest.approx(
+            f0, rel=1e-4)
+    # 3 dB exactly lies a little below the half-power point
+    assert measure.drop_hz(fine_axis, single_pole(fine_axis, 5e6)) == pytest.approx(
+        5e6 * math.sqrt(10 ** 0.3 - 1), rel=1e-4)
+
+
+def test_drop_depth_is_below_dc(fine_axis):
+    # 6 dB down on a single pole lies at f0 times root 3
+    assert measure.drop_hz(fine_axis, 2 * single_pole(fine_axis, 2e6), drop_db=6.0206) == pytest.approx(
+        2e6 * math.sqrt(3), rel=1e-3)
+
+
+def test_drop_of_prototype_lies_past_its_edge(prototype, fine_axis):
+    assert 5.1e6 < measure.drop_hz(fine_axis, response(fine_axis, prototype)) < 5.6e6
+
+
+def test_drop_refuses_what_never_falls_or_starts_down(fine_axis):
+    with pytest.raises(ValueError):
+        measure.drop_hz(fine_axis, single_pole(fine_axis, 1e9))
+    with pytest.raises(ValueError):
+        measure.drop_hz([1e4, 1e5], [1.0, float("nan")])
+
+
 def test_ripple_of_prototype(prototype, fine_axis):
     assert measure.ripple_db(fine_axis, response(fine_axis, prototype)) == pytest.approx(0.1, abs=0.005)
 

@@ -130,7 +130,7 @@ def test_cards_carry_every_section():
     assert [line.split()[1] for line in cards] == [
         "faiqua_section_1", "faiqua_section_2", "faiqua_section_3", "faiqua_replica_model",
         "faiqua_comparator_model"]
-    assert "banks=2" in cards[0] and "banks=1" in cards[2]
+    assert "banks=4" in cards[0] and "banks=2" in cards[2] and "banks=2" in cards[3]
     assert f"r2={params.sections['xs3']['r2']:.8g}" in cards[2]
 
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from faiqua import tuning
+from faiqua.spice import Wrdata
 
 
 def test_target_is_read_from_the_rtl():
@@ -166,14 +167,46 @@ def test_code_distance_unknown_without_a_needed_code():
     assert np.isnan(lock.code_distance)
 
 
-def test_filter_code_load_is_twenty_banks_of_switches():
+def test_filter_code_load_is_twenty_half_banks_of_switches():
     corner = tuning.bench.Corner("tt", 1.8, 27, None, None, None)
     lines = tuning.filter_code_load(corner).splitlines()
     assert lines[0].split()[-1] == "0.9"
     bit4 = next(line for line in lines if line.startswith("xswitch4 "))
-    assert " code4 " in bit4 and "w=3200 " in bit4 and "nf=320 " in bit4
+    assert " code4 " in bit4 and "w=1600 " in bit4 and "nf=320 " in bit4
     bit0 = next(line for line in lines if line.startswith("xswitch0 "))
-    assert "w=200 " in bit0 and "nf=40 " in bit0
+    assert "w=100 " in bit0 and "nf=40 " in bit0
+
+
+def test_switch_table_matches_the_half_bank():
+    text = (tuning.bench.SPICE / "faiqua_capbank.spice").read_text()
+    for bit, (width, fingers, *_) in zip((4, 3, 2, 1, 0), tuning.SWITCH):
+        line = next(line for line in text.splitlines() if line.startswith(f"xm{bit} "))
+        assert f" w={width:g} " in line and f" nf={fingers} " in line
+
+
+# CODE AND SETTING AFTER LOCK
+
+def test_code_at_reads_the_lines_at_a_time():
+    corner = tuning.bench.Corner("tt", 1.8, 27, None, None, None)
+    time = np.array([0.0, 1e-6, 2e-6])
+    high = np.array([0.0, 1.8, 1.8])
+    low = np.zeros(3)
+    vectors = {"v(code4)": low, "v(code3)": high, "v(code2)": high, "v(code1)": low, "v(code0)": low}
+    data = Wrdata("time", time, vectors)
+    assert tuning.code_at(data, corner, 2e-6) == 12
+    assert tuning.code_at(data, corner, 0.0) == 0
+
+
+def test_lock_control_changes_a_pin_only_when_asked():
+    corner = tuning.bench.Corner("tt", 1.8, 27, None, None, None)
+    plain = tuning.lock_control(corner, 40e-6, 2e-6, ["v(locked)"])
+    assert "alter" not in plain
+    changed = tuning.lock_control(corner, 40e-6, 2e-6, ["v(locked)"], ("vwide", 1.8, 2e-6))
+    lines = changed.splitlines()
+    alter = lines.index("alter vwide dc=1.8")
+    assert lines.index("let t_change_end = t_end + 2e-06") > alter
+    assert lines.index("wrdata loop.txt v(locked)") > alter
+    assert lines.count("resume") == 2
 
 
 # FINAL WINDOW

@@ -5,7 +5,8 @@ one I or Q branch of a direct-conversion LTE receiver, for a 10 MHz channel. A r
 high-Q section oscillates at that section's pole frequency, two clocked comparators square it
 on the rising and falling edges of the 20 MHz reference, and a counter search in SystemVerilog
 steps a 5-bit capacitor code until 32 replica periods last a set number of half cycles of that
-reference. The ripple-band edge is then 5.0 MHz.
+reference. The ripple-band edge is then 5.0 MHz, or 10.0 MHz for a 20 MHz channel with the
+wide input high.
 
 ```
                  code[4:0] ──────────────┬──────────────┬──────────────┐
@@ -59,6 +60,17 @@ own plates and loads the op-amp by its parasitic and the leak's 0.5 µS or so. T
 stay off: with the IM3 tones at slow_hot on code 0, a scratch transient (schematic bank) put
 0.21 V of forward bias at most on an off unit's n+ to p-well junction.
 Metal5 shields on vdd between the bit buses keep one bit's state out of the next bit's step.
+
+Each integrator side carries its capacitance as two equal halves on the same code, four
+faiqua_capbank cells in sections 1 and 2 and two in section 3. In the wide setting the second
+halves are opened, C0 and units alike: their code lines go low through AND gates on wide, and
+their C0 switch's enable with them, so an opened half is held as an off unit is and loads the
+output by its parasitic alone. Each half bank keeps the whole bank's Ron·C, so the switches'
+lead scales with the setting. The replica's two halves are always in, so the replica runs in
+the narrow setting and one search serves both; a change of wide needs no new search. The
+op-amps' lag against each section's f0 doubles in the wide setting, so a resistor of 13.3 R2
+is switched across R2 in each lossy integrator by wide, which lowers each section's Q by 7 %
+there and leaves the narrow setting as it was.
 
 ## Results
 
@@ -172,6 +184,7 @@ each must turn a passing check into a failing one:
 | rz_to_opposite_output | Rz-Cz returned to the opposite output, in schematic and layout | faiqua_opamp: phase_margin |
 | compensation_caps_halved | Cz and Cf drawn at half their area, in schematic and layout; it moves the op-amp's gain that the model takes | faiqua_opamp: phase_margin |
 | capbank_unit_off_bus | One bank unit drawn off its bus | faiqua_capbank: LVS |
+| second_half_left_in | One side's second half bank in section 3 wired to the first half's code lines and enable, so it stays in when wide is high | faiqua: wide_ratio |
 
 ## Ports
 
@@ -183,6 +196,7 @@ each must turn a passing check into a failing one:
 | ibias | in | 10 µA sourced into the pin |
 | start | in | A rising edge starts a tuning search from the present code |
 | rst_n | in | Active-low asynchronous reset; loads code_init, clears locked, powers the replica down |
+| wide | in | Static. Low: 5.0 MHz ripple-band edge. High: 10.0 MHz at the same code, with no new search |
 | code_init[4:0] | in | Code loaded at reset, mid-scale 16 in normal use |
 | code[4:0] | out | Tuning code, changed only at the end of a count window |
 | locked | out | High once a search has ended on a code |
