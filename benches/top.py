@@ -1,5 +1,5 @@
-"""Whole circuit from reset until locked, supply and output common mode after lock, the same after
-a change to the wide setting at the kept code, then .ac in both settings."""
+"""Whole circuit from reset until locked, supply and output common mode after lock, then .ac; at tt
+the same after a change to the wide setting at the kept code, and .ac in that setting."""
 
 import os
 import sys
@@ -12,6 +12,9 @@ AFTER_LOCK_S = 2e-6
 SETTLE_AFTER_LOCK_S = 1e-6
 AFTER_CHANGE_S = 2e-6
 CHANGE_RUN_S = AFTER_CHANGE_S + 50e-9  # wide reaches the filter a buffer delay after the source
+# The change of setting runs at tt, where its rows are; the response bench gives the wide
+# setting at every corner from its own lock.
+CHANGE_CORNER = "tt"
 CM_WINDOW_S = 0.1e-6        # the output common mode is read over this much before AFTER_CHANGE_S
 FULL_RANGE = "FAIQUA_TOP_CODE_INIT"
 
@@ -51,7 +54,7 @@ def main():
                     if name not in tuning.CMP_VECTORS + tuning.REPLICA_VECTORS]
     lock_vectors += trains + replica
     save = lock_vectors + ["v(outp)", "v(outn)", "v(wide)", "i(vsupply)"] + inner
-    change = ("vwide", corner.vdd, CHANGE_RUN_S)
+    change = ("vwide", corner.vdd, CHANGE_RUN_S) if corner.name == CHANGE_CORNER else None
     body = top_netlist(corner, code_init) + tuning.lock_control(corner, t_stop, AFTER_LOCK_S, save,
                                                                 change)
     folder = corner.folder / "top"
@@ -63,43 +66,50 @@ def main():
     supply = -data.vectors["i(vsupply)"].real
     common = (data.vectors["v(outp)"] + data.vectors["v(outn)"]).real / 2
     changes = measure.rising_crossings(time, data.vectors["v(wide)"].real - corner.vcm)
-    if changes.size != 1:
-        raise bench.SimulationError(f"wide rose {changes.size} times, not once after lock")
-    t_change = float(changes[0])
+    if changes.size != (1 if change else 0):
+        raise bench.SimulationError(f"wide rose {changes.size} times after lock")
 
-    # narrow setting after lock
+    # narrow setting after lock, up to the change if there is one
     t1 = lock.lock_time_s + SETTLE_AFTER_LOCK_S
-    if t_change - t1 < 0.5 * (AFTER_LOCK_S - SETTLE_AFTER_LOCK_S):
-        raise bench.SimulationError(f"wide rose {(t_change - lock.lock_time_s) * 1e6:.2f} us after lock")
-    idd = measure.time_average(time, supply, t1, t_change)
-    vocm = measure.time_average(time, common, t1, t_change)
+    t_narrow = float(changes[0]) if change else float(time[-1])
+    if t_narrow - t1 < 0.5 * (AFTER_LOCK_S - SETTLE_AFTER_LOCK_S):
+        raise bench.SimulationError(f"the narrow setting ended {(t_narrow - lock.lock_time_s) * 1e6:.2f} us "
+                                    "after lock")
+    idd = measure.time_average(time, supply, t1, t_narrow)
+    vocm = measure.time_average(time, common, t1, t_narrow)
 
     # every section's op-amps alive after the power-up ramp
     inner_error = 0.0
     for positive, negative in (inner[0:2], inner[2:4]):
         level = (data.vectors[positive] + data.vectors[negative]).real / 2
-        inner_error = max(inner_error, abs(measure.time_average(time, level, t1, t_change) - corner.vcm))
+        inner_error = max(inner_error, abs(measure.time_average(time, level, t1, t_narrow) - corner.vcm))
 
-    # wide setting at the kept code
+    freq, h = response.response(corner, lock.code, corner.folder / "top_ac")
+    figures = response.figures(freq, h)
+    bench.emit(code_init=code_init, **lock.figures(),
+               lock_time_us=lock.lock_time_s * 1e6, fc_mhz=figures["fc_mhz"],
+               idd_ma=idd * 1e3, vocm_err_mv=abs(vocm - corner.vcm) * 1e3,
+               inner_cm_err_mv=inner_error * 1e3)
+    if change:
+        bench.emit(**setting_change(corner, lock, data, t_narrow))
+
+
+def setting_change(corner, lock, data, t_change):
+    """Wide edge at the kept code, supply current and output common mode after wide rose."""
+    time = data.scale
     t2 = t_change + AFTER_CHANGE_S
     if time[-1] < t2:
         raise bench.SimulationError(f"the run ended {(time[-1] - t_change) * 1e6:.2f} us after wide rose")
     kept = tuning.code_at(data, corner, time[-1])
     if kept != lock.code:
         raise bench.SimulationError(f"the code moved from {lock.code} to {kept} after wide rose")
-    wide_idd = measure.time_average(time, supply, t_change + SETTLE_AFTER_LOCK_S, t2)
-    wide_vocm = measure.time_average(time, common, t2 - CM_WINDOW_S, t2)
-
-    freq, h = response.response(corner, lock.code, corner.folder / "top_ac")
-    figures = response.figures(freq, h)
-    wide_freq, wide_h = response.response(corner, lock.code, corner.folder / "top_ac_wide", wide=True)
-    wide_figures = response.figures(wide_freq, wide_h, wide=True)
-    bench.emit(code_init=code_init, **lock.figures(),
-               lock_time_us=lock.lock_time_s * 1e6, fc_mhz=figures["fc_mhz"],
-               idd_ma=idd * 1e3, vocm_err_mv=abs(vocm - corner.vcm) * 1e3,
-               inner_cm_err_mv=inner_error * 1e3,
-               wide_fc_mhz=wide_figures["fc_mhz"], wide_idd_ma=wide_idd * 1e3,
-               wide_vocm_err_mv=abs(wide_vocm - corner.vcm) * 1e3)
+    supply = -data.vectors["i(vsupply)"].real
+    common = (data.vectors["v(outp)"] + data.vectors["v(outn)"]).real / 2
+    idd = measure.time_average(time, supply, t_change + SETTLE_AFTER_LOCK_S, t2)
+    vocm = measure.time_average(time, common, t2 - CM_WINDOW_S, t2)
+    freq, h = response.response(corner, lock.code, corner.folder / "top_ac_wide", wide=True)
+    return {"wide_fc_mhz": response.figures(freq, h, wide=True)["fc_mhz"], "wide_idd_ma": idd * 1e3,
+            "wide_vocm_err_mv": abs(vocm - corner.vcm) * 1e3}
 
 
 # FULL-RANGE TABLE
