@@ -490,7 +490,7 @@ def loop_netlist(corner, code_init):
     return "\n".join([
         tuning.sources(corner, code_init),
         f"vvcm vcm 0 {corner.vcm}",
-        "xlogic refclk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 "
+        "xlogic refclk rst_n start 0 cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 "
         "locked replica_en faiqua_logic",
         "nreplica rp rn vcm code4 code3 code2 code1 code0 replica_en faiqua_replica_model",
         "ncmp rp rn replica_en cmp faiqua_comparator_model",

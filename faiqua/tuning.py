@@ -112,7 +112,7 @@ def loop_netlist(corner, code_init):
         bias_with_filter_loads(),
         "xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd 0 faiqua_replica",
         COMPARATORS,
-        "xlogic clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 "
+        "xlogic clk rst_n start 0 cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 "
         "locked replica_en vdd 0 faiqua_digital",
     ]
     lines.append(filter_code_load(corner))

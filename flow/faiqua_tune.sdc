@@ -6,7 +6,7 @@ create_clock -name refclk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks refclk]
 
 # PORT BUDGETS
-# start, rst_n and code_init are asynchronous or static and get a fifth of the period.
+# start, rst_n, pd and code_init are asynchronous or static and get a fifth of the period.
 set io_delay [expr {0.2 * $period}]
 set_input_delay $io_delay -clock refclk [delete_from_list [all_inputs] [get_ports {clk cmp cmp_fall}]]
 

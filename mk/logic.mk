@@ -31,7 +31,7 @@ $(COSIM_SO): $(COSIM_RTL) mk/logic.mk
 	sed -n -E 's/^[[:space:]]*VL_IN([0-9]+)\(&([^)]*)\);.*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inputs.h
 	sed -n -E 's/^[[:space:]]*VL_OUT([0-9]+)\(&([^)]*)\);.*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/outputs.h
 	sed -n -E 's/^[[:space:]]*VL_INOUT([0-9]+)\(&([^)]*)\);.*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inouts.h
-	grep -q 'VL_DATA(16,din,9,0)' $(COSIM_OBJ)/inputs.h
+	grep -q 'VL_DATA(16,din,10,0)' $(COSIM_OBJ)/inputs.h
 	grep -q 'VL_DATA(8,dout,6,0)' $(COSIM_OBJ)/outputs.h
 	$(VERILATOR) --cc --no-timing --build --exe --Mdir $(COSIM_OBJ) --prefix Vlng \
 	  --top-module faiqua_tune_cosim -CFLAGS -fpic -CFLAGS -I$(NGSPICE_SHIM) \

@@ -8,6 +8,7 @@ module faiqua_tune #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       pd,         // power-down, static
   input  logic       cmp,        // decided on the rising edge of clk
   input  logic       cmp_fall,   // decided on the falling edge of clk
   input  logic [4:0] code_init,
@@ -40,12 +41,16 @@ module faiqua_tune #(
 
   // INPUT SYNCHRONISERS
   // Every chain clears to zero, so a start held high through reset is taken as
-  // a rising edge when reset is released.
+  // a rising edge when reset is released, and a pd held high through reset is
+  // taken two cycles after it.
   logic [2:0] start_sync;  // two stages, then the edge detector
+  logic [2:0] pd_sync;
   logic [2:0] cmp_sync;
   logic       fall_sample;
   logic [1:0] fall_sync;
   logic       start_rise;
+  logic       pd_hold;
+  logic       pd_release;
   logic       rise_even;   // on a rising-edge decision
   logic       rise_odd;    // on a falling-edge decision
   logic       cmp_rise;
@@ -53,10 +58,12 @@ module faiqua_tune #(
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       start_sync <= 3'b000;
+      pd_sync    <= 3'b000;
       cmp_sync   <= 3'b000;
       fall_sync  <= 2'b00;
     end else begin
       start_sync <= {start_sync[1:0], start};
+      pd_sync    <= {pd_sync[1:0], pd};
       cmp_sync   <= {cmp_sync[1:0], cmp};
       fall_sync  <= {fall_sync[0], fall_sample};
     end
@@ -70,6 +77,8 @@ module faiqua_tune #(
     else          fall_sample <= cmp_fall;
 
   assign start_rise = start_sync[1] & ~start_sync[2];
+  assign pd_hold    = pd_sync[1];
+  assign pd_release = pd_sync[2] & ~pd_sync[1];
   assign rise_even  = cmp_sync[1] & ~fall_sync[1];
   assign rise_odd   = fall_sync[0] & ~cmp_sync[1];
   assign cmp_rise   = rise_even | rise_odd;
@@ -83,6 +92,21 @@ module faiqua_tune #(
   logic signed [9:0]      prev_error;
   logic [4:0]             code_reg;
   logic [4:0]             prev_code;
+  logic [4:0]             start_code;   // code and locked when the search began
+  logic                   start_locked;
+  logic                   search_due;   // search to run on the release of pd
+
+  // POWER-DOWN
+  // pd aborts a search and puts back the code and locked that it began with.
+  // replica_en stays low through pd, so the replica is precharged for the
+  // restart as it is for a start. A search that pd aborted, a start during pd,
+  // or no lock since reset leaves search_due set, and the release of pd then
+  // begins a search with the usual settling wait.
+  logic search_begin;
+  logic abort;
+
+  assign search_begin = !pd_hold && (start_rise || (pd_release && search_due));
+  assign abort        = pd_hold && (state != IDLE);
 
   // WINDOW DECISION
   logic [8:0]        count_next;
@@ -148,10 +172,20 @@ module faiqua_tune #(
       prev_error   <= '0;
       locked       <= 1'b0;
       replica_en   <= 1'b0;
-    end else if (start_rise) begin
+      start_locked <= 1'b0;
+      search_due   <= 1'b1;
+    end else if (pd_hold) begin
+      if (abort) begin
+        state      <= IDLE;
+        locked     <= start_locked;
+        replica_en <= 1'b0;
+      end
+      if (abort || start_rise) search_due <= 1'b1;
+    end else if (search_begin) begin
       state        <= SETTLE;
       timer        <= '0;
       first_window <= 1'b1;
+      start_locked <= locked;
       locked       <= 1'b0;
       replica_en   <= 1'b1;
     end else begin
@@ -182,6 +216,7 @@ module faiqua_tune #(
               state      <= IDLE;
               locked     <= 1'b1;
               replica_en <= 1'b0;
+              search_due <= 1'b0;
             end else begin
               state <= ARM;
             end
@@ -201,8 +236,13 @@ module faiqua_tune #(
   /* verilator lint_off SYNCASYNCNET */
   always_ff @(posedge clk)
     if (!reset_n) begin
-      code_reg <= code_init;
-    end else if (window_end && !start_rise) begin
+      code_reg   <= code_init;
+      start_code <= code_init;
+    end else if (abort) begin
+      code_reg <= start_code;
+    end else if (search_begin) begin
+      start_code <= code_reg;
+    end else if (window_end) begin
       prev_code <= code_reg;
       code_reg  <= lock_now ? lock_code : step_code;
     end

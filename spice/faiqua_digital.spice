@@ -1,20 +1,20 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The tuning logic behind its bridges, with analog outputs ad4..ad0, alocked and areplica_en
-.subckt faiqua_logic clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 ad4 ad3 ad2 ad1 ad0 alocked areplica_en
+.subckt faiqua_logic clk rst_n start pd cmp cmp_fall ci4 ci3 ci2 ci1 ci0 ad4 ad3 ad2 ad1 ad0 alocked areplica_en
 
 * INPUT BRIDGES
 * clk is bridged with a shorter delay than cmp and cmp_fall, so a comparator
 * edge that lands on the same time point as a clock edge still reaches the
 * logic after that edge, as it does in silicon.
 aclk [clk] [dclk] bridge_clk
-ain [rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0] [drst_n dstart dcmp dcmp_fall dci4 dci3 dci2 dci1 dci0] bridge_in
+ain [rst_n start pd cmp cmp_fall ci4 ci3 ci2 ci1 ci0] [drst_n dstart dpd dcmp dcmp_fall dci4 dci3 dci2 dci1 dci0] bridge_in
 .model bridge_clk adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
 .model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 
 * TUNING LOGIC
-* din = {code_init[4:0], cmp_fall, cmp, start, rst_n, clk}, dout = {replica_en, locked, code[4:0]}
-atune [dci4 dci3 dci2 dci1 dci0 dcmp_fall dcmp dstart drst_n dclk] [dreplica_en dlocked dd4 dd3 dd2 dd1 dd0] tune
+* din = {pd, code_init[4:0], cmp_fall, cmp, start, rst_n, clk}, dout = {replica_en, locked, code[4:0]}
+atune [dpd dci4 dci3 dci2 dci1 dci0 dcmp_fall dcmp dstart drst_n dclk] [dreplica_en dlocked dd4 dd3 dd2 dd1 dd0] tune
 .model tune d_cosim simulation="$ROOT/build/cosim/faiqua_tune_cosim.so" delay=0.1n
 
 * OUTPUT BRIDGES
@@ -22,10 +22,10 @@ aout [dd4 dd3 dd2 dd1 dd0 dlocked dreplica_en] [ad4 ad3 ad2 ad1 ad0 alocked arep
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
 .ends faiqua_logic
 
-.subckt faiqua_digital clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 d4 d3 d2 d1 d0 locked replica_en vdd vss
+.subckt faiqua_digital clk rst_n start pd cmp cmp_fall ci4 ci3 ci2 ci1 ci0 d4 d3 d2 d1 d0 locked replica_en vdd vss
 
 * LOGIC
-xlogic clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 ad4 ad3 ad2 ad1 ad0 alocked areplica_en faiqua_logic
+xlogic clk rst_n start pd cmp cmp_fall ci4 ci3 ci2 ci1 ci0 ad4 ad3 ad2 ad1 ad0 alocked areplica_en faiqua_logic
 
 * OUTPUT BUFFERS
 * Each code line drives one switch gate in each of the filter's 20 banks and the

@@ -24,7 +24,8 @@ xcmp rp rn clk replica_en cmp vdd vss faiqua_comparator
 * between the two move a sampled crossing by well under 1 ns at the replica's slew, against
 * 25 ns a count.
 xcmpf rp rn clkb replica_en cmp_fall vdd vss faiqua_comparator
-xlogic clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked
+* pd held low until the top's own pd reaches the logic
+xlogic clk rst_n start vss cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked
 + replica_en vdd vss faiqua_digital
 
 * ESTIMATED WIRE LOAD

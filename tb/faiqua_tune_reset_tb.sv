@@ -10,6 +10,7 @@ module faiqua_tune_reset_tb;
   logic       clk_run = 1'b0;
   logic       rst_n = 1'bx;
   logic       start = 1'bx;
+  logic       pd = 1'bx;
   logic       cmp = 1'bx;
   logic       cmp_fall = 1'bx;
   logic [4:0] code_init = INIT;
@@ -23,6 +24,7 @@ module faiqua_tune_reset_tb;
     .clk        (clk),
     .rst_n      (rst_n),
     .start      (start),
+    .pd         (pd),
     .cmp        (cmp),
     .cmp_fall   (cmp_fall),
     .code_init  (code_init),
@@ -52,6 +54,7 @@ module faiqua_tune_reset_tb;
 
     // Release between clock edges
     start = 1'b0;
+    pd    = 1'b0;
     cmp   = 1'b0;
     cmp_fall = 1'b0;
     #10 rst_n = 1'b1;

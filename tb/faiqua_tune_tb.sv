@@ -17,6 +17,7 @@ module faiqua_tune_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
+  logic       pd = 1'b0;
   logic [4:0] code_init = 5'd16;
   logic       cmp;
   logic       cmp_fall;
@@ -30,6 +31,7 @@ module faiqua_tune_tb;
     .clk        (clk),
     .rst_n      (rst_n),
     .start      (start),
+    .pd         (pd),
     .cmp        (cmp),
     .cmp_fall   (cmp_fall),
     .code_init  (code_init),

@@ -22,7 +22,7 @@ vci0 ci0 0 0
 vcmp cmp 0 pulse 0 {vdd} 2n 1n 1n 99n 200n
 vcmpf cmp_fall 0 pulse 0 {vdd} 27n 1n 1n 99n 200n
 
-xdig clk rst_n start cmp cmp_fall ci4 ci3 ci2 ci1 ci0 d4 d3 d2 d1 d0 locked replica_en vdd 0 faiqua_digital
+xdig clk rst_n start 0 cmp cmp_fall ci4 ci3 ci2 ci1 ci0 d4 d3 d2 d1 d0 locked replica_en vdd 0 faiqua_digital
 
 * BANK SWITCH LOAD
 * Each code line reaches 11 banks of up to 5 switch gates of 45 um.
