@@ -13,8 +13,10 @@ module faiqua_tune_tb;
   localparam int BEST = 12;
   localparam int SEARCH_LIMIT = 20000;  // cycles, beyond a full-range search
   localparam real STEP = 0.026;
+  localparam int SHIFTED = 16;          // best code after the replica moves, in the power-down cases
 
   logic       clk = 1'b0;
+  bit         clock_run = 1'b1;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
   logic       pd = 1'b0;
@@ -25,7 +27,8 @@ module faiqua_tune_tb;
   logic       locked;
   logic       replica_en;
 
-  always #(CLK_PERIOD_NS / 2) clk = ~clk;
+  // A stopped clock stops low and resumes on the same grid.
+  always #(CLK_PERIOD_NS / 2) if (clock_run || clk) clk = ~clk;
 
   faiqua_tune dut (
     .clk        (clk),
@@ -82,7 +85,7 @@ module faiqua_tune_tb;
   end
 
   always @(code) begin
-    if (tracking && rst_n) begin
+    if (tracking && rst_n && !pd) begin
       int step;
       int edges;
       step = int'(code) - int'(last_code);
@@ -225,7 +228,7 @@ module faiqua_tune_tb;
     cycle++;
     rising_sampled = cmp;
 
-    if (!rst_n || !tracking) begin
+    if (!rst_n || !tracking || pd) begin
       following = 1'b0;
     end else if (replica_en && !enable_sampled) begin
       following         = 1'b1;
@@ -366,6 +369,81 @@ module faiqua_tune_tb;
   function automatic real counts_per_code();
     return target * STEP / (1.0 + STEP * BEST);
   endfunction
+
+
+  // POWER-DOWN
+  // pd is raised and released 3 ns after a clock edge, and the logic acts on
+  // the third edge after it, two for the synchroniser and one for the state.
+  task automatic power_down();
+    #3 pd = 1'b1;
+    repeat (SYNC_CYCLES + 1) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic hold_down(input int cycles, input logic [4:0] held_code, input bit held_locked,
+                           input string what);
+    int bad;
+    bad = 0;
+    repeat (cycles) begin
+      @(posedge clk);
+      #1 if (code !== held_code || locked !== held_locked || replica_en !== 1'b0) bad++;
+    end
+    check(bad == 0, $sformatf("%s: %0d of %0d cycles left code %0d locked %0b with the replica off, now %0d %b %b",
+                              what, bad, cycles, held_code, held_locked, code, locked, replica_en));
+  endtask
+
+  // Outputs with the clock stopped, checked every 100 ns
+  task automatic hold_stopped(input realtime span_ns, input logic [4:0] held_code, input bit held_locked,
+                              input string what);
+    int bad;
+    bad = 0;
+    repeat (int'(span_ns / 100.0)) begin
+      #100 if (code !== held_code || locked !== held_locked || replica_en !== 1'b0 || clk !== 1'b0) bad++;
+    end
+    check(bad == 0, $sformatf("%s: outputs moved with the clock stopped, now code %0d locked %b replica_en %b",
+                              what, code, locked, replica_en));
+  endtask
+
+  task automatic release_down();
+    #3 pd = 1'b0;
+  endtask
+
+  // The window monitor and the reference model are armed for the search that
+  // the release may begin, before the clock edges that take it.
+  task automatic expect_restart(input bit follows, input string what);
+    start_ns      = $realtime;
+    settle_end_ns = start_ns + WAIT_CYCLES * CLK_PERIOD_NS;
+    window_rises.delete();
+    code_changes  = 0;
+    step_backs    = 0;
+    direction     = 0;
+    last_code     = code;
+    tracking      = follows;
+    repeat (SYNC_CYCLES + 2) @(posedge clk);
+    #1 check(replica_en == follows && !(follows && locked),
+             $sformatf("%s: replica_en %b locked %b after the release", what, replica_en, locked));
+  endtask
+
+  // A lock on BEST, then a replica whose best code is SHIFTED, and a search
+  // towards it that has made a number of steps and run on for some cycles.
+  task automatic search_under_way(input int steps, input int cycles);
+    replica.configure(scale_for(target + 0.2, BEST, STEP), 0.0, STEP, 1'b1);
+    search(5'(BEST + 1));
+    check(locked && code == BEST, "lock before the power-down");
+    replica.configure(scale_for(target + 0.2, SHIFTED, STEP), 0.0, STEP, 1'b1);
+    begin_search();
+    wait (code_changes == steps);
+    repeat (cycles) @(posedge clk);
+    #1 check(replica_en && !locked && code == BEST + steps,
+             $sformatf("search under way: replica_en %b locked %b code %0d", replica_en, locked, code));
+  endtask
+
+  task automatic relock_check(input logic [4:0] expected, input int expected_windows, input string what);
+    finish_search();
+    check(locked && code == expected && windows == expected_windows,
+          $sformatf("%s: locked %0b code %0d windows %0d where %0d in %0d windows", what, locked, code,
+                    windows, expected, expected_windows));
+  endtask
 
   // CASES
   real offsets[3] = '{-0.45, 0.2, 0.45};
@@ -531,6 +609,129 @@ module faiqua_tune_tb;
     search(5'd0);
     check(!locked && code == 0 && windows == 0,
           $sformatf("edges %0d cycles apart: locked %0b code %0d windows %0d", TIMEOUT + 8, locked, code, windows));
+
+    // Power-down during a search, shorter and longer than the time-out: the
+    // code and locked go back to the search's start, and the release begins
+    // the search again
+    search_under_way(2, 100);
+    power_down();
+    hold_down(200, BEST, 1'b1, "200 cycles of pd during a search");
+    release_down();
+    expect_restart(1'b1, "200 cycles of pd during a search");
+    relock_check(SHIFTED, SHIFTED - BEST + 1, "release after 200 cycles of pd");
+
+    search_under_way(2, 100);
+    power_down();
+    hold_down(TIMEOUT + 488, BEST, 1'b1, "1000 cycles of pd during a search");
+    release_down();
+    expect_restart(1'b1, "1000 cycles of pd during a search");
+    relock_check(SHIFTED, SHIFTED - BEST + 1, "release after 1000 cycles of pd");
+
+    search_under_way(0, 50);
+    power_down();
+    hold_down(200, BEST, 1'b1, "pd in the settling wait");
+    release_down();
+    expect_restart(1'b1, "pd in the settling wait");
+    relock_check(SHIFTED, SHIFTED - BEST + 1, "release after pd in the settling wait");
+
+    // Reference clock stopped during power-down, released while stopped and
+    // after it runs again
+    search_under_way(2, 100);
+    power_down();
+    hold_down(20, BEST, 1'b1, "pd before the clock stops");
+    clock_run = 1'b0;
+    hold_stopped(20000, BEST, 1'b1, "pd with the clock stopped");
+    release_down();
+    hold_stopped(20000, BEST, 1'b1, "pd released with the clock stopped");
+    clock_run = 1'b1;
+    expect_restart(1'b1, "clock back after the release");
+    relock_check(SHIFTED, SHIFTED - BEST + 1, "clock back after the release");
+
+    search_under_way(2, 100);
+    power_down();
+    clock_run = 1'b0;
+    hold_stopped(20000, BEST, 1'b1, "pd with the clock stopped");
+    clock_run = 1'b1;
+    hold_down(100, BEST, 1'b1, "pd with the clock back");
+    release_down();
+    expect_restart(1'b1, "release after the clock is back");
+    relock_check(SHIFTED, SHIFTED - BEST + 1, "release after the clock is back");
+
+    // Power-down with no search under way: a locked code needs no new search,
+    // while a time-out with no lock since reset is searched again
+    replica.configure(scale_for(target + 0.2, BEST, STEP), 0.0, STEP, 1'b1);
+    search(5'(BEST + 1));
+    power_down();
+    hold_down(100, BEST, 1'b1, "pd after a lock");
+    release_down();
+    expect_restart(1'b0, "release after a lock");
+    hold_down(TIMEOUT + 100, BEST, 1'b1, "release after a lock");
+
+    replica.configure(1.0, 0.0, STEP, 1'b0);
+    search(5'd9);
+    check(!locked && code == 9, "time-out before the power-down");
+    replica.configure(scale_for(target + 0.2, BEST, STEP), 0.0, STEP, 1'b1);
+    power_down();
+    hold_down(100, 5'd9, 1'b0, "pd after a time-out");
+    release_down();
+    expect_restart(1'b1, "release after a time-out with no lock since reset");
+    relock_check(BEST, BEST - 9 + 1, "release after a time-out with no lock since reset");
+
+    // A time-out after a lock leaves no search due
+    replica.configure(1.0, 0.0, STEP, 1'b0);
+    begin_search();
+    finish_search();
+    check(!locked && code == BEST, "time-out after a lock");
+    replica.configure(scale_for(target + 0.2, BEST, STEP), 0.0, STEP, 1'b1);
+    power_down();
+    hold_down(100, BEST, 1'b0, "pd after a time-out that followed a lock");
+    release_down();
+    expect_restart(1'b0, "release after a time-out that followed a lock");
+    hold_down(TIMEOUT + 100, BEST, 1'b0, "release after a time-out that followed a lock");
+
+    // Reset during power-down: code_init with locked low and the replica off
+    // until the release, which begins a search from code_init
+    replica.configure(scale_for(target + 0.2, BEST, STEP), 0.0, STEP, 1'b1);
+    search(5'(BEST + 1));
+    power_down();
+    rst_n     = 1'b0;
+    code_init = 5'd5;
+    repeat (3) @(posedge clk);
+    #1 check(code == 5 && !locked && !replica_en, "reset during pd");
+    #6 rst_n = 1'b1;
+    hold_down(TIMEOUT + 100, 5'd5, 1'b0, "pd after a reset");
+    release_down();
+    expect_restart(1'b1, "release after a reset during pd");
+    relock_check(BEST, BEST - 5 + 1, "release after a reset during pd");
+
+    // pd and start both held through reset: the start waits for the release
+    tracking  = 1'b0;
+    rst_n     = 1'b0;
+    code_init = 5'd20;
+    #3 pd     = 1'b1;
+    start     = 1'b1;
+    repeat (3) @(posedge clk);
+    #7 rst_n = 1'b1;
+    hold_down(100, 5'd20, 1'b0, "pd and start held through reset");
+    start = 1'b0;
+    hold_down(100, 5'd20, 1'b0, "pd after start falls");
+    release_down();
+    expect_restart(1'b1, "release after pd and start held through reset");
+    relock_check(BEST, 20 - BEST + 1, "release after pd and start held through reset");
+
+    // A start during power-down waits for the release
+    replica.configure(scale_for(target + 0.2, BEST, STEP), 0.0, STEP, 1'b1);
+    search(5'(BEST + 1));
+    replica.configure(scale_for(target + 0.2, SHIFTED, STEP), 0.0, STEP, 1'b1);
+    power_down();
+    hold_down(50, BEST, 1'b1, "pd before a start");
+    start = 1'b1;
+    hold_down(6, BEST, 1'b1, "start during pd");
+    start = 1'b0;
+    hold_down(100, BEST, 1'b1, "pd after a start");
+    release_down();
+    expect_restart(1'b1, "release after a start during pd");
+    relock_check(SHIFTED, SHIFTED - BEST + 1, "release after a start during pd");
 
     // COVERAGE
     check(cover_first_exact > 0, "no first window read exactly the target");
