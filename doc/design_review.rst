@@ -466,8 +466,12 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - ``pd`` is synchronised into the logic. It aborts a search and restores the code
        and ``locked``, the replica's precharge is keyed to replica_en and not to ``pd``, and a
        search starts again on release
-     - Open. Power-down is not built. Each sequence is planned as a case of the logic
-       testbench, one of them with refclk stopped
+     - Logic done. The logic bench's power-down cases (``pd`` during a search for 200 and 1000
+       cycles and in the settling wait, refclk stopped during ``pd``, ``pd`` after a lock and
+       after time-outs, reset and start during ``pd``) gave 0 failures in ``make logic`` on
+       commit 7ffa128 (Icarus). The replica's precharge already follows its enable, which the
+       logic holds low through ``pd``. faiqua_top ties the logic's ``pd`` low until the top's
+       ``pd`` port and the analog power-down are built
 
 The plan's checks of noise, rejection, feedback factor, replica start-up, comparator sampling
 and supply current with the replica still on found no fault.
