@@ -1,6 +1,8 @@
 """Whole circuit from reset until locked, supply and output common mode after lock, then .ac; at tt
-the same after a change to the wide setting at the kept code, and .ac in that setting."""
+and slow_cold a power-down and wake-up at the kept code with a 1 MHz tone; at tt the same after a
+change to the wide setting at the kept code, and .ac in that setting."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -16,25 +18,16 @@ CHANGE_RUN_S = AFTER_CHANGE_S + 50e-9  # wide reaches the filter a buffer delay 
 # setting at every corner from its own lock.
 CHANGE_CORNER = "tt"
 CM_WINDOW_S = 0.1e-6        # the output common mode is read over this much before AFTER_CHANGE_S
+
+# WAKE-UP
+WAKE_CORNERS = ("tt", "slow_cold")
+TONE_HZ = 1e6
+TONE_EMF_V = 0.25           # peak differential source EMF
+TONE_SETTLE_S = 3e-6        # the reference is the last whole period before pd rises
+PD_HOLD_S = 5e-6
+WAKE_S = 2e-6               # the rows read whole periods from this long after pd falls
+WAKE_PERIODS = 2
 FULL_RANGE = "FAIQUA_TOP_CODE_INIT"
-
-
-def top_netlist(corner, code_init):
-    return "\n".join([
-        tuning.sources(corner, code_init),
-        "* idle input through the 1 kOhm source",
-        f"vsrccm srccm 0 {corner.vcm}",
-        f"rsrcp srccm inp {decks.SOURCE_LEG_OHM}",
-        f"rsrcn srccm inn {decks.SOURCE_LEG_OHM}",
-        "* narrow setting until the run raises wide after lock",
-        "vwide widesrc 0 dc 0",
-        "xwidebuf widesrc 0 0 vdd vdd wide sky130_fd_sc_hd__buf_2",
-        "xtop inp inn outp outn refclk ibias start rst_n wide ci4 ci3 ci2 ci1 ci0 "
-        "code4 code3 code2 code1 code0 locked vdd 0 faiqua_top",
-        f"rload outp outn {decks.LOAD_DIFF_OHM:g}",
-        f"cloadp outp 0 {decks.LOAD_SIDE_F:g}",
-        f"cloadn outn 0 {decks.LOAD_SIDE_F:g}",
-    ])
 
 
 def main():
@@ -53,10 +46,20 @@ def main():
     lock_vectors = [name for name in tuning.LOCK_VECTORS
                     if name not in tuning.CMP_VECTORS + tuning.REPLICA_VECTORS]
     lock_vectors += trains + replica
-    save = lock_vectors + ["v(outp)", "v(outn)", "v(wide)", "i(vsupply)"] + inner
-    change = ("vwide", corner.vdd, CHANGE_RUN_S) if corner.name == CHANGE_CORNER else None
-    body = top_netlist(corner, code_init) + tuning.lock_control(corner, t_stop, AFTER_LOCK_S, save,
-                                                                change)
+    save = lock_vectors + ["v(outp)", "v(outn)", "v(wide)", "v(pd)", "v(xtop.replica_en)",
+                           "i(vsupply)"] + inner
+    wake = corner.name in WAKE_CORNERS
+    change = corner.name == CHANGE_CORNER
+    steps = []
+    if wake:
+        steps += [([("vtoneamp", TONE_EMF_V)], TONE_SETTLE_S), ([("vpd", corner.vdd)], PD_HOLD_S),
+                  ([("vpd", 0)], WAKE_S + WAKE_PERIODS / TONE_HZ + 50e-9)]
+    if change:
+        steps += [([("vtoneamp", 0), ("vwide", corner.vdd)], CHANGE_RUN_S)]
+    tone = (f"btone emf 0 v = v(toneamp) * sin({2 * math.pi * TONE_HZ:.6g} * time)\n"
+            "vtoneamp toneamp 0 dc 0")
+    body = tuning.top_netlist(corner, code_init, tone) + tuning.lock_control(corner, t_stop, AFTER_LOCK_S, save,
+                                                                steps)
     folder = corner.folder / "top"
     bench.run(bench.deck(corner, f"whole circuit from code {code_init}", body), folder, "loop")
     lock = tuning.read_lock(folder, corner, code_init, t_stop, save, cmp=trains, replica=replica)
@@ -69,9 +72,14 @@ def main():
     if changes.size != (1 if change else 0):
         raise bench.SimulationError(f"wide rose {changes.size} times after lock")
 
-    # narrow setting after lock, up to the change if there is one
+    pd_level = data.vectors["v(pd)"].real - corner.vcm
+    rises, falls = measure.rising_crossings(time, pd_level), measure.rising_crossings(time, -pd_level)
+    if rises.size != falls.size or rises.size != (1 if wake else 0):
+        raise bench.SimulationError(f"pd rose {rises.size} and fell {falls.size} times")
+
+    # narrow setting after lock, up to the first step if there is one
     t1 = lock.lock_time_s + SETTLE_AFTER_LOCK_S
-    t_narrow = float(changes[0]) if change else float(time[-1])
+    t_narrow = lock.lock_time_s + AFTER_LOCK_S - 5e-9 if steps else float(time[-1])
     if t_narrow - t1 < 0.5 * (AFTER_LOCK_S - SETTLE_AFTER_LOCK_S):
         raise bench.SimulationError(f"the narrow setting ended {(t_narrow - lock.lock_time_s) * 1e6:.2f} us "
                                     "after lock")
@@ -90,8 +98,34 @@ def main():
                lock_time_us=lock.lock_time_s * 1e6, fc_mhz=figures["fc_mhz"],
                idd_ma=idd * 1e3, vocm_err_mv=abs(vocm - corner.vcm) * 1e3,
                inner_cm_err_mv=inner_error * 1e3)
+    if wake:
+        bench.emit(**wake_up(corner, lock, data, float(rises[0]), float(falls[0])))
     if change:
-        bench.emit(**setting_change(corner, lock, data, t_narrow))
+        bench.emit(**setting_change(corner, lock, data, float(changes[0])))
+
+
+def wake_up(corner, lock, data, t_down, t_up):
+    """Tone and output common mode after pd falls, against the last period before it rose.
+
+    The code must stay and the replica stay off, since a lock kept through power-down needs
+    no new search.
+    """
+    time = data.scale
+    t_read = t_up + WAKE_S
+    if time[-1] < t_read + WAKE_PERIODS / TONE_HZ:
+        raise bench.SimulationError(f"the run ended {(time[-1] - t_up) * 1e6:.2f} us after pd fell")
+    kept = tuning.code_at(data, corner, time[-1])
+    if kept != lock.code:
+        raise bench.SimulationError(f"the code moved from {lock.code} to {kept} through power-down")
+    after = time >= t_down
+    if (data.vectors["v(xtop.replica_en)"].real[after].max() > corner.vcm
+            or data.vectors["v(locked)"].real[after].min() < corner.vcm):
+        raise bench.SimulationError("a search ran after power-down")
+    outp, outn = data.vectors["v(outp)"].real, data.vectors["v(outn)"].real
+    tone_db, cm_error = measure.recovery_errors(time, outp - outn, (outp + outn) / 2, TONE_HZ,
+                                                reference_s=t_down - 1 / TONE_HZ, from_s=t_read,
+                                                periods=WAKE_PERIODS)
+    return {"wake_tone_err_db": tone_db, "wake_cm_err_mv": cm_error * 1e3}
 
 
 def setting_change(corner, lock, data, t_change):

@@ -55,6 +55,10 @@ PORTS = (
      "0 to VDD, active low", "Loads code_init, clears locked and powers the replica down"),
     ("wide", ("wide",), "in", "static", "0 to VDD",
      "Low: 5.0 MHz ripple-band edge. High: 10.0 MHz, at the same code with no new search"),
+    ("pd", ("pd",), "in", "static, synchronised to refclk in the logic",
+     "0 to VDD; refclk runs for 4 cycles after each change",
+     "High: every op-amp, the bias and its vcm divider, the replica and the comparators off, "
+     "the logic's code kept"),
     ("code_init[4:0]", ("ci4", "ci3", "ci2", "ci1", "ci0"), "in", "static while rst_n is low",
      "0 to 31, mid-scale 16 in normal use", "Code loaded at reset"),
     ("code[4:0]", ("code4", "code3", "code2", "code1", "code0"), "out", "refclk", "0 to 31",

@@ -340,6 +340,37 @@ def settling_time(stamps, peaks, t_final_from_s, band=0.05):
     return (float(stamps[outside[-1]]) if outside.size else float(stamps[0])), float(level)
 
 
+# WAKE-UP
+
+def recovery_errors(time_s, tone_v, level_v, f_hz, *, reference_s, from_s, periods):
+    """Worst amplitude error in dB of the tone in tone_v, and worst error of the mean of
+    level_v, over whole periods of f_hz.
+
+    The reference is one period from reference_s. Each of the given number of periods from
+    from_s is read against it, the amplitude as 20 log10 of the ratio and the mean as the
+    difference, and the worst magnitude of each is returned.
+    """
+    periods = _whole_periods(periods)
+    time, tone = _waveform(time_s, tone_v)
+    level = _samples(level_v, time, "level", real=True)
+    if not f_hz > 0:
+        raise ValueError(f"tone frequency {f_hz} must be positive")
+    period_s = 1 / f_hz
+    if from_s < reference_s + period_s:
+        raise ValueError("the periods read overlap the reference period")
+    reference = tone_amplitude(time, tone, f_hz, t_start_s=reference_s, periods=1)
+    if reference == 0:
+        raise ValueError("no tone in the reference period")
+    mean = time_average(time, level, reference_s, reference_s + period_s)
+    worst_db = worst_level = 0.0
+    for index in range(periods):
+        start = from_s + index * period_s
+        amplitude = tone_amplitude(time, tone, f_hz, t_start_s=start, periods=1)
+        worst_db = max(worst_db, abs(20 * math.log10(amplitude / reference)) if amplitude else math.inf)
+        worst_level = max(worst_level, abs(time_average(time, level, start, start + period_s) - mean))
+    return worst_db, worst_level
+
+
 # TUNING LOOP
 
 def lock_events(time_s, code, locked, count_from_s, merge_s=100e-9):

@@ -59,25 +59,38 @@ def target_frequency():
     return PERIODS * COUNTS_PER_CYCLE * REFCLK_HZ / target_count()
 
 
-def sources(corner, code_init=16):
+def sources(corner, code_init=16, clock_cycles=None, start=True):
     """Supply, reference clock, bias current and control pins, as the IP sees them.
 
     Supply and bias current rise from zero, so that every loop run starts the circuit
-    from power-up rather than from an operating point the solver picked.
+    from power-up rather than from an operating point the solver picked. With clock_cycles
+    the reference stops low after that many cycles, and with start false no search is asked
+    for.
     """
     vdd = corner.vdd
     bits = bench.code_bits(code_init)
+    period = 1 / REFCLK_HZ
+    if clock_cycles is None:
+        clock = f"vref refsrc 0 pulse(0 {vdd} {CLOCK_DELAY_S:g} 1n 1n 24n {period:g})"
+    else:
+        points = ["0 0"]
+        for cycle in range(clock_cycles):
+            edge = CLOCK_DELAY_S + cycle * period
+            points += [f"{edge:g} 0", f"{edge + 1e-9:g} {vdd}", f"{edge + 25e-9:g} {vdd}",
+                       f"{edge + 26e-9:g} 0"]
+        clock = f"vref refsrc 0 pwl({' '.join(points)})"
+    start_level = vdd if start else 0
     lines = [
         f"vsupply vdd 0 pwl(0 0 {POWER_RAMP_S:g} {vdd})",
         "* 20 MHz reference, 1 ns edges, 50 Ohm driver",
-        f"vref refsrc 0 pulse(0 {vdd} {CLOCK_DELAY_S:g} 1n 1n 24n 50n)",
+        clock,
         "rref refsrc refclk 50",
         "* 10 uA reference current with a 10 MOhm source",
         f"iref 0 ibias pwl(0 0 {POWER_RAMP_S:g} 10u)",
         "rrefout ibias 0 10meg",
         f"vrst rstsrc 0 pwl(0 0 {RESET_RELEASE_S:g} 0 {RESET_RELEASE_S + 1e-9:g} {vdd})",
         "rrst rstsrc rst_n 1k",
-        f"vstart startsrc 0 pwl(0 0 {START_S:g} 0 {START_S + 1e-9:g} {vdd})",
+        f"vstart startsrc 0 pwl(0 0 {START_S:g} 0 {START_S + 1e-9:g} {start_level})",
         "rstart startsrc start 1k",
     ]
     for index, bit in enumerate(bits):
@@ -134,20 +147,36 @@ def filter_code_load(corner):
     return "\n".join(lines)
 
 
-def lock_control(corner, t_stop, after_lock_s, save, change=None):
+def top_netlist(corner, code_init, emf="vin emf 0 dc 0", pd="dc 0", **clock_and_start):
+    """The whole circuit with its sources, the 1 kOhm source driven by emf and the next
+    stage's load; wide (low) and pd (from the source pd) come from the bench's own buffers."""
+    return "\n".join([
+        sources(corner, code_init, **clock_and_start),
+        "* the bench's drivers, on a supply of their own",
+        f"vdrive vdrive 0 {corner.vdd}",
+        "vwide widesrc 0 dc 0",
+        "xwidebuf widesrc 0 0 vdrive vdrive wide sky130_fd_sc_hd__buf_2",
+        f"vpd pdsrc 0 {pd}",
+        "xpdbuf pdsrc 0 0 vdrive vdrive pd sky130_fd_sc_hd__buf_2",
+        "xtop inp inn outp outn refclk ibias start rst_n wide pd ci4 ci3 ci2 ci1 ci0 "
+        "code4 code3 code2 code1 code0 locked vdd 0 faiqua_top",
+        decks.source_and_load(corner, emf),
+    ])
+
+
+def lock_control(corner, t_stop, after_lock_s, save, steps=()):
     """Run until locked, then on for after_lock_s; t_stop bounds the run.
 
-    change, a (source, value, seconds) triple, then sets that DC source to value and runs on
-    for the given time, as a pin that changes after lock.
+    Each of steps, a (settings, seconds) pair with settings a list of (source, value), then
+    sets those DC sources and runs on for the given time, as pins that change after lock.
     """
     half = corner.vdd / 2
     after = ""
-    if change:
-        source, value, seconds = change
-        after = f"""alter {source} dc={value:g}
-let t_change_end = t_end + {seconds:g}
+    for index, (settings, seconds) in enumerate(steps):
+        alters = "".join(f"alter {source} dc={value:g}\n" for source, value in settings)
+        after += f"""{alters}let t_step_end = t_end + {sum(step[1] for step in steps[:index + 1]):g}
 delete all
-stop when time > $&t_change_end
+stop when time > $&t_step_end
 resume
 """
     return f"""

@@ -1,5 +1,5 @@
 * Faiqua top level: filter, tuning replica, comparator, bias, clock buffer and tuning logic
-.subckt faiqua_top inp inn outp outn refclk ibias start rst_n wide ci4 ci3 ci2 ci1 ci0
+.subckt faiqua_top inp inn outp outn refclk ibias start rst_n wide pd ci4 ci3 ci2 ci1 ci0
 + code4 code3 code2 code1 code0 locked vdd vss
 
 * CLOCK BUFFER
@@ -9,7 +9,7 @@ xclk1 clka vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xclk2 clka vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2
 
 * BIAS
-xbias ibias replica_en vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss faiqua_bias
+xbias ibias replica_en pd vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss faiqua_bias
 
 * FILTER
 xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
@@ -24,8 +24,7 @@ xcmp rp rn clk replica_en cmp vdd vss faiqua_comparator
 * between the two move a sampled crossing by well under 1 ns at the replica's slew, against
 * 25 ns a count.
 xcmpf rp rn clkb replica_en cmp_fall vdd vss faiqua_comparator
-* pd held low until the top's own pd reaches the logic
-xlogic clk rst_n start vss cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked
+xlogic clk rst_n start pd cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 locked
 + replica_en vdd vss faiqua_digital
 
 * ESTIMATED WIRE LOAD

@@ -348,3 +348,43 @@ def test_compression_point_refuses_what_never_compresses_or_is_garbled():
         measure.compression_point([0.2, 0.1], [6.0, 4.0])
     with pytest.raises(ValueError):
         measure.compression_point([0.1, 0.2], [6.0, float("nan")])
+
+
+# WAKE-UP
+
+def wake_record(gain_after, offset_after):
+    time = np.linspace(0, 8e-6, 16001)
+    gain = np.where(time < 4e-6, 1.0, gain_after)
+    common = np.where(time < 4e-6, 0.9, 0.9 + offset_after)
+    return time, 0.2 * gain * np.sin(2 * np.pi * 1e6 * time), common
+
+
+def test_recovery_errors_known_answer():
+    time, tone, common = wake_record(10 ** (-0.5 / 20), -0.03)
+    tone_db, level = measure.recovery_errors(time, tone, common, 1e6, reference_s=1e-6, from_s=5e-6,
+                                             periods=2)
+    assert tone_db == pytest.approx(0.5, abs=1e-3)
+    assert level == pytest.approx(0.03, abs=1e-4)
+
+
+def test_recovery_errors_take_the_worst_period_in_either_order():
+    time = np.linspace(0, 8e-6, 16001)
+    for first, second in ((0.9, 0.8), (0.8, 0.9)):
+        gain = np.select([time < 5e-6, time < 6e-6], [1.0, first], second)
+        common = np.select([time < 5e-6, time < 6e-6], [0.9, 0.9 + (first - 0.85)], 0.9 + (second - 0.85))
+        tone_db, level = measure.recovery_errors(time, 0.2 * gain * np.sin(2 * np.pi * 1e6 * time), common,
+                                                 1e6, reference_s=1e-6, from_s=5e-6, periods=2)
+        assert tone_db == pytest.approx(-20 * np.log10(0.8), abs=1e-3)
+        assert level == pytest.approx(0.05, abs=1e-4)
+
+
+def test_recovery_errors_refuse_a_short_record_an_overlap_and_a_ragged_level():
+    time, tone, common = wake_record(1.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.recovery_errors(time, tone, common, 1e6, reference_s=1e-6, from_s=5e-6, periods=4)
+    with pytest.raises(ValueError):
+        measure.recovery_errors(time, tone, common, 1e6, reference_s=1e-6, from_s=1.5e-6, periods=1)
+    with pytest.raises(ValueError):
+        measure.recovery_errors(time, tone, common[:-1], 1e6, reference_s=1e-6, from_s=5e-6, periods=1)
+    with pytest.raises(ValueError):
+        measure.recovery_errors(time, 0 * tone, common, 1e6, reference_s=1e-6, from_s=5e-6, periods=1)

@@ -197,16 +197,19 @@ def test_code_at_reads_the_lines_at_a_time():
     assert tuning.code_at(data, corner, 0.0) == 0
 
 
-def test_lock_control_changes_a_pin_only_when_asked():
+def test_lock_control_changes_pins_only_when_asked():
     corner = tuning.bench.Corner("tt", 1.8, 27, None, None, None)
     plain = tuning.lock_control(corner, 40e-6, 2e-6, ["v(locked)"])
     assert "alter" not in plain
-    changed = tuning.lock_control(corner, 40e-6, 2e-6, ["v(locked)"], ("vwide", 1.8, 2e-6))
-    lines = changed.splitlines()
-    alter = lines.index("alter vwide dc=1.8")
-    assert lines.index("let t_change_end = t_end + 2e-06") > alter
-    assert lines.index("wrdata loop.txt v(locked)") > alter
-    assert lines.count("resume") == 2
+    steps = [([("vwide", 1.8)], 2e-6), ([("vpd", 1.8), ("vtone", 0)], 3e-6)]
+    lines = tuning.lock_control(corner, 40e-6, 2e-6, ["v(locked)"], steps).splitlines()
+    wide = lines.index("alter vwide dc=1.8")
+    assert lines.index("let t_step_end = t_end + 2e-06") > wide
+    power = lines.index("alter vpd dc=1.8")
+    assert lines.index("alter vtone dc=0") == power + 1
+    assert lines.index("let t_step_end = t_end + 5e-06") > power > wide
+    assert lines.index("wrdata loop.txt v(locked)") > power
+    assert lines.count("resume") == 3
 
 
 # FINAL WINDOW
