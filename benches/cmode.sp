@@ -6,7 +6,7 @@
 vsupply vdd 0 {vdd}
 iref 0 ibias 10u
 rrefout ibias 0 10meg
-xbias ibias 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias
+xbias ibias 0 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias
 
 * CODE 12
 vcode4 c4 0 0

@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 vamp vdda 0 {vdd}
 iref 0 ibias 10u
 rrefout ibias 0 10meg
-xbias ibias 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias
+xbias ibias 0 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias
 
 * DC FEEDBACK, AC DRIVE
 * The inductors close the loop at DC only, so the outputs sit at vcm and the AC gain is open-loop.

@@ -81,7 +81,7 @@ def bias(corner):
         f"vsupply vdd 0 {corner.vdd}",
         "iref 0 ibias 10u",
         "rrefout ibias 0 10meg",
-        "xbias ibias 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
+        "xbias ibias 0 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
     ])
 
 

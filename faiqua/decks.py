@@ -46,7 +46,7 @@ def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1", wide=False):
         "iref 0 ibias 10u",
         "rrefout ibias 0 10meg",
         "* replica held off, as after lock",
-        "xbias ibias 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
+        "xbias ibias 0 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
         code_lines(corner, code),
         f"vwide wide 0 {corner.vdd if wide else 0}",
         "xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 "

@@ -231,7 +231,7 @@ def blocks_deck(corner, lengths):
         "iref 0 ibias 10u",
         "rrefout ibias 0 10meg",
         "* replica enabled, ib1 to ib3 into the op-amp copies below, the others into bias diodes",
-        "xbias ibias vdd vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
+        "xbias ibias vdd 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
     ]
     for index in range(4, 9):
         lines.append(f"vsense{index} ib{index} load{index} 0")

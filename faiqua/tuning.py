@@ -97,7 +97,7 @@ xcmpf rp rn clkb replica_en cmp_fall vdd 0 faiqua_comparator"""
 def bias_with_filter_loads():
     """The bias block, its replica outputs gated by replica_en, and the six filter op-amps'
     bias diodes in place of the filter."""
-    lines = ["xbias ibias replica_en vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias"]
+    lines = ["xbias ibias replica_en 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias"]
     for index in range(1, 7):
         lines.append(f"xload{index} ib{index} ib{index} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
                      "ad=1.16 as=1.16 pd=8.58 ps=8.58")

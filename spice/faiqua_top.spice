@@ -9,7 +9,7 @@ xclk1 clka vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xclk2 clka vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2
 
 * BIAS
-xbias ibias replica_en vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss faiqua_bias
+xbias ibias replica_en vss vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss faiqua_bias
 
 * FILTER
 xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
