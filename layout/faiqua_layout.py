@@ -821,8 +821,412 @@ def opamp(layout):
     return cell
 
 
+# BIAS
+# Floor plan, um, y upward. From the bottom: the small nfets with the output pull-downs, the
+# nfet mirror and its cascodes, the routing channel, then in the n-well the pfet cascodes and
+# the pg and pgq mirror rows. The logic and the switches sit right of the rows, the divider
+# strips left of them, the MIM plates above.
+B_TAP = {"t0": 0.0, "t1": 4.6, "t2": 20.6, "t3": 34.2, "t4": 50.2, "t5": 56.6, "t6": 62.6}
+B_SMALL, B_MIRROR, B_NCASCODE = 3.2, 5.8, 12.0     # small nfets' diffusion top; row bottoms
+B_PCASCODE, B_PG, B_PQ = 36.2, 45.6, 52.0
+B_NSMALL = 60.0           # switches and logic nfets, above the n-well
+B_RIGHT = 69.0              # switches and logic from here
+ISLAND_PITCH = 6.4          # pfet cascode islands, one per output
+STRAP_SPACE = 0.9           # metal3 strap centres
+CHANNEL_Y = 22.1            # lowest track centre
+TRACK_PITCH = 0.8
+BIAS_NETS = ["vdd", "rvt", "vcm", "ibias", "pg", "pgq", "pq", "pc", "pd", "pdb", "en", "enb",
+             "ene"]
+# cascode islands left to right; R and Q are the two references
+OUTPUTS = ["1", "2", "3", "4", "5", "6", "r", "q", "7", "8"]
+PG_ORDER = ["1", "2", "3", "4", "5", "6", "r", "6", "5", "4", "3", "2", "1"]
+PQ_ORDER = ["7", "8", "q", "8", "7"]
+# nfet mirror fingers about the centre: replica, reference, diode, cascode bias
+NM_ORDER = ["q", "r", "d", "c", "d", "r", "q"]
+
+
+class Channel:
+    """Horizontal metal2 tracks, one a net, and the metal3 straps that reach them."""
+
+    def __init__(self, canvas):
+        self.c = canvas
+        self.y = {net: CHANNEL_Y + k * TRACK_PITCH for k, net in enumerate(BIAS_NETS)}
+        self.reach = {net: [] for net in BIAS_NETS}
+        self.straps = []
+
+    def strap(self, x, y0, y1, net):
+        x = snap(x)
+        for sx, s0, s1, other in self.straps:
+            if abs(sx - x) < STRAP_SPACE - 1e-6 and min(y0, y1) < s1 and max(y0, y1) > s0:
+                raise ValueError(f"strap of {net} at x={x} meets the strap of {other} at x={sx}")
+        self.straps.append((x, min(y0, y1), max(y0, y1), net))
+        strap(self.c, x, y0, y1)
+
+    def drop(self, x, y, net, layer):
+        """A pad on layer at (x, y) down or up to the net's track."""
+        via(self.c, x, y, layer, "met3")
+        self.strap(x, y, self.y[net], net)
+        via(self.c, x, self.y[net], "met2", "met3")
+        self.reach[net].append(x)
+
+    def draw(self):
+        for net, xs in self.reach.items():
+            if xs:
+                y = self.y[net]
+                self.c.box("met2", min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
+
+
+def even_lanes(row, count, gap=0.14):
+    """Metal2 lanes across a row, closer than Row.lanes, for rows with many drain nets."""
+    height = (row.width - 0.2 - gap * (count - 1)) / count
+    return [(snap(row.y + 0.1 + k * (height + gap)), snap(row.y + 0.1 + k * (height + gap) + height))
+            for k in range(count)]
+
+
+def lane(canvas, strips, lane_y, reach=()):
+    """Metal2 over the given strip centres with via1s, stretched to the x values in reach."""
+    xs = list(strips) + list(reach)
+    canvas.box("met2", min(xs) - 0.2, lane_y[0], max(xs) + 0.2, lane_y[1])
+    for sx in strips:
+        canvas.cuts("via1", sx - 0.13, lane_y[0], sx + 0.13, lane_y[1], 0.15, 0.17, 0.085)
+
+
+def join_bars(canvas, rows, side):
+    """Metal1 across the gate bars of islands on one line."""
+    b0, b1 = rows[0].bars[side]
+    canvas.box("met1", rows[0].x, b0, rows[-1].x + rows[-1].total, b1)
+
+
+def bias_pfet_rows(c, ch):
+    """The pg and pgq mirror rows and the cascode islands under them."""
+    # cascode islands: upper lane the mirror drain, lower lane the output
+    islands, sources, drains = {}, {}, {}
+    for k, name in enumerate(OUTPUTS):
+        x = 3.0 + ISLAND_PITCH * k
+        if name in ("r", "q"):
+            nets = ["pm" if name == "r" else "qm", "pg" if name == "r" else "pgq"]
+            row = fingers(c, "p", x, B_PCASCODE, 8.0, 0.5, "b", nets, lvt=True)
+        else:
+            nets = ["m" + name, "ib" + name, "m" + name]
+            row = fingers(c, "p", x, B_PCASCODE, 8.0, 0.5, "bb", nets, lvt=True)
+        low, high = row.lanes(2)
+        sources[name] = (x - STRAP_SPACE, high)
+        drains[name] = (x + row.total + STRAP_SPACE, low)
+        lane(c, row.on(nets[0]), high, reach=[sources[name][0]])
+        lane(c, row.on(nets[1]), low, reach=[drains[name][0]])
+        islands[name] = row
+    join_bars(c, [islands[name] for name in OUTPUTS], "b")
+
+    # mirror rows, common centroid about each row's middle
+    def mirror_row(x, y, order):
+        nets = ["vdd", "vdd"]
+        for unit in order:
+            nets += [("pm" if unit == "r" else "qm" if unit == "q" else "m" + unit), "vdd"]
+        nets.append("vdd")
+        return fingers(c, "p", x, y, 4.0, 2.0, "d" + "b" * (2 * len(order)) + "d", nets, lvt=True)
+
+    pg = mirror_row(0.0, B_PG, PG_ORDER)
+    pq = mirror_row(18.8, B_PQ, PQ_ORDER)
+    pg.tie(c, "vdd", B_TAP["t4"] + 0.3)
+    pq.tie(c, "vdd", B_TAP["t5"] + 0.3)
+    for row, order, tracks in ((pg, PG_ORDER, even_lanes(pg, 7)), (pq, PQ_ORDER, pq.lanes(3))):
+        names = list(dict.fromkeys(order))
+        for name, track in zip(names, tracks):
+            net = "pm" if name == "r" else "qm" if name == "q" else "m" + name
+            x = sources[name][0]
+            lane(c, row.on(net), track, reach=[x])
+            via(c, x, mid(track), "met2", "met3")
+            ch.strap(x, mid(track), mid(sources[name][1]), net)
+            via(c, x, mid(sources[name][1]), "met2", "met3")
+
+    # gates: pg from its bar down through xmcr's drain, pgq likewise through xmcq's
+    for name, row, net in (("r", pg, "pg"), ("q", pq, "pgq")):
+        x, low = drains[name]
+        via(c, x, mid(row.bars["b"]), "met1", "met3")
+        ch.strap(x, mid(row.bars["b"]), mid(low), net)
+        c.box("met1", min(x - 0.3, row.x), row.bars["b"][0], max(x + 0.3, row.x + row.total), row.bars["b"][1])
+        ch.drop(x, mid(low), net, "met2")
+    # outputs down to their pull-downs
+    outputs = {name: drains[name] for name in OUTPUTS if name not in ("r", "q")}
+    # pc from the cascode bar, left of the first island
+    pc_x = islands["1"].x - 2.0
+    bar = islands["1"].bars["b"]
+    c.box("met1", pc_x - 0.3, bar[0], islands["1"].x, bar[1])
+    ch.drop(pc_x, mid(bar), "pc", "met1")
+    return outputs
+
+
+def bias_nfet_rows(c, ch, outputs):
+    """The nfet mirror, its cascodes under vcm, and the outputs' pull-downs."""
+    # mirror fingers, one island each, gates on ibias above
+    drains = {"q": "kq", "r": "kr", "d": "kd", "c": "kc"}
+    x0 = 33.0 - (len(NM_ORDER) * 3.4 - 0.7) / 2
+    mirror = [fingers(c, "n", x0 + 3.4 * k, B_MIRROR, 4.0, 2.0, "t", ["vss", drains[name]])
+              for k, name in enumerate(NM_ORDER)]
+    for row in mirror:
+        row.tie(c, "vss", B_TAP["t1"] + 0.3)
+    join_bars(c, mirror, "t")
+    bar = mirror[0].bars["t"]
+    c.box("met1", mirror[-1].x, bar[0], 46.3, bar[1])
+    ch.drop(46.0, mid(bar), "ibias", "met1")
+
+    # cascodes: lower lane the mirror drain, upper lane the output
+    cascodes = []
+    for k, (source, drain, width) in enumerate((("kd", "ibias", 8.0), ("kr", "pg", 8.0), ("kq", "pq", 8.0),
+                                                ("kc", "pc", 4.0))):
+        x = 21.0 + ISLAND_PITCH * k
+        row = fingers(c, "n", x, B_NCASCODE, width, 0.5, "b", [source, drain], lvt=True)
+        low, high = row.lanes(2)
+        up_x, down_x = x + row.total + STRAP_SPACE, x - STRAP_SPACE
+        lane(c, row.on(drain), high, reach=[up_x])
+        ch.drop(up_x, mid(high), drain, "met2")
+        lane(c, row.on(source), low, reach=[down_x])
+        cascodes.append((source, down_x, mid(low)))
+    bar_y = (B_NCASCODE - BAR_GAP - GATE_BAR + 0.01, B_NCASCODE - BAR_GAP - 0.01)
+    c.box("met1", 21.0, bar_y[0], 47.3, bar_y[1])
+    ch.drop(47.0, mid(bar_y), "vcm", "met1")
+
+    # mirror drains on four lanes, each up to its cascode
+    lanes_y = mirror[0].lanes(4)
+    for (source, x, y), lane_y in zip(cascodes, lanes_y):
+        strips = [row.strips[1] for row in mirror if row.nets[1] == source]
+        lane(c, strips, lane_y, reach=[x])
+        via(c, x, mid(lane_y), "met2", "met3")
+        ch.strap(x, mid(lane_y), y, source)
+        via(c, x, y, "met2", "met3")
+
+    # output pull-downs under each output strap, gates on pd (enb for the replica's)
+    pulls = {}
+    for name, (x, low) in outputs.items():
+        strips, gate, total = mos(c, "n", x - 0.675, B_SMALL - 1.0, 1.0, SWITCH_LENGTH, 1, "top")
+        (s0, s1), (d0, d1) = strips
+        c.box("met1", s0, B_TAP["t0"] + 0.3, s1, B_SMALL - 1.0)
+        via(c, x, B_SMALL - 0.5, "met1", "met3")
+        via(c, x, mid(low), "met2", "met3")
+        ch.strap(x, mid(low), B_SMALL - 0.5, "ib" + name)
+        c.label("met3", "ib" + name, x, B_SMALL + 4.0)
+        pulls[name] = (x - 0.675, gate, total)
+    for names, net, drop_x in ((["1", "2", "3", "4", "5", "6"], "pd", 0.0), (["7", "8"], "enb", 66.0)):
+        x_left = min(pulls[n][0] for n in names)
+        x_right = max(pulls[n][0] + pulls[n][2] for n in names)
+        gate = pulls[names[0]][1]
+        c.box("met1", min(x_left, drop_x - 0.3), gate[0], max(x_right, drop_x + 0.3), gate[1])
+        ch.drop(drop_x, mid(gate), net, "met1")
+
+
+def small(c, ch, kind, x, width, nets, gate, gate_x=None):
+    """One switch or gate of the logic: rails tied to their tap, other strips and the gate bar to
+    the channel below. Returns the strip centres and the diffusion bottom."""
+    y = B_PCASCODE if kind == "p" else B_NSMALL
+    rail_y = (B_TAP["t4"] if kind == "p" else B_TAP["t6"]) + 0.3
+    strips, bar, total = mos(c, kind, x, y, width, SWITCH_LENGTH, len(nets) - 1, "bottom")
+    centres = [(m0 + m1) / 2 for m0, m1 in strips]
+    for sx, net in zip(centres, nets):
+        if net == ("vdd" if kind == "p" else "vss"):
+            c.box("met1", sx - 0.13, y + width, sx + 0.13, rail_y)
+    gate_x = x - STRAP_SPACE if gate_x is None else gate_x
+    c.box("met1", min(gate_x - 0.3, x), bar[0], max(gate_x + 0.3, x + total), bar[1])
+    ch.drop(gate_x, mid(bar), gate, "met1")
+    return centres, y
+
+
+def bias_switches(c, ch):
+    """Power-down switches, the replica steering and the enable gating, right of the rows."""
+    # nfets above the n-well, their straps down past its left part
+    x = B_RIGHT + 1.3
+    for output, gate in (("ibias", "pd"), ("pc", "pd"), ("pdb", "pd"), ("ene", "enb")):
+        centres, y = small(c, ch, "n", x, 1.0, ["vss", output], gate)
+        ch.drop(centres[1], y + 0.5, output, "met1")
+        x += 0.675 + 2 * STRAP_SPACE
+    # enb = en nand pdb: the series pair shares ng through a metal1 bridge
+    low, y = small(c, ch, "n", x, 1.0, ["vss", "ng"], "pdb")
+    high, _ = small(c, ch, "n", x + 2.0, 1.0, ["ng", "enb"], "en", gate_x=x + 2.0 + 0.85 + STRAP_SPACE)
+    c.box("met1", low[1], y + 0.2, high[0], y + 0.8)
+    ch.drop(high[1], y + 0.5, "enb", "met1")
+    # replica sink steering: xmsd to vdd, xmsq to pgq, sharing pq
+    x += 2.0 + 0.85 + 3 * STRAP_SPACE
+    steer, y = small(c, ch, "n", x, 2.0, ["vdd", "pq"], "enb")
+    sink, _ = small(c, ch, "n", x + 2.0, 2.0, ["pq", "pgq"], "ene", gate_x=x + 2.0 + 0.85 + STRAP_SPACE)
+    c.box("met1", steer[1], y + 0.7, sink[0], y + 1.3)
+    ch.drop(steer[0], y + 1.0, "vdd", "met1")
+    ch.drop((steer[1] + sink[0]) / 2, y + 1.0, "pq", "met1")
+    ch.drop(sink[1], y + 1.0, "pgq", "met1")
+    nfet_right = x + 2.0 + 0.85 + 2 * STRAP_SPACE
+
+    # divider head switch under the nfets' straps, its own straps right of theirs
+    x = nfet_right - 30 * (SWITCH_LENGTH + 0.03 + CONTACT_REGION) - CONTACT_REGION
+    strips, bar, total = mos(c, "p", x, B_PCASCODE, 10.0, 0.18, 30, "bottom")
+    centres = [(m0 + m1) / 2 for m0, m1 in strips]
+    for sx in centres[0::2]:
+        c.box("met1", sx - 0.13, B_PCASCODE + 10.0, sx + 0.13, B_TAP["t4"] + 0.3)
+    rvt_x = x + total + STRAP_SPACE
+    lane(c, centres[1::2], (B_PCASCODE + 0.2, B_PCASCODE + 0.8), reach=[rvt_x])
+    ch.drop(rvt_x, B_PCASCODE + 0.5, "rvt", "met2")
+    c.box("met1", x, bar[0], rvt_x + STRAP_SPACE + 0.3, bar[1])
+    ch.drop(rvt_x + STRAP_SPACE, mid(bar), "pd", "met1")
+
+    # pc diode behind its supply switch
+    x = rvt_x + 3 * STRAP_SPACE
+    sp, _ = small(c, ch, "p", x, 5.0, ["vdd", "pcs", "vdd"], "pd")
+    x += 2.4
+    diode = fingers(c, "p", x, B_PCASCODE, 2.0, 2.0, "b", ["pcs", "pc"], lvt=True)
+    lane(c, [sp[1], diode.strips[0]], (B_PCASCODE + 0.2, B_PCASCODE + 0.8))
+    pc_x = diode.strips[1]
+    bar = diode.bars["b"]
+    c.box("met1", diode.x, bar[0], pc_x + 0.3, bar[1])
+    via(c, pc_x, mid(bar), "met1", "met3")
+    ch.drop(pc_x, B_PCASCODE + 1.0, "pc", "met1")
+
+    # single pfets: output strip to the channel
+    x = pc_x + 2.5
+    for output, gate in (("pg", "pdb"), ("pgq", "ene"), ("pdb", "pd"), ("enb", "en"), ("enb", "pdb"),
+                         ("ene", "enb")):
+        centres, y = small(c, ch, "p", x, 1.0, ["vdd", output], gate)
+        ch.drop(centres[1], y + 0.5, output, "met1")
+        x += 0.675 + 2 * STRAP_SPACE
+    return x, nfet_right
+
+
+# Divider strips left to right; the two vcm strips sit symmetric about the middle, and vhold's
+# long top strip has a long bottom strip beside it
+DIVIDER = [("rvb", 90.42, "vhold", "rvh"), ("rve", 90.42, "vcm", "rvt"), ("rva", 115.41, "vhold", "rvt"),
+           ("rvd", 115.41, "rvm", "vss"), ("rvf", 90.42, "vcm", "vss"), ("rvc", 90.42, "rvm", "rvh")]
+DIVIDER_RIGHT = -3.0
+DIVIDER_Y = 3.0
+DIVIDER_WIDTH = 1.41
+VCM_X, VHOLD_X = -1.8, -3.7     # their metal3 straps, from the divider up to the plates
+BUS = {"vhold": 0.2, "vcm": -0.6, "rvm": -1.4}
+
+
+def bias_divider(c, ch):
+    """The six strips, their bottom buses and their top joints."""
+    xs = [DIVIDER_RIGHT - DIVIDER_WIDTH - k * (DIVIDER_WIDTH + RES_SPACE) for k in range(len(DIVIDER))][::-1]
+    heads = {}
+    for (name, length, bottom, top), x in zip(DIVIDER, xs):
+        heads[name] = resistor(c, x, DIVIDER_Y, DIVIDER_WIDTH, length)
+    resistor_implants(c, [(x, DIVIDER_Y, x + DIVIDER_WIDTH, DIVIDER_Y + length)
+                          for (_, length, _, _), x in zip(DIVIDER, xs)])
+
+    # bottom heads down to their buses
+    for name, _, bottom, _ in DIVIDER:
+        xc, (low, _) = heads[name]
+        y = BUS[bottom]
+        c.box("met1", xc - 0.3, y - 0.2, xc + 0.3, low[1])
+        c.cuts("via1", xc - 0.3, y - 0.2, xc + 0.3, y + 0.2, 0.15, 0.17, 0.085)
+    for net, y in BUS.items():
+        ends = [heads[name][0] for name, _, bottom, _ in DIVIDER if bottom == net]
+        if net == "vhold":
+            ends.append(VHOLD_X)
+        if net == "vcm":
+            ends.append(VCM_X)
+        c.box("met2", min(ends) - 0.3, y - 0.2, max(ends) + 0.3, y + 0.2)
+    via(c, VHOLD_X, BUS["vhold"], "met2", "met3")
+    via(c, VCM_X, BUS["vcm"], "met2", "met3")
+    ch.strap(VHOLD_X, BUS["vhold"], PLATES_Y + PLATE + PLATE_GAP + 10.0, "vhold")
+    ch.strap(VCM_X, BUS["vcm"], PLATES_Y + 7.0, "vcm")
+    via(c, VCM_X, ch.y["vcm"], "met2", "met3")
+    ch.reach["vcm"].append(VCM_X)
+
+    # tops: rvh over the strips in metal2, rvt and vss in metal3
+    tops = {name: heads[name][1][1] for name, _, _, _ in DIVIDER}
+    xc = {name: heads[name][0] for name, _, _, _ in DIVIDER}
+    rvh_y = tops["rvb"][1] + 1.0
+    for name in ("rvb", "rvc"):
+        c.box("met1", xc[name] - 0.3, tops[name][0], xc[name] + 0.3, rvh_y + 0.2)
+        c.cuts("via1", xc[name] - 0.3, rvh_y - 0.2, xc[name] + 0.3, rvh_y + 0.2, 0.15, 0.17, 0.085)
+    c.box("met2", xc["rvb"] - 0.3, rvh_y - 0.2, xc["rvc"] + 0.3, rvh_y + 0.2)
+    for name in ("rve", "rva", "rvd", "rvf"):
+        via(c, xc[name], mid(tops[name]), "met1", "met3")
+    # rvt: rve's head across to rva's, rva down to its track
+    c.box("met3", xc["rve"] - 0.3, mid(tops["rve"]) - 0.3, xc["rva"] + 0.3, mid(tops["rve"]) + 0.3)
+    ch.drop(xc["rva"], mid(tops["rva"]), "rvt", "met3")
+    # vss: rvf's head up to rvd's, then right to the plates' bottom sheet
+    c.box("met3", xc["rvf"] - 0.3, mid(tops["rvf"]), xc["rvf"] + 0.3, mid(tops["rvd"]) + 0.3)
+    c.box("met3", xc["rvd"] - 0.3, mid(tops["rvd"]) - 0.3, 0.5, mid(tops["rvd"]) + 0.3)
+    return xs
+
+
+# MIM plates: cv1 and cv2 on vcm, ch1 on vhold, their bottom plates one vss sheet; cpc with its
+# top plate on vdd and its bottom plate on pc
+PLATES_Y = 59.0
+PC_X = 56.0                     # pc strap from cpc's bottom plate down to its track
+VSS_X = 11.0                    # vss strap from the tap under the channel up to the sheet
+VDD_TIE_X = 40.0                # cpc's top plate down to the top n-tap
+
+
+def bias_plates(c, ch):
+    size, gap = PLATE, PLATE_GAP
+    cv1, cpc = (0.0, PLATES_Y), (size + gap, PLATES_Y)
+    ch1, cv2 = (0.0, PLATES_Y + size + gap), (size + gap, PLATES_Y + size + gap)
+    for x, y in (cv1, cpc, ch1, cv2):
+        mim(c, x, y, size)
+    m = MIM_MARGIN
+    sheet = db.Region(db.DBox(-m, cv1[1] - m, size + m, ch1[1] + size + m).to_itype(c.layout.dbu))
+    sheet += db.Region(db.DBox(cv2[0] - m, cv2[1] - m, cv2[0] + size + m, cv2[1] + size + m).to_itype(c.layout.dbu))
+    sheet += db.Region(db.DBox(size, cv2[1] - m, cv2[0], cv2[1] + size + m).to_itype(c.layout.dbu))
+    c.region("met3", sheet.merged())
+    c.box("met3", cpc[0] - m, cpc[1] - m, cpc[0] + size + m, cpc[1] + size + m)
+
+    # vcm: cv1 to cv2 through the gap between the columns, cv1 out to the vcm strap
+    c.box("met4", size - 1.0, cv1[1] + 16.0, size + 1.6, cv1[1] + 21.0)
+    c.box("met4", size + 0.4, cv1[1] + 16.0, size + 1.6, cv2[1] + 14.0)
+    c.box("met4", size + 0.4, cv2[1] + 9.0, cv2[0] + 1.0, cv2[1] + 14.0)
+    c.box("met4", VCM_X - 0.5, cv1[1] + 6.0, 1.0, cv1[1] + 8.0)
+    via(c, VCM_X, cv1[1] + 7.0, "met3", "met4")
+    c.label("met3", "vcm", VCM_X, cv1[1] + 3.0)
+    # vhold: ch1 out to the vhold strap
+    c.box("met4", VHOLD_X - 0.5, ch1[1] + 9.0, 1.0, ch1[1] + 11.0)
+    via(c, VHOLD_X, ch1[1] + 10.0, "met3", "met4")
+    c.label("met3", "vhold", VHOLD_X, ch1[1] + 5.0)
+    # cpc's top plate to the top n-tap, its bottom plate down to pc
+    via(c, VDD_TIE_X, B_TAP["t5"] + TAP_HEIGHT / 2, "met1", "met4")
+    c.box("met4", VDD_TIE_X - 0.5, B_TAP["t5"] + TAP_HEIGHT / 2, VDD_TIE_X + 0.5, cpc[1] + 1.0)
+    ch.drop(PC_X, cpc[1] - m + 0.3, "pc", "met3")
+    # vss sheet down to the tap under the channel
+    via(c, VSS_X, B_TAP["t2"] + TAP_HEIGHT / 2, "met1", "met3")
+    ch.strap(VSS_X, B_TAP["t2"] + TAP_HEIGHT / 2, cv1[1] - m + 0.3, "vss")
+    return ch1[1] + size + m
+
+
+def bias(layout):
+    cell = layout.create_cell("faiqua_bias")
+    c = Canvas(layout, cell)
+    ch = Channel(c)
+    outputs = bias_pfet_rows(c, ch)
+    bias_nfet_rows(c, ch, outputs)
+    right, nfet_right = bias_switches(c, ch)
+    for name, y in B_TAP.items():
+        if name == "t6":
+            tap(c, "p", B_RIGHT - 1.0, y, nfet_right, y + TAP_HEIGHT)
+        elif name in ("t3", "t4", "t5"):
+            tap(c, "n", -0.5, y, right, y + TAP_HEIGHT)
+        else:
+            tap(c, "p", -0.5, y, B_RIGHT - 1.5, y + TAP_HEIGHT)
+    c.box("nwell", -1.0, B_TAP["t3"] - 0.3, right + 0.5, B_TAP["t5"] + TAP_HEIGHT + 0.3)
+    # the taps of each rail joined in metal1 at the left edge
+    c.box("met1", -0.8, B_TAP["t0"] + 0.06, -0.5, B_TAP["t2"] + TAP_HEIGHT - 0.06)
+    c.box("met1", -0.8, B_TAP["t3"] + 0.06, -0.5, B_TAP["t5"] + TAP_HEIGHT - 0.06)
+    via(c, B_RIGHT - 0.5, B_TAP["t3"] + TAP_HEIGHT / 2, "met1", "met3")
+    ch.drop(B_RIGHT - 0.5, B_TAP["t3"] + TAP_HEIGHT / 2, "vdd", "met3")
+    bias_divider(c, ch)
+    sheet_y = bias_plates(c, ch)
+    # the logic's tap up and left into the plates' vss sheet
+    tie_x, tie_y = B_RIGHT - 0.5, B_TAP["t6"] + TAP_HEIGHT / 2
+    via(c, tie_x, tie_y, "met1", "met3")
+    ch.strap(tie_x, tie_y, sheet_y - 10.0, "vss")
+    c.box("met3", 2 * PLATE + PLATE_GAP, sheet_y - 10.3, tie_x + 0.3, sheet_y - 9.7)
+
+    # ports
+    c.label("met1", "vdd", 1.0, B_TAP["t5"] + TAP_HEIGHT / 2)
+    c.label("met1", "vss", 1.0, B_TAP["t0"] + TAP_HEIGHT / 2)
+    for net in ("ibias", "en", "pd"):
+        c.label("met2", net, min(ch.reach[net]), ch.y[net])
+    ch.draw()
+    return cell
+
+
 # MAIN
-CELLS = {"faiqua_capbank": capbank, "faiqua_opamp": opamp}
+CELLS = {"faiqua_bias": bias, "faiqua_capbank": capbank, "faiqua_opamp": opamp}
 
 
 def main():
