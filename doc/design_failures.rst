@@ -606,3 +606,52 @@ and slow_cold, where code 12 puts the narrow edge near 3.8 MHz, the edge search 
 passband minimum over 0.1 to 4.5 MHz in the stopband and failed. The bench now compares the
 -3 dB frequencies, which need no passband band, and tests/test_response.py holds known
 answers in both orders and a garbled sweep.
+
+Power-down: vcm dragged by vhold on wake-up
+-------------------------------------------
+
+The first power-down of faiqua_bias cut the one four-strip string from vdd, so vcm and vhold
+fell to vss while pd was high. In a scratch transient of the bias block and the filter at tt
+(schematic bias and op-amp, extracted bank, code 12, pd falling after 1 µs), vcm was still
+6 % low 2 µs after pd fell and 5 % low 4 µs after, and the output common mode 40 mV from
+mid-supply. The banks' off units discharge with vhold, and on wake-up they recharge from it
+through their 2 MOhm holds for microseconds. That load pulled vhold down, and the shared
+string passed it on to vcm.
+
+vcm now has its own pair of equal strips, 42 kOhm and 43 µA at tt, and the head switch feeds
+both dividers. In the same run vcm is within 1 % 0.6 µs after pd falls and the output common
+mode within 50 mV after 0.46 µs. vhold itself still takes about 2.7 µs, which the banks' holds
+set (see signoff/pending).
+
+Power-down: bias outputs held off by the cascode bias
+------------------------------------------------------
+
+The first power-down held pc at vdd. On wake-up the 5 µA of the cascode-bias branch took about
+300 ns to pull the 2 pF of pc down, while the output cascodes stayed off and pg fell towards vss
+under the reference sink. Once pc arrived the outputs overshot to 38 µA. In the run above the
+outputs were within 1 % of 20 µA only 0.86 µs after pd fell.
+
+pc is now held at vss with the cascodes on, and a pfet in series with its diode opens the
+diode's supply during pd. On wake-up the diode charges pc at once. The outputs are within 1 %
+after 0.2 µs in the same run, with the trapezoidal rule's alternate-step ringing of the branch
+currents averaged out.
+
+Power-down: head switch moving vcm
+----------------------------------
+
+The first head switch of the divider, a pfet_01v8_lvt of 10 µm by 0.35 µm, lowered vcm and
+vhold by 0.42 % at tt (bias block alone, schematic), its 400 Ohm against the 96 kOhm string.
+A pfet_01v8 of 300 µm by 0.18 µm gives 13 Ohm and 0.04 % to 0.05 % over the corners. At
+0.18 µm and 10 µm fingers it leaks tens of pA with pd high, where 15 µm fingers at 0.15 µm
+leaked about 6 nA at tt in a scratch operating point.
+
+Common-centroid fingers of the nfet mirror
+------------------------------------------
+
+The mirror nfets were one finger each, which no common-centroid placement can split. Drawn as
+four fingers of 1 µm, they moved every output by -0.52 % at tt (bias block alone, schematic),
+because the cascode-bias branch, one finger of 2 µm, then no longer tracked the narrow fingers,
+and the outputs follow pc. The mirror nfets are now two fingers of 4 µm each, twice the old
+width, and xmnc one finger of 4 µm, so every finger has the old size. Against the block before
+power-down the outputs move by +0.04 % to +0.12 % over the corners (+0.12 % for the replica's
+at slow_cold), and vcm and vhold by -0.04 %.

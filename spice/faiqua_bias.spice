@@ -4,8 +4,8 @@
 * REFERENCE
 * Every nfet of the mirror sits under an lvt cascode whose gate is vcm, the diode included, so
 * that all drains sit at the same 0.2 to 0.35 V whatever the pfet side does.
-* The mirror nfets are two 4 um fingers each, drawn apart in common centroid; the diode's
-* twin keeps the reference ratio of one, and xmnc keeps its 5 uA as one finger of the same size.
+* Every mirror finger is 4 um, two for each 10 uA and one for the 5 uA of xmnc: the fingers sit
+* apart in common centroid, and narrower ones moved the outputs through the cascode bias.
 xmkd ibias vcm kd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmnd kd ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmkr pg vcm kr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -86,7 +86,7 @@ xmz3 ib3 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xmz4 ib4 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmz5 ib5 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmz6 ib6 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Head switch of both dividers: its 13 Ohm against their 26 kOhm in parallel lowers vcm and vhold
+* Head switch of both dividers: its 13 Ohm against their 29 kOhm in parallel lowers vcm and vhold
 * by 0.05 %. pfet_01v8 at l=0.18 leaks tens of pA where lvt or l=0.15 leak nanoamps.
 xmsv rvt pd vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=45 pd=307 ps=317
 
