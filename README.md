@@ -197,10 +197,32 @@ each must turn a passing check into a failing one:
 | start | in | A rising edge starts a tuning search from the present code |
 | rst_n | in | Active-low asynchronous reset; loads code_init, clears locked, powers the replica down |
 | wide | in | Static. Low: 5.0 MHz ripple-band edge. High: 10.0 MHz at the same code, with no new search |
+| pd | in | Static. High: every op-amp, the bias and its vcm divider, the replica and the comparators off; the logic keeps its code. Synchronised to refclk in the logic, so refclk must run for 4 cycles after each change |
 | code_init[4:0] | in | Code loaded at reset, mid-scale 16 in normal use |
 | code[4:0] | out | Tuning code, changed only at the end of a count window |
 | locked | out | High once a search has ended on a code |
 | vdd, vss | supply | 1.7 to 1.9 V, -40 to 85 °C |
+
+### Power-down
+
+pd reaches the bias block at once and the logic through a two-flop synchroniser, and the
+logic acts on the third refclk edge after a change. A search in progress is aborted, and the
+code and locked go back to their values at the search's start. A flag records whether a search
+is due on release: reset, an abort and a start during pd set it, and a lock clears it. Each
+sequence below is a case of the logic testbench (`make logic`):
+
+| Sequence | While pd is high | After pd falls |
+|---|---|---|
+| pd during a search, in the settling wait or while counting, for 200 or 1000 cycles | Search aborted, code and locked as at its start, replica_en low | Search from that code |
+| The same with refclk stopped during pd, released before or after it runs again | The same, held with no clock | Search from the third refclk edge with pd low |
+| pd after a lock | Code held, locked high | No search |
+| pd after a time-out with no lock since reset | Code held, locked low | Search |
+| pd after a time-out that followed a lock | Code held, locked low | No search |
+| Reset while pd is high | code_init loaded, locked low | Search from code_init |
+| start while pd is high | Ignored | Search from the present code |
+
+The replica's precharge follows replica_en, which is low all through pd, so a search after
+release starts from a precharged replica.
 
 ## Building and testing
 
