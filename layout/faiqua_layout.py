@@ -821,8 +821,211 @@ def opamp(layout):
     return cell
 
 
+# COMPARATOR
+# Floor plan, um. The StrongARM latch sits above the shared p-tap, mirrored about x = 0: its
+# n-row, a gate channel, its p-row. The clock gate, the SR latch and the buffers sit below the
+# same tap in ten columns, each an nfet over a pfet on one gate. Each row's sources and drains
+# drop to met2 tracks in the channel beside it, and met3 straps join the channels.
+TRACK = 0.30            # met2 track height; tracks at a 0.6 pitch
+STUB = 0.13             # half width of a met1 stub
+LATCH_N_TOP = 5.6       # diffusion tops of the latch n-row
+LATCH_P_BOTTOM = 9.85
+LOGIC_N_BOTTOM = -3.2
+LOGIC_P_TOP = -7.45
+COLUMN_PITCH = 2.0
+EDGE = 12.0             # taps reach x = +-12
+VDD_STRAP = 11.5
+
+# channel -> net -> track centre
+CHANNELS = {
+    "latch_n": {"sp": 1.25, "sn": 1.25, "on": 1.85, "op": 1.85, "dp": 2.45, "dn": 2.45, "tail": 3.05},
+    "latch_gate": {"inp": 6.9, "inn": 6.9, "on": 7.5, "op": 8.1, "ck": 8.7},
+    "latch_p": {"dp": 11.4, "dn": 11.4, "on": 12.0, "op": 12.0, "sp": 12.6, "sn": 12.6},
+    "logic_n": {"qb": -1.25, "gs": -1.25, "enb": -1.25, "out": -0.65, "ckb": -0.65, "ck": -0.65, "q": -0.65},
+    "logic_gate": {"sp": -4.5, "ckb": -4.5, "sn": -4.5, "q": -5.1, "qb": -5.7,
+                   "clk": -6.3, "en": -6.3, "enb": -6.3},
+    "logic_p": {"qb": -10.9, "ckb": -10.9, "enb": -10.9, "sa2": -10.9,
+                "ra1": -11.5, "out": -11.5, "ck": -11.5, "q": -11.5, "sa1": -11.5},
+}
+# tap y ranges
+PTAP = (0.0, 0.6)
+NTAP_LATCH = (13.2, 13.8)
+NTAP_LOGIC = (-12.8, -12.2)
+
+# Devices of the latch's left half as x, width, length, fingers, strip nets, gate net, lvt; the
+# right half is the mirror image, with the nets of the other side. Half nets: in is the input,
+# d the pair's drain, x the latch node on this side, y the other one, s the buffer output.
+LATCH_N = [
+    (-3.05, 2.0, 0.15, 1, ["d", "tail"], "in", True),     # xm1
+    (-5.05, 1.0, 0.15, 1, ["x", "d"], "y", False),        # xm3
+    (-7.05, 0.5, 0.15, 1, ["s", "vss"], "x", False),      # xmbq
+]
+LATCH_P = [
+    (-1.5, 0.5, 0.15, 1, ["d", "vdd"], "ck", False),      # xmr3
+    (-3.05, 0.5, 0.15, 1, ["vdd", "x"], "ck", False),     # xmr1
+    (-5.05, 1.0, 0.15, 1, ["x", "vdd"], "y", False),      # xm5
+    (-7.05, 1.0, 0.15, 1, ["s", "vdd"], "x", False),      # xmbp
+]
+LEFT = {"in": "inp", "d": "dp", "x": "on", "y": "op", "s": "sp"}
+RIGHT = {"in": "inn", "d": "dn", "x": "op", "y": "on", "s": "sn"}
+# half straps: s down to the SR latch's gate, x through the gate channel, d
+LATCH_STRAPS = {"s": -8.0, "x": -9.0, "d": -10.0}
+
+# Logic columns at x = -9 + 2 k: (width, strip nets) of the nfet and the pfet, and their gate
+LOGIC = [
+    ((0.5, ["qb", "vss"]), (2.0, ["ra1", "vdd"]), "sp"),     # xmr7, xmr5
+    ((0.5, ["qb", "vss"]), (2.0, ["ra1", "qb"]), "q"),       # xmr8, xmr6
+    ((1.0, ["out", "vss"]), (2.0, ["out", "vdd"]), "qb"),    # xmo2, xmo1
+    ((1.0, ["gs", "ckb"]), (1.0, ["vdd", "ckb"]), "clk"),    # xmgc, xmga
+    ((1.0, ["gs", "vss"]), (1.0, ["ckb", "vdd"]), "en"),     # xmgd, xmgb
+    ((1.5, ["ck", "vss"]), (3.0, ["ck", "vdd"]), "ckb"),     # xmin, xmip
+    ((0.5, ["vss", "enb"]), (1.0, ["vdd", "enb"]), "en"),    # xmeb, xmea
+    ((0.5, ["vss", "q"]), (2.0, ["sa2", "q"]), "enb"),       # xms6, xms3
+    ((0.5, ["q", "vss"]), (2.0, ["sa2", "sa1"]), "qb"),      # xms5, xms2
+    ((0.5, ["q", "vss"]), (2.0, ["sa1", "vdd"]), "sn"),      # xms4, xms1
+]
+# logic straps: x and the channels that each one joins
+LOGIC_STRAPS = {"qb": -6.0, "out": -4.0, "ckb": -2.0, "enb": 4.0, "q": 6.0}
+
+
+class Tracks:
+    """Via points of each net in each channel; each net's track is drawn once all are known."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.points = {}
+
+    def add(self, channel, net, x):
+        real = -x if self.canvas.flip else x
+        self.points.setdefault((channel, net), []).append(real)
+
+    def y(self, channel, net):
+        return CHANNELS[channel][net]
+
+    def draw(self):
+        flip, self.canvas.flip = self.canvas.flip, False
+        spans = {}
+        for (channel, net), xs in self.points.items():
+            y = CHANNELS[channel][net]
+            x0, x1 = snap(min(xs) - 0.2), snap(max(xs) + 0.2)
+            for other, (ox0, ox1) in spans.get((channel, y), {}).items():
+                assert x1 + 0.3 <= ox0 or ox1 + 0.3 <= x0, f"{net} meets {other} in {channel}"
+            spans.setdefault((channel, y), {})[net] = (x0, x1)
+            self.canvas.box("met2", x0, y - TRACK / 2, x1, y + TRACK / 2)
+        self.canvas.flip = flip
+
+
+def stub(canvas, x, start, end, cut=True):
+    """Met1 from start to a track at end, with its via1, or to a tap's metal when cut is False."""
+    reach = 0.16 if cut else 0.0
+    low, high = (start, end + reach) if end > start else (end - reach, start)
+    canvas.box("met1", x - STUB, snap(low), x + STUB, snap(high))
+    if cut:
+        canvas.box("via1", x - 0.075, end - 0.075, x + 0.075, end + 0.075)
+
+
+def comparator_row(canvas, tracks, kind, devices, edge, bars, channels, tap):
+    """One row of devices (x, width, length, fingers, strip nets, gate net, lvt) on one diffusion edge.
+
+    bars is the gate bars' side; edge is the diffusion top for bars on top, else the bottom.
+    channels gives the strip channel and the gate channel; supplies go to tap (its y range).
+    """
+    strip_channel, gate_channel = channels
+    for x, width, length, count, nets, gate, lvt in devices:
+        y = edge - width if bars == "top" else edge
+        strips, (bar0, bar1), total = mos(canvas, kind, x, y, width, length, count, bars)
+        if lvt:
+            canvas.box("lvtn", x - LVT_ENCLOSURE, y - LVT_ENCLOSURE, x + total + LVT_ENCLOSURE,
+                       y + width + LVT_ENCLOSURE)
+        far = y if bars == "top" else y + width
+        for (m0, m1), net in zip(strips, nets):
+            sx = snap((m0 + m1) / 2)
+            if net in ("vdd", "vss"):
+                stub(canvas, sx, far, (tap[0] + tap[1]) / 2, cut=False)
+            else:
+                stub(canvas, sx, far, tracks.y(strip_channel, net))
+                tracks.add(strip_channel, net, sx)
+        gx = snap(x + total / 2)
+        near = bar1 if bars == "top" else bar0
+        stub(canvas, gx, near, tracks.y(gate_channel, gate))
+        tracks.add(gate_channel, gate, gx)
+
+
+def riser(canvas, tracks, x, net, channels, reach=()):
+    """Met3 strap at x through the net's track in each channel, stretched to the y values in reach."""
+    ys = [tracks.y(channel, net) for channel in channels]
+    for channel, y in zip(channels, ys):
+        via(canvas, x, y, "met2", "met3")
+        tracks.add(channel, net, x)
+    strap(canvas, x, min(ys + list(reach)), max(ys + list(reach)))
+
+
+def latch_half(canvas, tracks, nets, flip):
+    canvas.flip = flip
+    own = dict(nets, tail="tail", ck="ck", vdd="vdd", vss="vss")
+
+    def named(devices):
+        return [(x, w, l, n, [own[net] for net in strips], own[gate], lvt) for x, w, l, n, strips, gate, lvt in devices]
+
+    comparator_row(canvas, tracks, "n", named(LATCH_N), LATCH_N_TOP, "top", ("latch_n", "latch_gate"), PTAP)
+    comparator_row(canvas, tracks, "p", named(LATCH_P), LATCH_P_BOTTOM, "bottom", ("latch_p", "latch_gate"),
+                   NTAP_LATCH)
+    riser(canvas, tracks, LATCH_STRAPS["s"], nets["s"], ("latch_p", "latch_n", "logic_gate"))
+    riser(canvas, tracks, LATCH_STRAPS["x"], nets["x"], ("latch_p", "latch_gate", "latch_n"))
+    riser(canvas, tracks, LATCH_STRAPS["d"], nets["d"], ("latch_p", "latch_n"))
+    canvas.flip = False
+
+
+def comparator(layout):
+    cell = layout.create_cell("faiqua_comparator")
+    c = Canvas(layout, cell)
+    tracks = Tracks(c)
+
+    # latch: the tail on the axis, in two fingers so that it is symmetric, then the halves
+    tail = [(-1.025, 0.5, 0.5, 2, ["vss", "tail", "vss"], "ck", False)]   # xmt
+    comparator_row(c, tracks, "n", tail, LATCH_N_TOP, "top", ("latch_n", "latch_gate"), PTAP)
+    latch_half(c, tracks, LEFT, False)
+    latch_half(c, tracks, RIGHT, True)
+
+    # clock gate, SR latch and buffers
+    for k, ((wn, nets_n), (wp, nets_p), gate) in enumerate(LOGIC):
+        x = -9.0 + COLUMN_PITCH * k - 0.425
+        comparator_row(c, tracks, "n", [(x, wn, 0.15, 1, nets_n, gate, False)], LOGIC_N_BOTTOM, "bottom",
+                       ("logic_n", "logic_gate"), PTAP)
+        comparator_row(c, tracks, "p", [(x, wp, 0.15, 1, nets_p, gate, False)], LOGIC_P_TOP, "top",
+                       ("logic_p", "logic_gate"), NTAP_LOGIC)
+    for net, x in LOGIC_STRAPS.items():
+        channels = ("logic_n", "logic_gate", "logic_p") if net != "out" else ("logic_n", "logic_p")
+        riser(c, tracks, x, net, channels)
+    # ck from the clock gate's inverter up to the latch's gate channel
+    riser(c, tracks, 0.0, "ck", ("logic_p", "logic_n", "latch_gate"))
+    tracks.draw()
+
+    # taps, wells, vdd joined at both edges
+    tap(c, "p", -EDGE, PTAP[0], EDGE, PTAP[1])
+    tap(c, "n", -EDGE, NTAP_LATCH[0], EDGE, NTAP_LATCH[1])
+    tap(c, "n", -EDGE, NTAP_LOGIC[0], EDGE, NTAP_LOGIC[1])
+    c.box("nwell", -EDGE - 0.5, 8.9, EDGE + 0.5, NTAP_LATCH[1] + 0.4)
+    c.box("nwell", -EDGE - 0.5, NTAP_LOGIC[0] - 0.4, EDGE + 0.5, -5.4)
+    for x in (-VDD_STRAP, VDD_STRAP):
+        via(c, x, mid(NTAP_LATCH), "met1", "met3")
+        via(c, x, mid(NTAP_LOGIC), "met1", "met3")
+        strap(c, x, mid(NTAP_LOGIC), mid(NTAP_LATCH))
+
+    # ports and inner nets
+    c.label("met1", "vdd", 0.0, mid(NTAP_LATCH))
+    c.label("met1", "vss", 0.0, mid(PTAP))
+    for net, x, channel in (("inp", -2.625, "latch_gate"), ("inn", 2.625, "latch_gate"),
+                            ("clk", -3.0, "logic_gate"), ("en", -1.0, "logic_gate"),
+                            ("out", -4.6, "logic_n"), ("tail", 0.0, "latch_n"), ("ck", 0.0, "latch_gate"),
+                            ("on", -7.5, "latch_gate"), ("op", 7.5, "latch_gate"),
+                            ("q", -6.5, "logic_gate"), ("qb", -5.5, "logic_gate")):
+        c.label("met2", net, x, CHANNELS[channel][net])
+    return cell
+
+
 # MAIN
-CELLS = {"faiqua_capbank": capbank, "faiqua_opamp": opamp}
+CELLS = {"faiqua_capbank": capbank, "faiqua_opamp": opamp, "faiqua_comparator": comparator}
 
 
 def main():
