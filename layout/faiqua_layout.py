@@ -830,8 +830,10 @@ TRACK = 0.30            # met2 track height; tracks at a 0.6 pitch
 STUB = 0.13             # half width of a met1 stub
 LATCH_N_TOP = 5.6       # diffusion tops of the latch n-row
 LATCH_P_BOTTOM = 9.85
+LATCH_N_BAR = 6.075     # gate bar centres of the latch rows
+LATCH_P_BAR = 9.375
 LOGIC_N_BOTTOM = -3.2
-LOGIC_P_TOP = -7.45
+LOGIC_P_TOP = -6.85
 COLUMN_PITCH = 2.0
 EDGE = 12.0             # taps reach x = +-12
 VDD_STRAP = 11.5
@@ -839,13 +841,13 @@ VDD_STRAP = 11.5
 # channel -> net -> track centre
 CHANNELS = {
     "latch_n": {"sp": 1.25, "sn": 1.25, "on": 1.85, "op": 1.85, "dp": 2.45, "dn": 2.45, "tail": 3.05},
-    "latch_gate": {"inp": 6.9, "inn": 6.9, "on": 7.5, "op": 8.1, "ck": 8.7},
+    "latch_gate": {"on": 7.425, "op": 8.025},
     "latch_p": {"dp": 11.4, "dn": 11.4, "on": 12.0, "op": 12.0, "sp": 12.6, "sn": 12.6},
-    "logic_n": {"qb": -1.25, "gs": -1.25, "enb": -1.25, "out": -0.65, "ckb": -0.65, "ck": -0.65, "q": -0.65},
-    "logic_gate": {"sp": -4.5, "ckb": -4.5, "sn": -4.5, "q": -5.1, "qb": -5.7,
-                   "clk": -6.3, "en": -6.3, "enb": -6.3},
-    "logic_p": {"qb": -10.9, "ckb": -10.9, "enb": -10.9, "sa2": -10.9,
-                "ra1": -11.5, "out": -11.5, "ck": -11.5, "q": -11.5, "sa1": -11.5},
+    "logic_n": {"out": -0.65, "qb": -0.65, "q": -0.65, "ckb": -0.65, "enb": -0.65, "ck": -1.25, "gs": -1.25},
+    "logic_gate": {"qb": -4.5, "enb": -4.5, "sp": -5.1, "q": -5.1, "sn": -5.1,
+                   "ckb": -5.7, "clk": -5.7, "en": -5.7},
+    "logic_p": {"q": -10.3, "ck": -10.3, "qb": -10.9, "sa2": -10.9,
+                "out": -11.5, "ra1": -11.5, "sa1": -11.5, "ckb": -11.5, "enb": -11.5},
 }
 # tap y ranges
 PTAP = (0.0, 0.6)
@@ -868,24 +870,25 @@ LATCH_P = [
 ]
 LEFT = {"in": "inp", "d": "dp", "x": "on", "y": "op", "s": "sp"}
 RIGHT = {"in": "inn", "d": "dn", "x": "op", "y": "on", "s": "sn"}
-# half straps: s down to the SR latch's gate, x through the gate channel, d
-LATCH_STRAPS = {"s": -8.0, "x": -9.0, "d": -10.0}
+# half straps over the rows: s down to the SR latch's gate, x through the gate channel, d
+LATCH_STRAPS = {"s": -7.6, "x": -5.6, "d": -3.6}
 
-# Logic columns at x = -9 + 2 k: (width, strip nets) of the nfet and the pfet, and their gate
+# Logic columns at x = -9 + 2 k: (width, strip nets) of the nfet and the pfet, and their gate.
+# The SR latch's columns sit together so that q and qb stay short.
 LOGIC = [
-    ((0.5, ["qb", "vss"]), (2.0, ["ra1", "vdd"]), "sp"),     # xmr7, xmr5
-    ((0.5, ["qb", "vss"]), (2.0, ["ra1", "qb"]), "q"),       # xmr8, xmr6
     ((1.0, ["out", "vss"]), (2.0, ["out", "vdd"]), "qb"),    # xmo2, xmo1
-    ((1.0, ["gs", "ckb"]), (1.0, ["vdd", "ckb"]), "clk"),    # xmgc, xmga
-    ((1.0, ["gs", "vss"]), (1.0, ["ckb", "vdd"]), "en"),     # xmgd, xmgb
-    ((1.5, ["ck", "vss"]), (3.0, ["ck", "vdd"]), "ckb"),     # xmin, xmip
-    ((0.5, ["vss", "enb"]), (1.0, ["vdd", "enb"]), "en"),    # xmeb, xmea
-    ((0.5, ["vss", "q"]), (2.0, ["sa2", "q"]), "enb"),       # xms6, xms3
-    ((0.5, ["q", "vss"]), (2.0, ["sa2", "sa1"]), "qb"),      # xms5, xms2
+    ((0.5, ["vss", "qb"]), (2.0, ["vdd", "ra1"]), "sp"),     # xmr7, xmr5
+    ((0.5, ["qb", "vss"]), (2.0, ["ra1", "qb"]), "q"),       # xmr8, xmr6
+    ((0.5, ["vss", "q"]), (2.0, ["sa1", "sa2"]), "qb"),      # xms5, xms2
+    ((0.5, ["q", "vss"]), (2.0, ["sa2", "q"]), "enb"),       # xms6, xms3
     ((0.5, ["q", "vss"]), (2.0, ["sa1", "vdd"]), "sn"),      # xms4, xms1
+    ((1.5, ["ck", "vss"]), (3.0, ["ck", "vdd"]), "ckb"),     # xmin, xmip
+    ((1.0, ["ckb", "gs"]), (1.0, ["ckb", "vdd"]), "clk"),    # xmgc, xmga
+    ((1.0, ["gs", "vss"]), (1.0, ["ckb", "vdd"]), "en"),     # xmgd, xmgb
+    ((0.5, ["enb", "vss"]), (1.0, ["enb", "vdd"]), "en"),    # xmeb, xmea
 ]
 # logic straps: x and the channels that each one joins
-LOGIC_STRAPS = {"qb": -6.0, "out": -4.0, "ckb": -2.0, "enb": 4.0, "q": 6.0}
+LOGIC_STRAPS = {"out": -10.0, "qb": -6.0, "q": -2.0, "ckb": 4.0, "enb": 10.0}
 
 
 class Tracks:
@@ -945,10 +948,11 @@ def comparator_row(canvas, tracks, kind, devices, edge, bars, channels, tap):
             else:
                 stub(canvas, sx, far, tracks.y(strip_channel, net))
                 tracks.add(strip_channel, net, sx)
-        gx = snap(x + total / 2)
-        near = bar1 if bars == "top" else bar0
-        stub(canvas, gx, near, tracks.y(gate_channel, gate))
-        tracks.add(gate_channel, gate, gx)
+        if gate in CHANNELS[gate_channel]:
+            gx = snap(x + total / 2)
+            near = bar1 if bars == "top" else bar0
+            stub(canvas, gx, near, tracks.y(gate_channel, gate))
+            tracks.add(gate_channel, gate, gx)
 
 
 def riser(canvas, tracks, x, net, channels, reach=()):
@@ -997,8 +1001,12 @@ def comparator(layout):
     for net, x in LOGIC_STRAPS.items():
         channels = ("logic_n", "logic_gate", "logic_p") if net != "out" else ("logic_n", "logic_p")
         riser(c, tracks, x, net, channels)
-    # ck from the clock gate's inverter up to the latch's gate channel
-    riser(c, tracks, 0.0, "ck", ("logic_p", "logic_n", "latch_gate"))
+    # ck on the axis from the clock gate's inverter to the tail's gate bar and the reset pfets'
+    # bars, joined in met1, so that it crosses on and op alike
+    riser(c, tracks, 0.0, "ck", ("logic_p", "logic_n"), reach=[LATCH_P_BAR])
+    via(c, 0.0, LATCH_N_BAR, "met1", "met3")
+    via(c, 0.0, LATCH_P_BAR, "met1", "met3")
+    c.box("met1", -3.05, LATCH_P_BAR - 0.165, 3.05, LATCH_P_BAR + 0.165)
     tracks.draw()
 
     # taps, wells, vdd joined at both edges
@@ -1006,7 +1014,7 @@ def comparator(layout):
     tap(c, "n", -EDGE, NTAP_LATCH[0], EDGE, NTAP_LATCH[1])
     tap(c, "n", -EDGE, NTAP_LOGIC[0], EDGE, NTAP_LOGIC[1])
     c.box("nwell", -EDGE - 0.5, 8.9, EDGE + 0.5, NTAP_LATCH[1] + 0.4)
-    c.box("nwell", -EDGE - 0.5, NTAP_LOGIC[0] - 0.4, EDGE + 0.5, -5.4)
+    c.box("nwell", -EDGE - 0.5, NTAP_LOGIC[0] - 0.4, EDGE + 0.5, -5.0)
     for x in (-VDD_STRAP, VDD_STRAP):
         via(c, x, mid(NTAP_LATCH), "met1", "met3")
         via(c, x, mid(NTAP_LOGIC), "met1", "met3")
@@ -1015,11 +1023,13 @@ def comparator(layout):
     # ports and inner nets
     c.label("met1", "vdd", 0.0, mid(NTAP_LATCH))
     c.label("met1", "vss", 0.0, mid(PTAP))
-    for net, x, channel in (("inp", -2.625, "latch_gate"), ("inn", 2.625, "latch_gate"),
-                            ("clk", -3.0, "logic_gate"), ("en", -1.0, "logic_gate"),
-                            ("out", -4.6, "logic_n"), ("tail", 0.0, "latch_n"), ("ck", 0.0, "latch_gate"),
-                            ("on", -7.5, "latch_gate"), ("op", 7.5, "latch_gate"),
-                            ("q", -6.5, "logic_gate"), ("qb", -5.5, "logic_gate")):
+    c.label("met1", "inp", -2.625, LATCH_N_BAR)
+    c.label("met1", "inn", 2.625, LATCH_N_BAR)
+    c.label("met3", "ck", 0.0, 4.0)
+    for net, x, channel in (("clk", 5.0, "logic_gate"), ("en", 8.0, "logic_gate"),
+                            ("out", -9.5, "logic_n"), ("tail", 0.0, "latch_n"),
+                            ("on", -6.2, "latch_gate"), ("op", 6.2, "latch_gate"),
+                            ("q", -3.5, "logic_gate"), ("qb", -8.0, "logic_gate")):
         c.label("met2", net, x, CHANNELS[channel][net])
     return cell
 
