@@ -1,6 +1,6 @@
 # LAYOUT
 LAYOUT_DIR := build/layout
-LAYOUT_CELLS := faiqua_capbank faiqua_opamp
+LAYOUT_CELLS := faiqua_capbank faiqua_opamp faiqua_comparator
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT ?= klayout
 LAYER_PROPERTIES ?= $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -27,3 +27,5 @@ layout-png: layout
 	  -rd lyp=$(LAYER_PROPERTIES) -rd png=doc/faiqua_capbank_layout.png
 	$(KLAYOUT) -zz -r layout/faiqua_picture.py -rd gds=$(LAYOUT_DIR)/faiqua_opamp.gds \
 	  -rd lyp=$(LAYER_PROPERTIES) -rd png=doc/faiqua_opamp_layout.png -rd size=600,460
+	$(KLAYOUT) -zz -r layout/faiqua_picture.py -rd gds=$(LAYOUT_DIR)/faiqua_comparator.gds \
+	  -rd lyp=$(LAYER_PROPERTIES) -rd png=doc/faiqua_comparator_layout.png -rd size=420,440
