@@ -17,10 +17,10 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 NETLIST_WORDS = {"schematic": "schematic", "extracted": "extracted layout", "model": "model",
                  "configured": "no schematic cell"}
 NETLIST_NOTE = (
-    "signoff labels a row schematic when any cell of its bench is. faiqua_bias and\n"
-    "faiqua_comparator are not drawn, so every row whose bench holds them is labelled schematic,\n"
-    "while faiqua_opamp and faiqua_capbank are simulated in every bench as their extracted layout\n"
-    "with each device's fingers merged (make extracted). A row with no schematic cell is labelled\n"
+    "signoff labels a row schematic when any cell of its bench is. faiqua_bias is not drawn,\n"
+    "so every row whose bench holds it is labelled schematic, while faiqua_opamp, faiqua_capbank\n"
+    "and faiqua_comparator are simulated in every bench as their extracted layout with each\n"
+    "device's fingers merged (make extracted). A row with no schematic cell is labelled\n"
     "so: the bank rows, whose bench holds only the merged extraction of faiqua_capbank, and the\n"
     "logic and flow rows, which hold no analog cell.")
 

@@ -146,8 +146,8 @@ def summary(values, specs, status, name):
                      f"{narrow_status}; {wide_status} |")
     lines += [
         "",
-        "signoff labels a row schematic when any cell of its bench is, and faiqua_bias and",
-        "faiqua_comparator are not drawn. faiqua_opamp and faiqua_capbank are simulated as their",
+        "signoff labels a row schematic when any cell of its bench is, and faiqua_bias is not",
+        "drawn. faiqua_opamp, faiqua_capbank and faiqua_comparator are simulated as their",
         "extracted layouts in every bench. The Verilog-A model has no wide setting yet.",
     ]
     return "\n".join(lines)

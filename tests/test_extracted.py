@@ -88,3 +88,18 @@ def test_drawn_opamp_merges_to_its_schematic_devices():
     # every wiring capacitance of Magic's netlist is kept
     assert sum(1 for name in devices(text) if name.startswith("C")) == \
         sum(1 for line in MAGIC_OPAMP.read_text().splitlines() if line.startswith("C"))
+
+
+def test_drawn_comparator_merges_to_its_schematic_devices():
+    """Needs make extracted: Magic's netlist of the drawn comparator."""
+    magic = ROOT / "build" / "extracted" / "faiqua_comparator.spice"
+    text, counts = extracted.merge(magic.read_text(), str(magic))
+    assert counts == {"mos": 36, "mos_out": 35, "dropped": 0}
+    found = [tokens for tokens in devices(text).values() if "fet" in " ".join(tokens)]
+    # the tail, drawn as two fingers about the axis, comes back as one device
+    tail = [tokens for tokens in found if tokens[1:5] == ["tail", "ck", "vss", "vss"]]
+    assert len(tail) == 1 and params(tail[0])["w"] == pytest.approx(1) and params(tail[0])["nf"] == 2
+    # the input pair, mirror images with the same junctions
+    pair = {tokens[2]: params(tokens) for tokens in found if tokens[5] == "sky130_fd_pr__nfet_01v8_lvt"}
+    assert set(pair) == {"inp", "inn"}
+    assert pair["inp"] == pair["inn"] and pair["inp"]["w"] == pytest.approx(2)

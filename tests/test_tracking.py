@@ -271,6 +271,14 @@ def test_partial_run_is_written_and_fails(tmp_path, monkeypatch):
     assert tracking.run("tracking", 1, doc, "after", rerun=False) == 1
     text = doc.read_text()
     assert "on commit 1234567, circuit of commit 7654321" in text
+    assert ("faiqua_opamp and faiqua_capbank are simulated as their extracted layouts (make extracted, "
+            "fingers merged), faiqua_bias and faiqua_comparator as their schematics.") in text
     assert "| tt_rc_low | 31 | 4.971 | 4.746 | 0.9547 |" in text
     assert "- tt at code 16 did not run" in text
     assert "First run's table." in text and "Second run's table." not in text
+
+
+def test_cells_are_listed_in_prose():
+    assert tracking.listed(["faiqua_bias"]) == "faiqua_bias"
+    assert tracking.listed(["faiqua_opamp", "faiqua_bias"]) == "faiqua_opamp and faiqua_bias"
+    assert tracking.listed(["a", "b", "c"]) == "a, b and c"
