@@ -606,3 +606,17 @@ and slow_cold, where code 12 puts the narrow edge near 3.8 MHz, the edge search 
 passband minimum over 0.1 to 4.5 MHz in the stopband and failed. The bench now compares the
 -3 dB frequencies, which need no passband band, and tests/test_response.py holds known
 answers in both orders and a garbled sweep.
+
+Clock coupled to one latch node of the drawn comparator
+-------------------------------------------------------
+
+An earlier drawing of faiqua_comparator ran ck as a met2 track in the latch's gate channel,
+between the on and op tracks. The four reset pfets' gate stubs came down from the p-row through
+the op track and the tail's stub came up through the on track, so Magic gave ck 0.89 fF to op
+and 0.77 fF to on. The delay bench at tt (extracted comparator, `signoff sim` of a scratch
+configuration holding cmp_delay) then gave no output edge with 1 mV in, where the schematic
+resolves 0.05 mV.
+
+ck now runs in metal3 on the axis, straight to the tail's gate bar and to the reset pfets'
+bars, which are joined in metal1, and the inputs stay on their bars. ck crosses on and op once
+each, Magic gives 0.21 and 0.23 fF, and the same bench resolves 0.15 mV at tt.

@@ -78,23 +78,48 @@ there and leaves the narrow setting as it was.
 on a clean clone, row by row and corner by corner, with the netlist that each figure came from.
 `make results` writes it from a finished run.
 
-In every bench of that configuration, top and the replica included, faiqua_opamp and
-faiqua_capbank are simulated as their drawn layouts: `make extracted` takes Magic's netlist
-of each from `signoff extract` and writes it again with each device's fingers as one instance
-of nf fingers (faiqua/extracted.py), and signoff matches that netlist against the schematic
-and Magic's capacitance before it is used. faiqua_bias and faiqua_comparator are not drawn,
-so signoff names a row's netlist schematic wherever its bench holds them.
+In every bench of that configuration, top and the replica included, faiqua_opamp,
+faiqua_capbank and faiqua_comparator are simulated as their drawn layouts: `make extracted`
+takes Magic's netlist of each from `signoff extract` and writes it again with each device's
+fingers as one instance of nf fingers (faiqua/extracted.py), and signoff matches that netlist
+against the schematic and Magic's capacitance before it is used. faiqua_bias is not drawn, so
+signoff names a row's netlist schematic wherever its bench holds it. The results above come
+from a run before the comparator was drawn.
 
-Both drawn cells are also signed off alone on Magic's netlist, with SIGNOFF PASS from
-`signoff run` of their own configurations:
+Each drawn cell is also signed off alone on Magic's netlist, with SIGNOFF PASS from
+`signoff run` of its own configuration:
 
 | Cell | Row | Limit | Extracted layout | Area |
 |---|---|---|---|---|
 | faiqua_opamp | Phase margin, worse of the differential and CM loops | ≥ 45° | 52.0° at slow_cold_rc_low, 57.4 to 62.1° at the other corners | 10,397 µm² |
 | faiqua_capbank | Largest step within ±25 % of mid-code | ≤ 2.5 % | 2.42 to 2.45 % | 31,730 µm² |
+| faiqua_comparator | Decisions wrong or not held through reset, 11 edges with the replica's swing | 0 misses | 0 at the four corners and in 16 mismatch samples at tt | 685 µm² |
 
-Both rows come from `signoff run` of the two cells' configurations, on Magic's netlist, in the
-CI run that `doc/results.md` names.
+The op-amp's and the bank's rows come from `signoff run` of their configurations in the CI run
+that `doc/results.md` names. The comparator's comes from `signoff run
+signoff/faiqua_comparator.toml` on commit 1034324, on two cores.
+
+### The drawn comparator
+
+The StrongARM latch sits above a shared substrate tap, mirrored about the cell's axis: the
+n-row with the input pair and the tail, a gate channel with on and op, and the p-row with the
+cross-coupled and reset pfets. The tail is drawn as two fingers about the axis, and ck runs on
+the axis in metal3 to the tail's gate bar and to the reset pfets' bars, which are joined in
+metal1, so it crosses on and op alike. The inputs stay on their gate bars with no track beside
+a latch node. Below the tap, ten columns each hold an nfet over a pfet on one gate: the output
+buffer, the SR latch's columns together, then the clock gate and the enable inverter.
+
+- The cell is 25.0 by 27.4 µm (685 µm²), with no error in the kit's KLayout deck or Magic's
+  full rules, and LVS matches 35 devices and 7 ports. Magic finds 111.1 fF of wiring.
+- Each latch node carries about 7.8 fF of wiring. `signoff sim` of the delay bench at tt (kit
+  cells as schematics) gives 0.76 to 0.89 ns from the clock buffer to the output with the
+  extracted cell, against 0.42 to 0.49 ns with the schematic. In a scratch run of the first
+  drawing with Magic's wiring capacitors taken out, the delay came within 4 % of the
+  schematic's, so the wiring accounts for the rest. At ss, 1.60 V with 0.2 mV in, the extracted cell takes 2.99 ns at 85 °C and 5.06
+  ns at -40 °C (2.01 ns at -40 °C on the schematic), so the logic's constraints now allow
+  6.0 ns of input delay on cmp and cmp_fall.
+- The extracted cell resolves 0.15 mV at tt and not 0.1 mV; the schematic resolves 0.05 mV.
+  The wiring's own imbalance is thus far below the pair's mismatch.
 
 The tuning range is all used, and 5 bits cannot leave a code of margin at each end. The
 needed code is the unrounded code at which the replica would run at the loop's target, read
@@ -179,7 +204,7 @@ each must turn a passing check into a failing one:
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| cmp_latch_cleared_by_clock | The comparator's output latch is cleared by the clock gate in place of the enable | faiqua: comparator_decisions |
+| cmp_latch_cleared_by_clock | The comparator's output latch is set and cleared through the clock gate in place of the enable, in schematic and layout | faiqua: comparator_decisions; faiqua_comparator: decisions |
 | error_from_registered_count | The logic reads a window's error from the count before its closing cycle | faiqua: logic_bench |
 | rz_to_opposite_output | Rz-Cz returned to the opposite output, in schematic and layout | faiqua_opamp: phase_margin |
 | compensation_caps_halved | Cz and Cf drawn at half their area, in schematic and layout; it moves the op-amp's gain that the model takes | faiqua_opamp: phase_margin |
