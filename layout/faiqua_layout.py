@@ -948,6 +948,7 @@ def comparator_row(canvas, tracks, kind, devices, edge, bars, channels, tap):
             else:
                 stub(canvas, sx, far, tracks.y(strip_channel, net))
                 tracks.add(strip_channel, net, sx)
+        # the latch's inputs and ck have no track and stay on their bars
         if gate in CHANNELS[gate_channel]:
             gx = snap(x + total / 2)
             near = bar1 if bars == "top" else bar0
@@ -969,7 +970,8 @@ def latch_half(canvas, tracks, nets, flip):
     own = dict(nets, tail="tail", ck="ck", vdd="vdd", vss="vss")
 
     def named(devices):
-        return [(x, w, l, n, [own[net] for net in strips], own[gate], lvt) for x, w, l, n, strips, gate, lvt in devices]
+        return [(x, w, l, n, [own[net] for net in strips], own[gate], lvt)
+                for x, w, l, n, strips, gate, lvt in devices]
 
     comparator_row(canvas, tracks, "n", named(LATCH_N), LATCH_N_TOP, "top", ("latch_n", "latch_gate"), PTAP)
     comparator_row(canvas, tracks, "p", named(LATCH_P), LATCH_P_BOTTOM, "bottom", ("latch_p", "latch_gate"),
