@@ -530,7 +530,7 @@ def plot_im3(run, folder, where="tt"):
 
 
 # DOCUMENT
-LAYOUT_PICTURES = ("faiqua_opamp_layout.png", "faiqua_capbank_layout.png")
+LAYOUT_PICTURES = ("faiqua_opamp_layout.png", "faiqua_capbank_layout.png", "faiqua_comparator_layout.png")
 
 
 def last_log_line(drift, corner):
@@ -768,7 +768,10 @@ def render(run, name, config, folder):
         "",
         "![faiqua_capbank layout](faiqua_capbank_layout.png)",
         "",
-        "faiqua_opamp and faiqua_capbank as drawn by the klayout.db script (make layout-png).",
+        "![faiqua_comparator layout](faiqua_comparator_layout.png)",
+        "",
+        "faiqua_opamp, faiqua_capbank and faiqua_comparator as drawn by the klayout.db script "
+        "(make layout-png).",
         "",
     ]
     return "\n".join(parts)

@@ -99,28 +99,6 @@ The op-amp's and the bank's rows come from `signoff run` of their configurations
 that `doc/results.md` names. The comparator's comes from `signoff run
 signoff/faiqua_comparator.toml` on commit 1034324, on two cores.
 
-### The drawn comparator
-
-The StrongARM latch sits above a shared substrate tap, mirrored about the cell's axis: the
-n-row with the input pair and the tail, a gate channel with on and op, and the p-row with the
-cross-coupled and reset pfets. The tail is drawn as two fingers about the axis, and ck runs on
-the axis in metal3 to the tail's gate bar and to the reset pfets' bars, which are joined in
-metal1, so it crosses on and op alike. The inputs stay on their gate bars with no track beside
-a latch node. Below the tap, ten columns each hold an nfet over a pfet on one gate: the output
-buffer, the SR latch's columns together, then the clock gate and the enable inverter.
-
-- The cell is 25.0 by 27.4 µm (685 µm²), with no error in the kit's KLayout deck or Magic's
-  full rules, and LVS matches 35 devices and 7 ports. Magic finds 111.1 fF of wiring.
-- Each latch node carries about 7.8 fF of wiring. `signoff sim` of the delay bench at tt (kit
-  cells as schematics) gives 0.76 to 0.89 ns from the clock buffer to the output with the
-  extracted cell, against 0.42 to 0.49 ns with the schematic. In a scratch run of the first
-  drawing with Magic's wiring capacitors taken out, the delay came within 4 % of the
-  schematic's, so the wiring accounts for the rest. At ss, 1.60 V with 0.2 mV in, the extracted cell takes 2.99 ns at 85 °C and 5.06
-  ns at -40 °C (2.01 ns at -40 °C on the schematic), so the logic's constraints now allow
-  6.0 ns of input delay on cmp and cmp_fall.
-- The extracted cell resolves 0.15 mV at tt and not 0.1 mV; the schematic resolves 0.05 mV.
-  The wiring's own imbalance is thus far below the pair's mismatch.
-
 The tuning range is all used, and 5 bits cannot leave a code of margin at each end. The
 needed code is the unrounded code at which the replica would run at the loop's target, read
 from the replica's own zero crossings at the locked code in the same run. With both cells
@@ -164,6 +142,34 @@ powered down, as after lock; ngspice has no periodic noise analysis, so the cloc
 noise is not in it.
 
 Open rows and parts still to build are listed, with their reasons, in `signoff/pending`.
+
+### The drawn comparator
+
+The StrongARM latch sits above a shared substrate tap, mirrored about the cell's axis: the
+n-row with the input pair and the tail, a gate channel with on and op, and the p-row with the
+cross-coupled and reset pfets. The tail is drawn as two fingers about the axis, and ck runs on
+the axis in metal3 to the tail's gate bar and to the reset pfets' bars, which are joined in
+metal1, so it crosses on and op alike. The inputs stay on their gate bars with no track beside
+a latch node. Below the tap, ten columns each hold an nfet over a pfet on one gate: the output
+buffer, the SR latch's columns together, then the clock gate and the enable inverter.
+
+- The cell is 25.0 by 27.4 µm (685 µm²), with no error in the kit's KLayout deck or Magic's
+  full rules, and LVS matches 35 devices and 7 ports. Magic finds 111.1 fF of wiring.
+- Each latch node carries about 7.8 fF of wiring. The delay bench at tt, from the clock
+  buffer to the output, gives 0.76 to 0.89 ns with the extracted cell against 0.42 to 0.49 ns
+  with the schematic (`signoff sim` of cmp_delay on the drawing of commit bb4dfcf, from a
+  scratch configuration that includes signoff/faiqua.toml, kit cells as schematics). In a
+  scratch run of the first drawing with Magic's wiring capacitors taken out, the delay came
+  within 4 % of the schematic's, so the wiring accounts for the rest.
+- At ss, 1.60 V with 0.2 mV in, the same bench gives 2.99 ns at 85 °C and 5.06 ns at -40 °C
+  on the extracted cell (1.46 and 2.01 ns on the schematic). The logic's constraints now allow
+  6.0 ns of input delay on cmp and cmp_fall.
+- The extracted cell resolves 0.15 mV in that bench at tt and not 0.1 mV, the schematic
+  0.05 mV, so the drawing leaves the latch balanced to about 0.1 mV.
+- With the extracted cell, cmp_hold at tt (16 mismatch samples) gives no miss, and the output
+  with the steady 5 mV pair moves 1.1 to 7.8 mV peak to peak (1.2 to 2.3 mV on the schematic).
+  The lock bench at tt locks from code 11 at code 12 in 2 windows with a needed code of 11.974,
+  as it does with the schematic.
 
 ## Model
 
