@@ -655,3 +655,17 @@ and the outputs follow pc. The mirror nfets are now two fingers of 4 µm each, t
 width, and xmnc one finger of 4 µm, so every finger has the old size. Against the block before
 power-down the outputs move by +0.04 % to +0.12 % over the corners (+0.12 % for the replica's
 at slow_cold), and vcm and vhold by -0.04 %.
+
+Clock coupled to one latch node of the drawn comparator
+-------------------------------------------------------
+
+An earlier drawing of faiqua_comparator ran ck as a met2 track in the latch's gate channel,
+between the on and op tracks. The four reset pfets' gate stubs came down from the p-row through
+the op track and the tail's stub came up through the on track, so Magic gave ck 0.89 fF to op
+and 0.77 fF to on. The delay bench at tt (extracted comparator, `signoff sim` of a scratch
+configuration holding cmp_delay) then gave no output edge with 1 mV in, where the schematic
+resolves 0.05 mV.
+
+ck now runs in metal3 on the axis, straight to the tail's gate bar and to the reset pfets'
+bars, which are joined in metal1, and the inputs stay on their bars. ck crosses on and op once
+each, Magic gives 0.21 and 0.23 fF, and the same bench resolves 0.15 mV at tt.
