@@ -10,7 +10,8 @@ added 13 to 21, and 22 was met while mending them. 23 and 24 came from the runs 
 drawn cells extracted, and 25 and 26 from building the Verilog-A model. A reading of the
 landed design at commit 1a03b6b, with a clean-clone CI run and three .ac runs of the filter at
 code 12 and tt at -40, 27 and 85 °C, added 27 to 33. A reading of the plan for the wide setting
-and power-down, by hand calculation and before any of it was built, added 34 to 38. Where a
+and power-down, by hand calculation and before any of it was built, added 34 to 38, and 39 and
+40 were met while building the wide setting. Where a
 covering run is not built yet, the table says so, and the item stands in ``signoff/pending``.
 Rows marked open carry the fix as planned, not yet in the circuit.
 
@@ -422,10 +423,11 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - serious
      - Folded into 27: off units and the open half bank are held through the leaker to
        about 1.3 V with a corner of 50 kHz or less
-     - Narrow setting done: loop gain at code 0 (slow_hot) and code 31 (fast_cold and
-       slow_cold_rc_low) in the CI run of commit a772dc9 (extracted op-amp and bank), 47.8° or
-       more (row 27). The wide setting is not built, so its loop gain at codes 0 and 31 is planned
-       with it
+     - Done in both settings: loop gain at code 0 (slow_hot) and code 31 (fast_cold and
+       slow_cold_rc_low). In the CI run of commit a772dc9 (extracted op-amp and whole bank) the
+       narrow setting had 47.8° or more (row 27). In the CI run of commit 1a72bc2 (extracted op-amp
+       and half bank) rows wide_phase_margin and wide_cm_phase_margin read @WPM@° and @WCPM@°
+       at their worst corners, against 45°
    * - 35
      - One code cannot hold the wide edge while the bank's phase lead moves with the code
      - The unit switches lead the phase only where a unit is on, 0 at code 0 and 0.0018 rad at
@@ -438,7 +440,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - Narrow setting done: the always-on switch of row 28 gives the bank one Ron·C at every code,
        and the fixed-code sweep (doc/tracking.md, run after, extracted op-amp and bank) shows the
        edge's fall against the replica from code 0 to 31 cut from 6.0 to 6.1 % to 3.7 to 3.9 %.
-       The wide setting's rows are planned with it
+       Wide setting: with the R2 change of row 39, row wide_cutoff read @WFC@ MHz over every
+       corner in the CI run of commit 1a72bc2 (extracted op-amp and half bank), at the code that
+       the narrow search kept, against 9.6 to 10.4 MHz
    * - 36
      - Extra windows to choose the nearer code break the lock row
      - Choosing between the last two codes over more than one window each would take four
@@ -455,8 +459,12 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - serious
      - The replica always runs in the narrow setting, and one search serves both
        settings. The fallback is a fixed trim at tt of the split between the two half banks
-     - Open. The wide setting is not built. Its rows are planned from the narrow lock in every
-       bench that locks once
+     - Fixed. The replica has no half bank and no wide input, and every bench that reads the
+       wide setting does so from the narrow lock. In the CI run of commit 1a72bc2 (extracted op-amp
+       and half bank) row wide_cutoff held at every corner (row 35), so the fallback trim is not
+       built, and top's change of setting at tt read a wide edge of @WCH@ MHz at the kept code
+       and an output common mode @WCM@ mV off 2 µs after the change (rows wide_change_cutoff and
+       wide_change_cm)
    * - 38
      - Power-down is invisible to the logic
      - With ``pd`` asserted during a search for 512 cycles or more, the search times out on an
@@ -468,6 +476,27 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        search starts again on release
      - Open. Power-down is not built. Each sequence is planned as a case of the logic
        testbench, one of them with refclk stopped
+   * - 39
+     - The wide setting's Q rises with the op-amps' lag
+     - Equal half banks alone gave a wide ripple to 9 MHz of 1.62 dB at tt and 2.21 dB at
+       slow_hot (scratch .ac runs at the locked codes, extracted op-amp and half bank), against
+       1.5 dB: the op-amps' lag against each f0 doubles while the parasitics stay whole. Lowering
+       R2 in both settings drooped the narrow passband to 0.78 dB
+     - serious
+     - A resistor Rq of 13.3 R2 across R2 in each lossy integrator, switched in by ``wide`` at the
+       virtual-ground end, so R2 falls to 0.93 R2 in the wide setting only
+     - Fixed. Row wide_ripple read @WRIP@ dB at its worst corner in the CI run of commit 1a72bc2
+       (extracted op-amp and half bank), against 1.5 dB, with the narrow rows met in the same run
+   * - 40
+     - Coupling between the half bank's bit buses raises bit 0's step
+     - The first drawing of the half bank gave a largest step of 2.49 to 2.53 % over the four
+       corners of its configuration (extracted half bank), against 2.5 %: bit 0's bus coupled
+       to bit 1's by 5.0 fF where they ran side by side with no shield
+     - moderate
+     - vdd shields between the buses over the whole switch block, and metal4 stubs of 0.4 µm
+       except under their own via4
+     - Fixed. The bank's configuration signs off with a largest step of 2.39 to 2.45 % (its
+       bank bench, extracted half bank, run of commit 3c796a9)
 
 The plan's checks of noise, rejection, feedback factor, replica start-up, comparator sampling
 and supply current with the replica still on found no fault.

@@ -3,6 +3,8 @@ import math
 import numpy as np
 from scipy import signal
 
+from faiqua import measure
+
 
 def prototype_sections(order=6, ripple_db=0.1, edge_hz=5.0e6):
     """Second-order sections of the analog Chebyshev-I low-pass prototype.
@@ -85,3 +87,14 @@ def perturbed(sections, q_scale=None, f0_scale=None):
         raise ValueError("one scale factor a section is needed")
     return [dict(section, f0_hz=section["f0_hz"] * f0, q=section["q"] * q)
             for section, q, f0 in zip(sections, q_scale, f0_scale)]
+
+
+def setting_drop_ratio(wide_q_scale, narrow_edge_hz=5.0e6, wide_edge_hz=10.0e6):
+    """Ratio of the ideal cascade's -3 dB frequencies, wide setting over narrow, with every Q of
+    the wide setting scaled by wide_q_scale."""
+    if not wide_q_scale > 0:
+        raise ValueError(f"Q scale {wide_q_scale} must be positive")
+    freq = np.logspace(5, 8, 20001)
+    narrow = ideal_response(freq, prototype_sections(edge_hz=narrow_edge_hz))
+    wide = perturbed(prototype_sections(edge_hz=wide_edge_hz), q_scale=[wide_q_scale] * 3)
+    return measure.drop_hz(freq, ideal_response(freq, wide)) / measure.drop_hz(freq, narrow)

@@ -67,3 +67,15 @@ def test_perturbed_scales_only_named_sections():
     assert moved[0]["f0_hz"] == pytest.approx(1.01 * sections[0]["f0_hz"])
     assert moved[0]["q"] == sections[0]["q"]
     assert sections[2]["q"] == pytest.approx(4.633, rel=1e-3)
+
+
+def test_setting_drop_ratio_known_answer():
+    # equal Qs give exactly the edges' ratio; the wide setting's Q 7 % lower pulls it to 1.95
+    assert synthesis.setting_drop_ratio(1.0) == pytest.approx(2.0, abs=2e-3)
+    assert synthesis.setting_drop_ratio(13.3 / 14.3) == pytest.approx(1.950, abs=2e-3)
+    assert synthesis.setting_drop_ratio(1.0, wide_edge_hz=2.5e6) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_setting_drop_ratio_refuses_a_q_scale_of_zero():
+    with pytest.raises(ValueError):
+        synthesis.setting_drop_ratio(0.0)
