@@ -606,3 +606,16 @@ and slow_cold, where code 12 puts the narrow edge near 3.8 MHz, the edge search 
 passband minimum over 0.1 to 4.5 MHz in the stopband and failed. The bench now compares the
 -3 dB frequencies, which need no passband band, and tests/test_response.py holds known
 answers in both orders and a garbled sweep.
+
+Settings ratio row centred on the edges' ratio
+----------------------------------------------
+
+Row wide_ratio held the wide setting's -3 dB frequency at code 12 within 1.94 to 2.06 times the
+narrow one's, with the planted wide fault aimed at it. The band was set before Rq, which lowers
+every Q of the wide setting by 7 % and so pulls the -3 dB frequency down against the ripple-band
+edge. In the 8-core CI run of commit 1a72bc2 (extracted op-amp and half bank) the ratio was
+1.932 to 1.953 over the corners, and the fault check refused a row that failed without the
+fault. The ideal filter with the wide setting's Q gives 1.950 (faiqua/synthesis.py).
+
+Fix: row wide_halving holds the measured ratio within 3 % of that ideal ratio, and the planted
+fault aims at it (1.747, 10 % under). wide_ratio stays in signoff/pending with its figures.

@@ -425,9 +425,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        about 1.3 V with a corner of 50 kHz or less
      - Done in both settings: loop gain at code 0 (slow_hot) and code 31 (fast_cold and
        slow_cold_rc_low). In the CI run of commit a772dc9 (extracted op-amp and whole bank) the
-       narrow setting had 47.8° or more (row 27). In the CI run of commit 1a72bc2 (extracted op-amp
-       and half bank) rows wide_phase_margin and wide_cm_phase_margin read @WPM@° and @WCPM@°
-       at their worst corners, against 45°
+       narrow setting had 47.8° or more (row 27). In the 8-core CI run of commit 1a72bc2 (extracted
+       op-amp and half bank) rows wide_phase_margin and wide_cm_phase_margin read 51.2° and
+       48.7° at their worst corner, slow_cold_rc_low, against 45°
    * - 35
      - One code cannot hold the wide edge while the bank's phase lead moves with the code
      - The unit switches lead the phase only where a unit is on, 0 at code 0 and 0.0018 rad at
@@ -440,9 +440,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - Narrow setting done: the always-on switch of row 28 gives the bank one Ron·C at every code,
        and the fixed-code sweep (doc/tracking.md, run after, extracted op-amp and bank) shows the
        edge's fall against the replica from code 0 to 31 cut from 6.0 to 6.1 % to 3.7 to 3.9 %.
-       Wide setting: with the R2 change of row 39, row wide_cutoff read @WFC@ MHz over every
-       corner in the CI run of commit 1a72bc2 (extracted op-amp and half bank), at the code that
-       the narrow search kept, against 9.6 to 10.4 MHz
+       Wide setting: with the R2 change of row 39, row wide_cutoff read 9.66 to 10.10 MHz over
+       the corners in the 8-core CI run of commit 1a72bc2 (extracted op-amp and half bank), at the
+       code that the narrow search kept, against 9.6 to 10.4 MHz
    * - 36
      - Extra windows to choose the nearer code break the lock row
      - Choosing between the last two codes over more than one window each would take four
@@ -460,11 +460,11 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - The replica always runs in the narrow setting, and one search serves both
        settings. The fallback is a fixed trim at tt of the split between the two half banks
      - Fixed. The replica has no half bank and no wide input, and every bench that reads the
-       wide setting does so from the narrow lock. In the CI run of commit 1a72bc2 (extracted op-amp
-       and half bank) row wide_cutoff held at every corner (row 35), so the fallback trim is not
-       built, and top's change of setting at tt read a wide edge of @WCH@ MHz at the kept code
-       and an output common mode @WCM@ mV off 2 µs after the change (rows wide_change_cutoff and
-       wide_change_cm)
+       wide setting does so from the narrow lock. In the 8-core CI run of commit 1a72bc2
+       (extracted op-amp and half bank) row wide_cutoff held at every corner (row 35), so the
+       fallback trim is not built, and top's change of setting at tt read a wide edge of
+       10.05 MHz at the kept code and an output common mode 23.1 mV off 2 µs after the change
+       (rows wide_change_cutoff and wide_change_cm)
    * - 38
      - Power-down is invisible to the logic
      - With ``pd`` asserted during a search for 512 cycles or more, the search times out on an
@@ -485,8 +485,9 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - serious
      - A resistor Rq of 13.3 R2 across R2 in each lossy integrator, switched in by ``wide`` at the
        virtual-ground end, so R2 falls to 0.93 R2 in the wide setting only
-     - Fixed. Row wide_ripple read @WRIP@ dB at its worst corner in the CI run of commit 1a72bc2
-       (extracted op-amp and half bank), against 1.5 dB, with the narrow rows met in the same run
+     - Fixed. Row wide_ripple read 1.38 dB at slow_hot, its worst corner, in the 8-core CI run of
+       commit 1a72bc2 (extracted op-amp and half bank), against 1.5 dB, with the narrow rows met
+       in the same run
    * - 40
      - Coupling between the half bank's bit buses raises bit 0's step
      - The first drawing of the half bank gave a largest step of 2.49 to 2.53 % over the four
