@@ -529,7 +529,11 @@ RB_LENGTH = 70.69           # three in series make the value of one 214 um resis
 RS_LENGTH = 25.995          # two in series make the value of one 52.957 um resistor
 RZ_LENGTH = 4.84
 RF_LENGTH = 17.36
-SU_X = -16.475              # start-up su strap
+SU_X = -16.475              # start-up sw strap, then su below the start-up nfets
+SW_X = -17.825              # sw strap down to xmse
+EN_X = -17.9                # en drop in metal4 from the en line to xmse
+EN_Y = 3.1                  # en line in metal1 above the start-up row
+PU_X = -18.0                # pullup diffusion
 CMS_X = -5.0                # cms tab from the sense caps to the error pair
 
 # diffusion bottoms of the rows, and tap bottoms
@@ -558,7 +562,7 @@ def vias(canvas, x0, y0, x1, y1, bottom, top):
 def opamp_core(c):
     """Matched rows on the axis and their wiring; returns the y values that the sides join."""
     # start-up pfets xmsv (gate outn, top bar) and xmsu (gate outp, bottom bar) in series
-    su = fingers(c, "p", -2.525, Y_SU, 2.0, 2.0, "tb", ["su", "sv", "vdd"])
+    su = fingers(c, "p", -2.525, Y_SU, 2.0, 2.0, "tb", ["sw", "sv", "vdd"])
     # CMFB diodes xm9s (A, cmc, bottom bar) and xm9r (B, cmr, top bar)
     diode = fingers(c, "p", -6.925, Y_U, 4.5, 1.0, "d" + "bbttttbb" + "d",
                     matched("ABBA", "cmc", "cmr", "vdd", 4), lvt=True)
@@ -576,6 +580,8 @@ def opamp_core(c):
     bias = fingers(c, "n", -15.475, Y_B, 4.0, 0.5, "d" + "b" * 35 + "d", nets)
     # start-up diode xmsd beside the bias row
     sd = fingers(c, "n", -18.0, Y_B + 3.0, 1.0, 1.0, "b", ["vss", "su"])
+    # start-up switch xmse below it: sw to su, gate en
+    se = fingers(c, "n", -18.0, Y_B + 0.775, 1.0, 1.0, "b", ["sw", "su"])
     # CMFB error pair xm7s (A, cms, top bar) and xm7r (B, vcm, bottom bar)
     cmfb = fingers(c, "n", -4.425, Y_C, 3.0, 0.5, "d" + "ttbbbbtt" + "d",
                    matched("ABBA", "cmc", "cmr", "cmt", 4), lvt=True)
@@ -590,17 +596,30 @@ def opamp_core(c):
     c.label("met1", "vdd", 0, TAPS["T1"] + TAP_HEIGHT / 2)
     c.label("met1", "vss", 0, TAPS["P4"] + TAP_HEIGHT / 2)
 
-    # start-up: vdd strip to T1 in metal2, su to its strap, the strap to xmsd and the su line
+    # start-up: vdd strip to T1 in metal2, sw down its strap to xmse, su from xmse to xmsd and
+    # down its strap to the su line
     sx = su.on("vdd")[0]
     c.cuts("via1", sx - 0.13, 0.1, sx + 0.13, 0.9, 0.15, 0.17, 0.085)
     c.box("met2", sx - 0.2, TAPS["T1"] + 0.1, sx + 0.2, 0.9)
     c.cuts("via1", sx - 0.2, TAPS["T1"] + 0.1, sx + 0.2, TAPS["T1"] + 0.5, 0.15, 0.17, 0.085)
-    su.track(c, "su", (1.1, 1.9), reach=[SU_X])
+    su.track(c, "sw", (1.1, 1.9), reach=[SU_X])
     via(c, SU_X, 1.5, "met2", "met3")
-    strap(c, SU_X, 1.5, -40.0)
+    jog = TAPS["P2"] + 0.3
+    strap(c, SU_X, 1.5, jog)
+    c.box("met3", SW_X - STRAP / 2, jog - STRAP / 2, SU_X + STRAP / 2, jog + STRAP / 2)
+    strap(c, SW_X, jog, se.y + 0.5)
+    via(c, SW_X, se.y + 0.5, "met1", "met3")
+    strap(c, SU_X, sd.y + 0.5, -40.0)
     c.box("met1", SU_X - 0.275, sd.bars["b"][0], SU_X + 0.13, sd.bars["b"][1])
-    c.box("met1", SU_X - 0.13, sd.bars["b"][0], SU_X + 0.13, sd.y + 0.5)
+    c.box("met1", SU_X - 0.13, se.y + 0.5, SU_X + 0.13, sd.y + 0.5)
     via(c, SU_X, sd.y + 0.5, "met1", "met3")
+    # en: a metal1 line over the start-up row to both pullups, down in metal4 to xmse's gate
+    c.box("met1", EN_X - 0.16, EN_Y - 0.15, -EN_X, EN_Y + 0.15)
+    c.box("met1", EN_X - 0.16, se.bars["b"][0], se.x + 0.5, se.bars["b"][1])
+    via(c, EN_X, EN_Y, "met1", "met4")
+    via(c, EN_X, mid(se.bars["b"]), "met1", "met4")
+    strap(c, EN_X, EN_Y, mid(se.bars["b"]), layer="met4")
+    c.label("met1", "en", 0, EN_Y)
     c.box("met2", -18.2, -40.2, 18.2, -39.8)
     via(c, SU_X, -40.0, "met2", "met3")
     sd.tie(c, "vss", TAPS["P2"] + 0.3)
@@ -717,8 +736,20 @@ def opamp_side(c, core, own, flip):
     b0, b1 = sp.bars["t"]
     c.cuts("via1", sp.x + 0.45, b0, sp.x + 1.25, b1, 0.15, 0.17, 0.09)
 
-    # x1 strap: xm5 gate, loads, pair, xmsp, and the MIM column's top plates
-    strap(c, -X1_STRAP, mid(m5.bars["b"]), mid(sp_lane))
+    # pullup xmep: drain x1, gate up to the en line, source down to T1; the single short gate
+    # gets a contact pad of its own
+    pu = fingers(c, "p", PU_X, Y_SU, 0.42, 0.15, "t", [x1, "vdd"])
+    pu.tie(c, "vdd", TAPS["T1"] + 0.3)
+    gx = pu.strips[0] + (CONTACT_REGION + 0.15) / 2
+    b0, b1 = pu.bars["t"]
+    c.box("poly", gx - 0.165, b0 - 0.01, gx + 0.165, b1 + 0.01)
+    c.box("li", gx - 0.165, b0, gx + 0.165, b1)
+    c.box("met1", gx - 0.165, b0, gx + 0.165, EN_Y)
+    c.box("met1", -X1_STRAP, Y_SU + 0.06, pu.strips[0], Y_SU + 0.36)
+    via(c, -X1_STRAP, Y_SU + 0.21, "met1", "met3")
+
+    # x1 strap: pullup, xm5 gate, loads, pair, xmsp, and the MIM column's top plates
+    strap(c, -X1_STRAP, Y_SU + 0.21, mid(sp_lane))
     for lanes in (core["load_x1"], core["pair_x1"]):
         via(c, -X1_STRAP, mid(lanes[0] if not flip else lanes[-1]), "met2", "met3")
     via(c, -X1_STRAP, mid(sp_lane), "met2", "met3")

@@ -1,7 +1,7 @@
 * Fully differential two-stage Miller op-amp with cross-coupled Rf-Cf compensation
 * ad, as, pd and ps are those of the drawn 0.35 um contact strips (layout/faiqua_layout.py),
 * each shared strip split evenly between the fingers beside it, as Magic extracts them
-.subckt faiqua_opamp inp inn outp outn vcm ib vdd vss
+.subckt faiqua_opamp inp inn outp outn vcm ib en vdd vss
 
 * BIAS
 * 20 uA from faiqua_bias; every nfet current source mirrors this diode
@@ -91,8 +91,18 @@ xm9r cmr cmr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=4 ad=3.15 as=3.15 p
 * which the CM divider holds near vcm. Their |Vth| near 1 V leaves them under a nanoamp once
 * the outputs sit at mid-supply, and a full differential swing keeps one of them off.
 xmsu sv outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.35 as=0.7 pd=2.35 ps=4.7
-xmsv su outn sv vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.7 as=0.35 pd=4.7 ps=2.35
+xmsv sw outn sv vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.7 as=0.35 pd=4.7 ps=2.35
 xmsd su su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.35 as=0.35 pd=2.7 ps=2.7
 xmsp x1p su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.7 as=0.7 pd=4.7 ps=4.7
 xmsn x1n su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.7 as=0.7 pd=4.7 ps=4.7
+
+* POWER-DOWN
+* With en low the bias input sits at vss and every current source is off. The pullups then hold
+* x1p and x1n at vdd, so the output pfets are off too. xmse opens the start-up chain, which
+* would otherwise pass current into xmsd whenever both outputs sit low and turn xmsp and xmsn
+* on against the pullups. The pullups are of the smallest size, since they load the
+* compensation nodes.
+xmep x1p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.147 as=0.147 pd=1.54 ps=1.54
+xmen x1n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.147 as=0.147 pd=1.54 ps=1.54
+xmse sw en su vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.35 as=0.35 pd=2.7 ps=2.7
 .ends faiqua_opamp
