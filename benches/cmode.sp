@@ -25,7 +25,7 @@ vsrccm srccm 0 {vdd/2}
 rsrcp srccm inp 500
 rsrcn srccm inn 500
 vwide wide 0 0
-xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 faiqua_filter
+xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vdd vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 faiqua_filter
 rload outp outn 10k
 cloadp outp 0 2p
 cloadn outn 0 2p

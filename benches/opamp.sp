@@ -16,7 +16,7 @@ vdrive drive 0 dc 0 ac 1
 cinp srcp inp 1
 cinn srcn inn 1
 
-xamp inp inn outp outn vcm ib1 vdda 0 faiqua_opamp
+xamp inp inn outp outn vcm ib1 vdd vdda 0 faiqua_opamp
 
 * LOAD
 * returned to a mid-supply source, so that the load does not pull the bias block's vcm

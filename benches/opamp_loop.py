@@ -67,7 +67,7 @@ def network(corner, code):
         "iprobe_p 0 a2p dc 0 ac 0",
         "vprobe_n a2n a2n_pin dc 0 ac 0",
         "iprobe_n 0 a2n dc 0 ac 0",
-        "xamp a2p_pin a2n_pin outp outn vcm ib5 vdd 0 faiqua_opamp",
+        "xamp a2p_pin a2n_pin outp outn vcm ib5 vdd vdd 0 faiqua_opamp",
         "* The operating point otherwise lands on the dead state of outputs at ground, which",
         "* only the power-up ramp of the whole circuit can judge.",
         f".nodeset v(outp)={corner.vdd / 2} v(outn)={corner.vdd / 2} "

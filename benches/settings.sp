@@ -30,7 +30,7 @@ esrcp srcp srccm emf 0 0.5
 esrcn srcn srccm emf 0 -0.5
 rsrcp srcp inp 500
 rsrcn srcn inn 500
-xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 faiqua_filter
+xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vdd vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd 0 faiqua_filter
 rload outp outn 10k
 cloadp outp 0 2p
 cloadn outn 0 2p

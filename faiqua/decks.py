@@ -49,8 +49,8 @@ def filter_netlist(corner, code, emf="vin emf 0 dc 0 ac 1", wide=False):
         "xbias ibias 0 0 vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 faiqua_bias",
         code_lines(corner, code),
         f"vwide wide 0 {corner.vdd if wide else 0}",
-        "xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 "
-        "vdd 0 faiqua_filter",
+        "xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vdd vcm vhold ib1 ib2 ib3 ib4 ib5 "
+        "ib6 vdd 0 faiqua_filter",
         source_and_load(corner, emf),
     ])
 

@@ -123,7 +123,7 @@ def loop_netlist(corner, code_init):
         sources(corner, code_init),
         CLOCK_BUFFER,
         bias_with_filter_loads(),
-        "xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd 0 faiqua_replica",
+        "xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd vdd 0 faiqua_replica",
         COMPARATORS,
         "xlogic clk rst_n start 0 cmp cmp_fall ci4 ci3 ci2 ci1 ci0 code4 code3 code2 code1 code0 "
         "locked replica_en vdd 0 faiqua_digital",
@@ -426,7 +426,7 @@ def replica_run(corner, code, folder, t_stop=5e-6):
         "xenbuf ensrc 0 0 vdd vdd replica_en sky130_fd_sc_hd__buf_2",
         bias_with_filter_loads(),
         decks.code_lines(corner, code),
-        "xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd 0 faiqua_replica",
+        "xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd vdd 0 faiqua_replica",
         "* comparator input load, clocked as in the loop",
         f"vref refsrc 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)",
         "rref refsrc refclk 50",

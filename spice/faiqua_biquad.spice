@@ -4,11 +4,11 @@
 * output integrator's. Every res_high_po is drawn at the kit's 5.73 um width, and a length
 * parameter is the length of one strip.
 
-.subckt faiqua_biquad inp inn outp outn d4 d3 d2 d1 d0 h4 h3 h2 h1 h0 hen wide vcm vhold iba ibb vdd vss
+.subckt faiqua_biquad inp inn outp outn d4 d3 d2 d1 d0 h4 h3 h2 h1 h0 hen wide en vcm vhold iba ibb vdd vss
 + r1l=17.60 r2l=31.48 r3l=108.02 r4l=108.02 rql=25.60
 
 * LOSSY INTEGRATOR
-xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
+xa1 a1p a1n b1p b1n vcm iba en vdd vss faiqua_opamp
 xr1p inp a1n vss sky130_fd_pr__res_high_po w=5.73 l={r1l} $ R1 sets the section gain, one strip at the kit width
 xr1n inn a1p vss sky130_fd_pr__res_high_po w=5.73 l={r1l}
 xr2p b1p a1n vss sky130_fd_pr__res_high_po w=5.73 l={r2l} $ R2 sets Q, one strip at the kit width
@@ -30,7 +30,7 @@ xc1nc b1n a1p h4 h3 h2 h1 h0 hen vhold vdd vss faiqua_capbank
 xc1nd b1n a1p h4 h3 h2 h1 h0 hen vhold vdd vss faiqua_capbank
 
 * OUTPUT INTEGRATOR
-xa2 a2p a2n outp outn vcm ibb vdd vss faiqua_opamp
+xa2 a2p a2n outp outn vcm ibb en vdd vss faiqua_opamp
 xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two strips for 300 um2
 xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
@@ -66,11 +66,11 @@ cwo2n outn vss 60f
 * High-Q section: the same loop with one whole bank on each side of each integrator, as a
 * first and a second half. R3 and R4 are
 * drawn as the replica's pairs, since one strip of the replica's would take under 300 um2.
-.subckt faiqua_biquad_hq inp inn outp outn d4 d3 d2 d1 d0 h4 h3 h2 h1 h0 hen wide vcm vhold iba ibb vdd vss
+.subckt faiqua_biquad_hq inp inn outp outn d4 d3 d2 d1 d0 h4 h3 h2 h1 h0 hen wide en vcm vhold iba ibb vdd vss
 + r1l=51.40 r2l=242.83 r3l=104.06 r4l=104.06 rql=197.12
 
 * LOSSY INTEGRATOR
-xa1 a1p a1n b1p b1n vcm iba vdd vss faiqua_opamp
+xa1 a1p a1n b1p b1n vcm iba en vdd vss faiqua_opamp
 xr1p inp a1n vss sky130_fd_pr__res_high_po w=5.73 l={r1l} $ R1 sets the section gain, one strip at the kit width
 xr1n inn a1p vss sky130_fd_pr__res_high_po w=5.73 l={r1l}
 xr2p b1p a1n vss sky130_fd_pr__res_high_po w=5.73 l={r2l} $ R2 sets Q, one strip at the kit width
@@ -87,7 +87,7 @@ xc1na b1n a1p d4 d3 d2 d1 d0 vdd vhold vdd vss faiqua_capbank
 xc1nb b1n a1p h4 h3 h2 h1 h0 hen vhold vdd vss faiqua_capbank
 
 * OUTPUT INTEGRATOR
-xa2 a2p a2n outp outn vcm ibb vdd vss faiqua_opamp
+xa2 a2p a2n outp outn vcm ibb en vdd vss faiqua_opamp
 xr4pa b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l} $ R4 sets f0, two strips for 300 um2
 xr4pb b1p a2n vss sky130_fd_pr__res_high_po w=5.73 l={r4l}
 xr4na b1n a2p vss sky130_fd_pr__res_high_po w=5.73 l={r4l}

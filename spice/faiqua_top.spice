@@ -12,11 +12,13 @@ xclk2 clka vss vss vdd vdd clkb sky130_fd_sc_hd__clkinv_2
 xbias ibias replica_en pd vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss faiqua_bias
 
 * FILTER
-xfilter inp inn outp outn code4 code3 code2 code1 code0 wide vcm vhold ib1 ib2 ib3 ib4 ib5 ib6 vdd vss
-+ faiqua_filter
+* pdb enables the filter's op-amps and supplies the replica's start pull
+xpdinv pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_2
+xfilter inp inn outp outn code4 code3 code2 code1 code0 wide pdb vcm vhold ib1 ib2 ib3 ib4 ib5
++ ib6 vdd vss faiqua_filter
 
 * TUNING
-xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en vdd vss faiqua_replica
+xreplica rp rn code4 code3 code2 code1 code0 vcm vhold ib7 ib8 replica_en pdb vdd vss faiqua_replica
 xcmp rp rn clk replica_en cmp vdd vss faiqua_comparator
 * A second comparator decides on the falling edge, which halves the count's step. Each one
 * keeps the whole reset and decision phases of a clock cycle that its benches hold it to, where

@@ -73,7 +73,7 @@ def test_garbled_netlists_fail(change, message):
 def test_drawn_opamp_merges_to_its_schematic_devices():
     """Needs make extracted: Magic's netlist of the drawn op-amp."""
     text, counts = extracted.merge(MAGIC_OPAMP.read_text(), str(MAGIC_OPAMP))
-    assert counts["mos"] == 206
+    assert counts["mos"] == 209
     widths = {}
     for tokens in devices(text).values():
         if "fet" in " ".join(tokens):
@@ -85,6 +85,9 @@ def test_drawn_opamp_merges_to_its_schematic_devices():
     assert widths[("inn", "sky130_fd_pr__nfet_01v8_lvt")] == pytest.approx(85)
     assert widths[("cmc", "sky130_fd_pr__pfet_01v8_lvt")] == pytest.approx(2 * 58.5 + 18)
     assert widths[("gnp", "sky130_fd_pr__nfet_01v8")] == pytest.approx(80)
+    # the enable: the two pullups and the start-up switch
+    assert widths[("en", "sky130_fd_pr__pfet_01v8")] == pytest.approx(2 * 0.42)
+    assert widths[("en", "sky130_fd_pr__nfet_01v8")] == pytest.approx(1)
     # every wiring capacitance of Magic's netlist is kept
     assert sum(1 for name in devices(text) if name.startswith("C")) == \
         sum(1 for line in MAGIC_OPAMP.read_text().splitlines() if line.startswith("C"))
