@@ -655,3 +655,32 @@ and the outputs follow pc. The mirror nfets are now two fingers of 4 µm each, t
 width, and xmnc one finger of 4 µm, so every finger has the old size. Against the block before
 power-down the outputs move by +0.04 % to +0.12 % over the corners (+0.12 % for the replica's
 at slow_cold), and vcm and vhold by -0.04 %.
+
+Power-down: op-amps and the replica's start pull left on
+--------------------------------------------------------
+
+With pd high the bias block held every op-amp bias input at vss, but that did not turn the
+op-amps off. With no current in the CMFB diodes the first-stage loads were off too, x1p and x1n
+settled about 0.4 V below vdd, and the lvt output pfets passed tens of µA each into the filter's
+resistors. A scratch transient of the bias block and the filter at tt, code 12, with the bias,
+op-amp and bank extracted, drew 191 µA with pd high.
+
+faiqua_opamp now has an enable. With en low two minimal pfets hold x1p and x1n at vdd, so the
+output pfets are off, and an nfet in series with the start-up pfets opens that chain, which
+would otherwise feed xmsd whenever both outputs sit low and turn xmsp and xmsn on against the
+pullups. The top level drives the filter's en from pd through an inverter, and the replica's
+op-amps take its own en.
+
+The powerdown bench then gave 6.93 µA at tt. The replica's start pull still ran about 7 µA
+through its loop whenever replica_en was low, from vdd into outn and from outp to vss. Its
+upper pull now returns to pdb, the inverter's output, so both pulls sit at vss with pd high.
+The powerdown bench gives 0.909 µA at tt and 1.81 µA at slow_hot, with the op-amp, bank and
+bias extracted and the comparators as schematics.
+
+The pull no longer precharges the replica through pd, only from the moment pd falls. A search
+that begins when pd falls starts the replica about 100 ns later with part of the precharge.
+In a scratch transient of the startup bench's deck at tt (extracted op-amp, bank and bias),
+with pd falling 100 ns before replica_en rose, the replica started from 30 mV and was
+within 10 % of its final amplitude 1.8 µs after enable, as in the startup bench itself, where
+the pull has precharged it before enable. A whole-circuit search after a pd that aborted one
+was not run.

@@ -98,8 +98,8 @@ module faiqua_tune #(
 
   // POWER-DOWN
   // pd aborts a search and puts back the code and locked that it began with.
-  // replica_en stays low through pd, so the replica is precharged for the
-  // restart as it is for a start. A search that pd aborted, a start during pd,
+  // replica_en stays low through pd. The replica's start pull is off in pd too,
+  // and precharges it from the release of pd. A search that pd aborted, a start during pd,
   // or no lock since reset leaves search_due set, and the release of pd then
   // begins a search with the usual settling wait.
   logic search_begin;
