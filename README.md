@@ -221,8 +221,12 @@ sequence below is a case of the logic testbench (`make logic`):
 | Reset while pd is high | code_init loaded, locked low | Search from code_init |
 | start while pd is high | Ignored | Search from the present code |
 
-The replica's precharge follows replica_en, which is low all through pd, so a search after
-release starts from a precharged replica.
+pd also turns every op-amp off through its enable, and stops the replica's start pull, which
+would otherwise draw about 7 µA. The pull precharges the replica again from the moment pd
+falls, so a search after release starts about 100 ns later from a partly precharged replica.
+In a scratch run at tt it still reached 90 % of its amplitude 1.8 µs after enable, as from a
+full precharge (Design failures, "Power-down: op-amps and the replica's start pull left
+on").
 
 ## Building and testing
 
