@@ -682,5 +682,8 @@ that begins when pd falls starts the replica about 100 ns later with part of the
 In a scratch transient of the startup bench's deck at tt (extracted op-amp, bank and bias),
 with pd falling 100 ns before replica_en rose, the replica started from 30 mV and was
 within 10 % of its final amplitude 1.8 µs after enable, as in the startup bench itself, where
-the pull has precharged it before enable. A whole-circuit search after a pd that aborted one
-was not run.
+the pull has precharged it before enable. In a scratch run of the lock bench's deck at tt, from
+code 11, pd was high from 2 to 3 µs, in the settling wait. The search was aborted and began
+again 151 ns after pd fell, the replica's differential swing reached 0.66 V within 1.5 µs of
+that, and the loop locked at code 12, as the lock bench does without pd, at 22.3 µs against
+19.8 µs. The whole circuit was not run through such a sequence.
