@@ -21,7 +21,7 @@ wide input high.
  replica (biquad 3, ─► comparator ─► faiqua_tune ─► code[4:0], locked
  negative damping)       ▲                    │
         ▲                └──── enable ────────┤ replica_en
- ibias ─► faiqua_bias: mirrors, vcm divider, replica gating
+ ibias, pd ─► faiqua_bias: mirrors, vcm divider, replica gating, power-down
 ```
 
 <!-- results: written by make results (faiqua/results.py) up to the end marker -->
@@ -71,6 +71,13 @@ the narrow setting and one search serves both; a change of wide needs no new sea
 op-amps' lag against each section's f0 doubles in the wide setting, so a resistor of 13.3 R2
 is switched across R2 in each lossy integrator by wide, which lowers each section's Q by 7 %
 there and leaves the narrow setting as it was.
+
+With pd high the bias block shunts the 10 µA reference to vss, holds its mirror gates off and
+every op-amp bias output at vss, and opens one head switch above the vcm and vhold dividers.
+Each op-amp has an enable, which the top level drives from pd through an inverter and the
+replica from its own enable: while it is low, two small pfets hold the first-stage outputs at
+vdd, so the output pfets are off, and the start-up chain is opened. The logic keeps its code,
+and refclk may stop once it has run four cycles with pd high.
 
 ## Results
 
@@ -142,6 +149,16 @@ powered down, as after lock; ngspice has no periodic noise analysis, so the cloc
 noise is not in it.
 
 Open rows and parts still to build are listed, with their reasons, in `signoff/pending`.
+
+### The drawn bias block
+
+The pfet mirrors stand in common-centroid rows, the nfet mirror's fingers sit symmetrically
+about the cell's centre, and the six divider strips are interdigitated, with vcm's two strips
+symmetric. vcm has its own pair of strips: on wake-up the banks' off units recharge from vhold
+through their 2 MΩ holds for microseconds, and on a shared string that load held vcm 6 % low
+2 µs after pd fell. In power-down the cascode bias pc is held at vss with its diode's supply
+open, so that on wake-up the diode charges pc at once and the outputs come back without the
+overshoot of a slow pc (doc/design_failures.rst).
 
 ### The drawn comparator
 
