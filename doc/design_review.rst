@@ -10,8 +10,9 @@ added 13 to 21, and 22 was met while mending them. 23 and 24 came from the runs 
 drawn cells extracted, and 25 and 26 from building the Verilog-A model. A reading of the
 landed design at commit 1a03b6b, with a clean-clone CI run and three .ac runs of the filter at
 code 12 and tt at -40, 27 and 85 °C, added 27 to 33. A reading of the plan for the wide setting
-and power-down, by hand calculation and before any of it was built, added 34 to 38, and 39 and
-40 were met while building the wide setting. Where a
+and power-down, by hand calculation and before any of it was built, added 34 to 38. 39, 40
+and 45 were met while building the wide setting, and 41 to 44 while building power-down and
+drawing the bias block and the comparator. Where a
 covering run is not built yet, the table says so, and the item stands in ``signoff/pending``.
 Rows marked open carry the fix as planned, not yet in the circuit.
 
@@ -474,12 +475,13 @@ Rows marked open carry the fix as planned, not yet in the circuit.
      - ``pd`` is synchronised into the logic. It aborts a search and restores the code
        and ``locked``, the replica's precharge is keyed to replica_en and not to ``pd``, and a
        search starts again on release
-     - Logic done. The logic bench's power-down cases (``pd`` during a search for 200 and 1000
+     - Fixed. The logic bench's power-down cases (``pd`` during a search for 200 and 1000
        cycles and in the settling wait, refclk stopped during ``pd``, ``pd`` after a lock and
-       after time-outs, reset and start during ``pd``) gave 0 failures in ``make logic`` on
-       commit 7ffa128 (Icarus). The replica's precharge already follows its enable, which the
-       logic holds low through ``pd``. faiqua_top ties the logic's ``pd`` low until the top's
-       ``pd`` port and the analog power-down are built
+       after time-outs, reset and start during ``pd``) gave 0 failures in ``make logic`` (Icarus)
+       in the CI run of commit 9775799. The replica's start pull, which precharges it while
+       replica_en is low, now stops during ``pd`` (row 42) and precharges again from the moment
+       ``pd`` falls. In the same run top kept its code and ran no search through ``pd`` at tt and
+       slow_cold (rows pd_wake_tone and pd_wake_cm)
    * - 39
      - The wide setting's Q rises with the op-amps' lag
      - Equal half banks alone gave a wide ripple to 9 MHz of 1.62 dB at tt and 2.21 dB at
@@ -502,6 +504,61 @@ Rows marked open carry the fix as planned, not yet in the circuit.
        except under their own via4
      - Fixed. The bank's configuration signs off with a largest step of 2.39 to 2.45 % (its
        bank bench, extracted half bank, run of commit 3c796a9)
+
+   * - 41
+     - The op-amps stay on with their bias input at zero
+     - With ``pd`` high the bias block held every op-amp bias input at vss, but the CMFB diodes
+       then carried no current, the first-stage loads were off, x1p and x1n settled about 0.4 V
+       below vdd and the lvt output pfets passed tens of µA each. A scratch transient of the
+       bias block and the filter at tt (extracted bias, op-amp and bank) drew 191 µA
+     - serious
+     - faiqua_opamp has an enable: two minimal pfets hold x1p and x1n at vdd while it is low, and
+       an nfet opens the start-up chain. The top level drives the filter's enable from ``pd``
+       through an inverter, and the replica's op-amps take replica_en
+     - Fixed. Row pd_current read 0.908 µA at tt in the CI run of commit 9775799 (all four
+       analog leaves extracted), against 1 µA. At slow_hot, which CI does not run, a
+       ``signoff sim`` of the powerdown bench on commit f952fd2 read 1.81 µA. The planted fault
+       bias_left_on_in_power_down, the bias's ``pd`` tied to vss in the top level, is caught
+       by that row
+   * - 42
+     - The replica's start pull draws current in power-down
+     - With the op-amps off the powerdown bench still drew 6.93 µA at tt: the replica's start
+       pull runs from vdd through its loop whenever replica_en is low
+     - moderate
+     - The pull's upper end returns to the top level's inverted ``pd``, so both pulls sit at vss
+       through ``pd``. The replica is precharged again from the moment ``pd`` falls
+     - Fixed, covered by row pd_current as row 41. A scratch run of the lock bench's deck at tt
+       with ``pd`` high in the settling wait locked at code 12, as without ``pd``
+   * - 43
+     - vhold drags vcm on wake-up
+     - The first power-down cut the one four-strip divider, so the banks' off units discharged
+       with vhold, and on wake-up they recharged from it through their 2 MΩ holds. In a scratch
+       transient at tt (bias and filter) vcm was still 6 % low 2 µs after ``pd`` fell
+     - serious
+     - vcm has its own pair of equal strips under the same head switch
+     - Fixed. In the CI run of commit 9775799, top's wake-up at the kept code read a 1 MHz tone
+       within 0.017 dB and the output common mode within 1.3 mV of their values before ``pd``,
+       from 2 µs after ``pd`` fell, at tt and slow_cold. vhold itself takes longer
+       (``signoff/pending``)
+   * - 44
+     - The drawn comparator's clock couples unequally to the latch nodes
+     - A first drawing ran ck between the on and op tracks: 0.89 against 0.77 fF, and the
+       extracted cell could not resolve 1 mV at tt where the schematic resolves 0.05 mV
+     - serious
+     - ck runs on the axis in metal3 and crosses on and op once each (0.21 and 0.23 fF)
+     - Fixed. The comparator's configuration signs off with no wrong decision at its four
+       corners and in 16 mismatch samples at tt (extracted comparator), and row
+       comparator_decisions is met in the CI run of commit 9775799
+   * - 45
+     - The settings row's band ignores Rq
+     - Row wide_ratio held the ratio of -3 dB frequencies within 1.94 to 2.06, set before Rq
+       lowered every Q of the wide setting by 7 %. It read 1.932 to 1.953 in the 8-core CI run
+       of commit 1a72bc2, and the planted wide fault could not count on it
+     - moderate
+     - Row wide_halving holds the ratio within 3 % of the ideal filter's 1.950, and the fault
+       aims at it. wide_ratio stays in ``signoff/pending``
+     - Fixed. wide_halving read -0.95 % at slow_cold, its worst corner, in the CI run of commit 9775799, and
+       the planted fault is caught by it in the same run
 
 The plan's checks of noise, rejection, feedback factor, replica start-up, comparator sampling
 and supply current with the replica still on found no fault.

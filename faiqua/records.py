@@ -17,17 +17,15 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 NETLIST_WORDS = {"schematic": "schematic", "extracted": "extracted layout", "model": "model",
                  "configured": "no schematic cell"}
 NETLIST_NOTE = (
-    "signoff labels a row schematic when any cell of its bench is. faiqua_bias is not drawn,\n"
-    "so every row whose bench holds it is labelled schematic, while faiqua_opamp, faiqua_capbank\n"
-    "and faiqua_comparator are simulated in every bench as their extracted layout with each\n"
-    "device's fingers merged (make extracted). A row with no schematic cell is labelled\n"
-    "so: the bank rows, whose bench holds only the merged extraction of faiqua_capbank, and the\n"
-    "logic and flow rows, which hold no analog cell.")
+    "signoff labels a row schematic when any cell of its bench is. faiqua_opamp, faiqua_capbank,\n"
+    "faiqua_bias and faiqua_comparator are simulated in every command bench as their extracted\n"
+    "layouts with each device's fingers merged (make extracted), and such a row is labelled as\n"
+    "having no schematic cell, as are the bank rows and the logic and flow rows.")
 
 MODEL_NOTE = (
     "Every figure here is of the Verilog-A model. At each corner the run first simulates the\n"
     "op-amp, the bank, the resistors, the bias and the replica's pair at that corner, with\n"
-    "faiqua_opamp and faiqua_capbank as their extracted layouts, and the model takes its\n"
+    "the drawn cells as their extracted layouts, and the model takes its\n"
     "parameters from them. The figures from opamp_dc_gain_db on are those parameters, and each\n"
     "run folder keeps the whole set in model_parameters.json.")
 

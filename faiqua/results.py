@@ -146,9 +146,10 @@ def summary(values, specs, status, name):
                      f"{narrow_status}; {wide_status} |")
     lines += [
         "",
-        "signoff labels a row schematic when any cell of its bench is, and faiqua_bias is not",
-        "drawn. faiqua_opamp, faiqua_capbank and faiqua_comparator are simulated as their",
-        "extracted layouts in every bench. The Verilog-A model has no wide setting yet.",
+        "faiqua_opamp, faiqua_capbank, faiqua_bias and faiqua_comparator are simulated as their",
+        "extracted layouts in every command bench, which signoff labels as having no schematic",
+        "cell. The settings bench, a plain deck that includes the filter's netlists by file, is",
+        "labelled schematic. The Verilog-A model has no wide setting yet.",
     ]
     return "\n".join(lines)
 

@@ -26,23 +26,25 @@ wide input high.
 
 <!-- results: written by make results (faiqua/results.py) up to the end marker -->
 
-Worst figure over the corners of each main row, from .ci/run of commit a772dc9 on a clean clone,
-8 cores. doc/results.md holds every row at every corner.
+Worst figure over the corners of each main row in each setting, from .ci/run of commit 9775799
+on a clean clone, pinned to 6 of the 8 cores beside a 2-core run. doc/results.md holds every row
+at every corner.
 
-| Row | Limit | Worst | Corner | Netlist | Status |
-|---|---|---|---|---|---|
-| Tuned ripple-band edge | 4.8 to 5.2 MHz | 5.116 MHz | slow_hot | schematic | pass |
-| Passband ripple to 4.5 MHz | ≤ 1.5 dB | 0.4931 dB | slow_hot | schematic | pass |
-| Rejection at 15 MHz | ≥ 55 dB | 68.91 dB | slow_hot | schematic | pass |
-| Differential phase margin of each op-amp | ≥ 45 deg | 50.45 deg | fast_cold | schematic | pass |
-| Input noise, 0.1 to 4.5 MHz | ≤ 50 nV/rtHz | 37.58 nV/rtHz | slow_hot | schematic | pass |
-| IM3, two tones of 250 mV peak | ≤ -50 dBc | -71.61 dBc | tt | schematic | pass |
-| Supply current after lock | ≤ 16 mA | 8.778 mA | tt | schematic | pass |
-| Model's cutoff error against the transistors | ≤ 2 % | 0.9972 % | fast_cold | schematic | pass |
+| Row | Narrow limit | Worst | Corner | Wide limit | Worst | Corner | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Tuned ripple-band edge | 4.8 to 5.2 MHz | 5.114 MHz | slow_hot | 9.6 to 10.4 MHz | 9.665 MHz | slow_cold_rc_low | no schematic cell | pass; pass |
+| Passband ripple to 4.5 or 9 MHz | ≤ 1.5 dB | 0.4842 dB | slow_hot | ≤ 1.5 dB | 1.382 dB | slow_hot | no schematic cell | pass; pass |
+| Rejection at 15 or 30 MHz | ≥ 55 dB | 68.84 dB | slow_hot | ≥ 55 dB | 69.72 dB | tt | no schematic cell | pass; pass |
+| Differential phase margin of each op-amp | ≥ 45 deg | 49.62 deg | fast_cold | ≥ 45 deg | 51.16 deg | slow_cold_rc_low | no schematic cell | pass; pass |
+| Input noise, 0.1 to 4.5 or 9 MHz | ≤ 50 nV/rtHz | 37.6 nV/rtHz | slow_hot | ≤ 50 nV/rtHz | 41.43 nV/rtHz | slow_hot | no schematic cell | pass; pass |
+| IM3, two tones of 250 mV peak | ≤ -50 dBc | -71.83 dBc | tt | ≤ -50 dBc | -66.12 dBc | tt | no schematic cell | pass; pass |
+| Supply current after lock | ≤ 16 mA | 8.869 mA | tt | ≤ 16 mA | 8.86 mA | tt | no schematic cell | pass; pass |
+| Model's cutoff error against the transistors | ≤ 2 % | 1.004 % | fast_cold | none yet |  |  | no schematic cell | pass; not built |
 
-signoff labels a row schematic when any cell of its bench is, and faiqua_bias and
-faiqua_comparator are not drawn. faiqua_opamp and faiqua_capbank are simulated as their
-extracted layouts in every bench.
+faiqua_opamp, faiqua_capbank, faiqua_bias and faiqua_comparator are simulated as their
+extracted layouts in every command bench, which signoff labels as having no schematic
+cell. The settings bench, a plain deck that includes the filter's netlists by file, is
+labelled schematic. The Verilog-A model has no wide setting yet.
 
 <!-- results: end -->
 
@@ -85,51 +87,50 @@ and refclk may stop once it has run four cycles with pd high.
 on a clean clone, row by row and corner by corner, with the netlist that each figure came from.
 `make results` writes it from a finished run.
 
-In every bench of that configuration, top and the replica included, faiqua_opamp,
-faiqua_capbank and faiqua_comparator are simulated as their drawn layouts: `make extracted`
-takes Magic's netlist of each from `signoff extract` and writes it again with each device's
-fingers as one instance of nf fingers (faiqua/extracted.py), and signoff matches that netlist
-against the schematic and Magic's capacitance before it is used. faiqua_bias is not drawn, so
-signoff names a row's netlist schematic wherever its bench holds it. The results above come
-from a run before the comparator was drawn.
+In every bench of that configuration, top and the replica included, the four analog leaves,
+faiqua_opamp, faiqua_capbank, faiqua_bias and faiqua_comparator, are simulated as their drawn
+layouts: `make extracted` takes Magic's netlist of each from `signoff extract` and writes it
+again with each device's fingers as one instance of nf fingers (faiqua/extracted.py), and
+signoff matches that netlist against the schematic and Magic's capacitance before it is used.
+What the levels above add (the filter's resistors and switches, the kit's buffers and gates,
+the wiring between leaves) is simulated from their netlists with no drawn wiring.
 
 Each drawn cell is also signed off alone on Magic's netlist, with SIGNOFF PASS from
-`signoff run` of its own configuration:
+`signoff run` of its own configuration in the CI run that `doc/results.md` names:
 
 | Cell | Row | Limit | Extracted layout | Area |
 |---|---|---|---|---|
-| faiqua_opamp | Phase margin, worse of the differential and CM loops | ≥ 45° | 52.0° at slow_cold_rc_low, 57.4 to 62.1° at the other corners | 10,397 µm² |
-| faiqua_capbank | Largest step within ±25 % of mid-code | ≤ 2.5 % | 2.42 to 2.45 % | 31,730 µm² |
+| faiqua_opamp | Phase margin, worse of the differential and CM loops | ≥ 45° | 51.8° at slow_cold_rc_low, 57.3 to 62.1° at the other corners | 10,433 µm² |
+| faiqua_capbank | Largest step within ±25 % of mid-code, one half bank | ≤ 2.5 % | 2.39 to 2.45 % | 21,705 µm² |
+| faiqua_bias | Worst output current's error against twice the reference | ≤ 2 % | 0.18 to 1.13 % | 16,080 µm² |
 | faiqua_comparator | Decisions wrong or not held through reset, 11 edges with the replica's swing | 0 misses | 0 at the four corners and in 16 mismatch samples at tt | 685 µm² |
 
-The op-amp's and the bank's rows come from `signoff run` of their configurations in the CI run
-that `doc/results.md` names. The comparator's comes from `signoff run
-signoff/faiqua_comparator.toml` on commit 1034324, on two cores.
+The bias block's own current with pd high was 1.4 nA at tt in the same run.
 
 The tuning range is all used, and 5 bits cannot leave a code of margin at each end. The
 needed code is the unrounded code at which the replica would run at the loop's target, read
-from the replica's own zero crossings at the locked code in the same run. With both cells
-extracted, the response bench in the CI run that `doc/results.md` names gave needed codes of
--0.03 at slow_hot, 2.44 at slow_cold, 11.95 at tt, 30.52 at fast_cold and 30.82 at
-slow_cold_rc_low, so slow_hot lies 0.03 code below code 0 and is clipped there (its edge is
-5.116 MHz, within the specification's limit), and slow_cold_rc_low keeps 0.18 code of reach.
+from the replica's own zero crossings at the locked code in the same run. The response bench
+in the CI run that `doc/results.md` names gave needed codes of -0.004 at slow_hot, 2.46 at slow_cold, 11.97 at tt, 30.73 at fast_cold
+and 31.03 at slow_cold_rc_low. slow_hot and slow_cold_rc_low lie just past the ends of the
+range, by 0.004 and 0.03 code, and stop on codes 0 and 31 with edges of 5.114 and 4.918 MHz,
+within the specification's limits.
 At the crossings of the specification's ranges (`make crossings`, doc/crossings.md, run on
-commit a772dc9) the needed code reached -0.30 at ff, 85 °C, 1.9 V with high resistors and
-capacitors, where the edge at code 0 was still 5.043 MHz, and 30.82 at slow_cold_rc_low.
-The bank's C(31)/C(0) is 1.785 to 1.812 over the corners (the bank bench of the same run), and the
-largest step within ±25 % of mid-code 2.42 to 2.45 % against the specification's 2.5 %: with
-31 equal units, a code more at each end would need a ratio of 1.88 to 1.89 and a step of 2.6
-to 2.7 %.
-A clipped code costs edge: at slow_hot, about 0.1 % for 0.03 code. With the replica exactly on
-its target, the edge would lie at -1.5 to +2.4 % of 5.0 MHz over the corners of that run
-(+2.4 % at slow_hot), wider than the ±1.5 % aimed at this round; doc/design_failures.rst
-gives the three attempts and the cause, the edge's fall against the replica across the codes.
-`doc/datasheet.md` gives the design, its ports, the results table, the tuning range left at
-every corner and the curves, with the cutoff at the fixed code 16 against the tuned cutoff
-(4.91 to 5.12 MHz), all from the same CI run.
+commit a772dc9 with the whole bank) the needed code reached -0.30 at ff, 85 °C, 1.9 V with high
+resistors and capacitors, where the edge at code 0 was still 5.043 MHz. A half bank has
+Cu/C0 of 0.0262, as the whole bank had, so C(31)/C(0) is about 1.81, and its largest step within
+±25 % of mid-code was 2.39 to 2.45 % against the specification's 2.5 %: with 31 equal units, a
+code more at each end would need a ratio of 1.88 to 1.89 and a step of 2.6 to 2.7 %.
+With the replica exactly on its target, the edge would lie at -1.5 to +2.4 % of 5.0 MHz over
+the corners of the CI run of commit a772dc9 (whole bank, +2.4 % at slow_hot), wider than the
+±1.5 % aimed at; doc/design_failures.rst gives the three attempts and the cause, the edge's
+fall against the replica across the codes. That figure was not worked out again for the half
+bank. `doc/datasheet.md` gives the design, its ports, the results table, the tuning range left
+at every corner and the curves of the narrow setting from the CI run of commit a772dc9, before
+the wide setting, power-down and the last two drawn cells; it is not regenerated yet
+(`signoff/pending`).
 `make crossings` (doc/crossings.md) and `make mismatch` (doc/mismatch.md) record the runs at
 the crossings of the specification's ranges and the mismatch samples at the extreme corners,
-outside CI. `make tracking` (doc/tracking.md) records the edge against the replica's frequency
+outside CI, in the narrow setting, and were last run with the whole bank. `make tracking` (doc/tracking.md) records the edge against the replica's frequency
 at codes 0, 16 and 31 at tt and its passive corners, and `make drift` (doc/drift.md) the edge
 at -40, 27 and 85 °C at the code locked at one temperature, with the relock rule. Each keeps the
 tables of earlier runs and names its own run by `LABEL=...` (the short commit by default).
@@ -143,6 +144,14 @@ pulse should run a new search whenever the die temperature has moved by 30 K sin
 lock. The lock at ff, 1.9 V and 27 °C could not be read in that record, nor in an earlier run
 of the same record on commit f731de2, because one comparator decision in its last window was
 false; that fault is open in `signoff/pending`.
+
+In the same CI run, with pd high and refclk stopped, the whole circuit drew 0.908 µA at tt
+(row pd_current, against 1 µA; the powerdown bench, the logic holding the code that reset
+loaded). After a lock at tt and at slow_cold, top raised pd for 5 µs with a 1 MHz tone at the
+input, and from 2 µs after pd fell the tone's amplitude was within 0.017 dB and the output
+common mode within 1.3 mV of their values before pd rose, at the kept code with no new search
+(rows pd_wake_tone and pd_wake_cm). Power-down must be held at least four refclk cycles, which
+the logic needs to see it.
 
 Noise comes from .noise of the filter at its locked code with the replica and comparator
 powered down, as after lock; ngspice has no periodic noise analysis, so the clocked parts'
@@ -232,7 +241,8 @@ each must turn a passing check into a failing one:
 | rz_to_opposite_output | Rz-Cz returned to the opposite output, in schematic and layout | faiqua_opamp: phase_margin |
 | compensation_caps_halved | Cz and Cf drawn at half their area, in schematic and layout; it moves the op-amp's gain that the model takes | faiqua_opamp: phase_margin |
 | capbank_unit_off_bus | One bank unit drawn off its bus | faiqua_capbank: LVS |
-| second_half_left_in | One side's second half bank in section 3 wired to the first half's code lines and enable, so it stays in when wide is high | faiqua: wide_ratio |
+| second_half_left_in | One side's second half bank in section 3 wired to the first half's code lines and enable, so it stays in when wide is high | faiqua: wide_halving |
+| bias_left_on_in_power_down | The bias block's pd tied to vss in the top level, so pd reaches the logic but the op-amps, the replica's reference and the dividers stay on | faiqua: pd_current |
 
 ## Ports
 
@@ -281,7 +291,7 @@ on").
 Two commands do everything, from the project's root:
 
     make          # installs NumPy and SciPy, builds the d_cosim library and the Verilog-A
-                  # model, draws and extracts the op-amp and the bank, runs top at tt
+                  # model, draws and extracts the four analog leaves, runs top at tt
     make test     # installs pytest if missing, runs pytest, then signoff run on each configuration
 
 `make` ends with `signoff sim signoff/faiqua.toml top --corner tt`, the whole circuit from
@@ -314,33 +324,37 @@ every corner and holds each figure to the specification's limits in
 means that everything that failed is on the pending list.
 
 Every command bench prints its CPU time as `cpu_s`. In the CI run that `doc/results.md` names
-(commit a772dc9, both drawn cells extracted, 8 cores, no other simulation running), the whole of
-`.ci/run` took 42.1 minutes of wall time, and the command benches of `signoff run
-signoff/faiqua.toml` printed 151 CPU minutes in all. top at fast_cold (the whole circuit
-from power-up to a lock in two windows from code 30) set the length of that signoff run, whose
-spec check took 24.3 minutes. The long benches, by their worst corner, in CPU minutes and
-wall minutes of that run:
+(commit 9775799, all four analog leaves extracted, pinned to six of the eight cores while a
+2-core run of commit a5c8117 used the other two), the whole of `.ci/run` took 98 minutes of
+wall time: 36 for top at tt in the main job of `make`, then 55 for the spec check of
+`signoff run signoff/faiqua.toml`, whose length top at tt and at fast_cold set, and the rest
+for the faults and the four cells' own configurations. That is far over the 30 minutes aimed
+at on 8 cores, and no 8-core run was made of this commit. The 8-core run of commit 1a72bc2 (the
+wide setting with the op-amp and the half bank extracted, no other simulation running) took
+86 minutes, with top at fast_cold at 64 wall minutes. The long benches, by their worst
+corner, in CPU minutes and wall minutes of the run of commit 9775799:
 
 | Bench | Worst corner | CPU min | Wall min | Time-out min |
 |---|---|---|---|---|
-| top | fast_cold | 24.2 | 24.3 | 120 |
-| loopgain | fast_cold | 9.1 | 9.2 | 60 |
-| response | fast_cold | 8.0 | 8.1 | 60 |
-| model | fast_cold | 7.6 | 7.6 | 60 |
-| im3 | tt | 2.9 | 2.9 | 30 |
-| startup | fast_cold | 2.7 | 2.8 | 30 |
-| lock | tt | 2.4 | 2.4 | 60 |
-| noise | tt | 1.8 | 1.8 | 30 |
-| logic | its own | not printed | 0.8 | 5 |
-| flow | its own | not printed | 3.6 | 30 |
+| top | fast_cold | 45.1 | 45.7 | 200 |
+| loopgain | fast_cold | 11.5 | 11.7 | 60 |
+| response | fast_cold | 8.0 | 8.2 | 60 |
+| im3 | slow_hot | 7.1 | 7.3 | 30 |
+| model | fast_cold | 5.9 | 5.9 | 60 |
+| lock | tt | 3.0 | 3.0 | 60 |
+| powerdown | tt | 2.6 | 2.6 | 30 |
+| noise | tt | 2.0 | 2.0 | 30 |
+| startup | fast_cold | 1.6 | 1.6 | 30 |
+| logic | its own | not printed | 0.5 | 5 |
+| flow | its own | not printed | 3.1 | 30 |
 
-top at tt took 12.9 CPU minutes in that signoff run and 14.7 in the main job of `make`, which
-runs it alone. Each time-out is more than twice its bench's wall time in that run. The run
-before it, of commit f731de2 on the same circuit, took 34.4 minutes, with top at fast_cold
-at 21.3 wall minutes; the cause of the difference was not looked into. The commit since
-saves the replica's two outputs at every time point of the loop runs. On 2 cores, the last
-run was the review's `.ci/run` of commit 1a03b6b, before this round's mends, on a clean clone pinned to two cores: 79.1 minutes of the 120 allowed. No
-2-core run was made of the mended design.
+top at tt took 36.0 CPU minutes in the main job and 44.3 in the signoff run, against 22.9 in
+the 8-core run of commit 1a72bc2: it now locks in two windows where it locked in one, and it
+runs power-down, the wake-up and the change of setting after lock. Each time-out is more than
+twice its bench's wall time in both runs. On 2 cores, the `.ci/run` of commit a5c8117 (the
+wide setting, op-amp and half bank extracted, bias and comparator as schematics) on a clean
+clone pinned to two cores, with the other six busy, took 140 minutes, over the 120 allowed, and passed. The whole-circuit loop runs
+set CI's length, and cutting them is the next step (`signoff/pending`).
 
 ## Repository
 
@@ -349,7 +363,7 @@ run was the review's `.ci/run` of commit 1a03b6b, before this round's mends, on 
 | spice/ | One block a file: leaf cells, then faiqua_biquad, faiqua_replica, faiqua_filter, faiqua_top |
 | rtl/, tb/ | Tuning logic, its d_cosim wrapper and its testbenches |
 | benches/ | ngspice decks and the command benches |
-| layout/ | The klayout.db script that draws faiqua_opamp and faiqua_capbank, and their pictures |
+| layout/ | The klayout.db script that draws faiqua_opamp, faiqua_capbank, faiqua_bias and faiqua_comparator, and their pictures |
 | model/ | The Verilog-A model, its filter netlist and its kept typical parameters |
 | mk/ | Make rules of the logic, the model, the layout and the recorded runs |
 | faiqua/ | Python: Chebyshev synthesis, measurements, deck assembly, the tuning loop, the model's parameters and the merged extraction |
