@@ -302,17 +302,22 @@ module faiqua_tune_tb;
     check(code == value && !locked && !replica_en, $sformatf("reset to code %0d", value));
   endtask
 
+  // The window monitor and the reference model follow a search from now
+  task automatic arm_monitor(input bit follows);
+    start_ns      = $realtime;
+    settle_end_ns = start_ns + WAIT_CYCLES * CLK_PERIOD_NS;
+    window_rises.delete();
+    code_changes  = 0;
+    step_backs    = 0;
+    direction     = 0;
+    last_code     = code;
+    tracking      = follows;
+  endtask
+
   task automatic begin_search();
     #3;
-    start_ns           = $realtime;
-    settle_end_ns      = start_ns + WAIT_CYCLES * CLK_PERIOD_NS;
-    window_rises.delete();
-    code_changes       = 0;
-    step_backs         = 0;
-    direction          = 0;
-    last_code          = code;
-    tracking           = 1'b1;
-    start              = 1'b1;
+    arm_monitor(1'b1);
+    start = 1'b1;
     repeat (4) @(posedge clk);
     #1 check(replica_en && !locked, "replica enabled and locked cleared by start");
     repeat (2) @(posedge clk);
@@ -411,14 +416,7 @@ module faiqua_tune_tb;
   // The window monitor and the reference model are armed for the search that
   // the release may begin, before the clock edges that take it.
   task automatic expect_restart(input bit follows, input string what);
-    start_ns      = $realtime;
-    settle_end_ns = start_ns + WAIT_CYCLES * CLK_PERIOD_NS;
-    window_rises.delete();
-    code_changes  = 0;
-    step_backs    = 0;
-    direction     = 0;
-    last_code     = code;
-    tracking      = follows;
+    arm_monitor(follows);
     repeat (SYNC_CYCLES + 2) @(posedge clk);
     #1 check(replica_en == follows && !(follows && locked),
              $sformatf("%s: replica_en %b locked %b after the release", what, replica_en, locked));
@@ -443,6 +441,17 @@ module faiqua_tune_tb;
     check(locked && code == expected && windows == expected_windows,
           $sformatf("%s: locked %0b code %0d windows %0d where %0d in %0d windows", what, locked, code,
                     windows, expected, expected_windows));
+  endtask
+
+  // A search under way, held in pd for the given cycles, then released to
+  // search again from the code at its start
+  task automatic pd_during_search(input int steps, input int cycles, input int hold, input string what);
+    search_under_way(steps, cycles);
+    power_down();
+    hold_down(hold, BEST, 1'b1, what);
+    release_down();
+    expect_restart(1'b1, what);
+    relock_check(SHIFTED, SHIFTED - BEST + 1, {"release after ", what});
   endtask
 
   // CASES
@@ -613,26 +622,9 @@ module faiqua_tune_tb;
     // Power-down during a search, shorter and longer than the time-out: the
     // code and locked go back to the search's start, and the release begins
     // the search again
-    search_under_way(2, 100);
-    power_down();
-    hold_down(200, BEST, 1'b1, "200 cycles of pd during a search");
-    release_down();
-    expect_restart(1'b1, "200 cycles of pd during a search");
-    relock_check(SHIFTED, SHIFTED - BEST + 1, "release after 200 cycles of pd");
-
-    search_under_way(2, 100);
-    power_down();
-    hold_down(TIMEOUT + 488, BEST, 1'b1, "1000 cycles of pd during a search");
-    release_down();
-    expect_restart(1'b1, "1000 cycles of pd during a search");
-    relock_check(SHIFTED, SHIFTED - BEST + 1, "release after 1000 cycles of pd");
-
-    search_under_way(0, 50);
-    power_down();
-    hold_down(200, BEST, 1'b1, "pd in the settling wait");
-    release_down();
-    expect_restart(1'b1, "pd in the settling wait");
-    relock_check(SHIFTED, SHIFTED - BEST + 1, "release after pd in the settling wait");
+    pd_during_search(2, 100, 200, "200 cycles of pd during a search");
+    pd_during_search(2, 100, TIMEOUT + 488, "1000 cycles of pd during a search");
+    pd_during_search(0, 50, 200, "pd in the settling wait");
 
     // Reference clock stopped during power-down, released while stopped and
     // after it runs again
