@@ -242,7 +242,7 @@ each must turn a passing check into a failing one:
 | compensation_caps_halved | Cz and Cf drawn at half their area, in schematic and layout; it moves the op-amp's gain that the model takes | faiqua_opamp: phase_margin |
 | capbank_unit_off_bus | One bank unit drawn off its bus | faiqua_capbank: LVS |
 | second_half_left_in | One side's second half bank in section 3 wired to the first half's code lines and enable, so it stays in when wide is high | faiqua: wide_halving |
-| bias_left_on_in_power_down | The bias block's pd tied to vss in the top level, so pd reaches the logic but the op-amps, the replica's reference and the dividers stay on | faiqua: pd_current |
+| bias_left_on_in_power_down | The bias block's pd tied to vss in the top level, so pd reaches the logic and the op-amps' enables but the op-amps' bias currents, the replica's reference and the dividers stay on | faiqua: pd_current |
 
 ## Ports
 
