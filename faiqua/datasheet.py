@@ -745,7 +745,9 @@ def render(run, name, config, folder):
         f"Loop gain by Tian's method of the differential loop with the worst phase margin "
         f"({worst['dm'][2]}, {worst['dm'][0]:.1f}°) and of the CMFB loop with the worst margin "
         f"({worst['cm'][2]}, {worst['cm'][0]:.1f}°), over every op-amp and corner of the "
-        f"loopgain bench. {netlist('loopgain')}",
+        f"loopgain bench. The differential loop is broken at the op-amp's inputs, and the "
+        f"CMFB loop at its control net cmc, between the CMFB diode and error-pair drain on one "
+        f"side and the first-stage load gates on the other. {netlist('loopgain')}",
         "",
         "### Input noise",
         "",

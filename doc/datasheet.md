@@ -149,7 +149,7 @@ The lock bench at tt starts the transistor loop one code from the estimate, at c
 
 ![Loop gain of the op-amp with the worst phase margin](datasheet_loopgain.png)
 
-Loop gain by Tian's method of the differential loop with the worst phase margin (xs3_xa2 at fast_cold, 50.4°) and of the CMFB loop with the worst margin (xs3_xa2 at slow_cold_rc_low, 47.8°), over every op-amp and corner of the loopgain bench. Netlist: schematic (see the note under Results).
+Loop gain by Tian's method of the differential loop with the worst phase margin (xs3_xa2 at fast_cold, 50.4°) and of the CMFB loop with the worst margin (xs3_xa2 at slow_cold_rc_low, 47.8°), over every op-amp and corner of the loopgain bench. The differential loop is broken at the op-amp's inputs, and the CMFB loop at its control net cmc, between the CMFB diode and error-pair drain on one side and the first-stage load gates on the other. Netlist: schematic (see the note under Results).
 
 ### Input noise
 
